@@ -1,0 +1,72 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+CELLS := bias infollow mixer_core lo_buffer out_driver
+CORNERS := tt ss_cold ff_hot
+COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists corners block sim test crossings layout clean
+
+all: netlists corners
+
+# NETLISTS
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
+
+# CORNER HEADERS FOR BLOCK DECKS
+corners: $(CORNERS:%=build/corners/%.spice)
+
+build/corners/tt.spice: FET = tt
+build/corners/tt.spice: RC = res_typical__cap_typical
+build/corners/tt.spice: PAR = res_nom cap_nom
+build/corners/tt.spice: COND = 27 1.8
+build/corners/ss_cold.spice: FET = ss
+build/corners/ss_cold.spice: RC = res_high__cap_high
+build/corners/ss_cold.spice: PAR = res_high cap_high
+build/corners/ss_cold.spice: COND = -40 1.62
+build/corners/ff_hot.spice: FET = ff
+build/corners/ff_hot.spice: RC = res_low__cap_low
+build/corners/ff_hot.spice: PAR = res_low cap_low
+build/corners/ff_hot.spice: COND = 105 1.98
+
+build/corners/%.spice: Makefile
+	@mkdir -p build/corners
+	@{ echo "* corner $* for block decks"; \
+	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
+	  echo ".include $(COMBINED)/continuous/parameters_fet_$(FET).spice"; \
+	  for p in $(PAR); do echo ".include $(COMBINED)/continuous/parameters_$$p.spice"; done; \
+	  for m in global fet bjt diodes resistors capacitors; do echo ".include $(COMBINED)/continuous/models_$$m.spice"; done; \
+	  echo ".include $(COMBINED)/corners/$(FET).spice"; \
+	  echo ".include $(COMBINED)/corners/$(FET)/specialized_cells.spice"; \
+	  echo ".include $(COMBINED)/rescap/$(RC).spice"; \
+	  echo ".include $(COMBINED)/rescap/$(RC)__lin.spice"; \
+	  set -- $(COND); echo ".temp $$1"; echo ".param vdd=$$2"; } > $@
+
+clean:
+	rm -rf build
+
+# BLOCK DECKS
+# make block DECK=bias_op CORNER=tt runs bench/blocks/bias_op.spice in build/blocks/bias_op/tt
+DECK ?= bias_op
+CORNER ?= tt
+block: build/corners/$(CORNER).spice
+	@mkdir -p build/blocks/$(DECK)/$(CORNER)
+	@ln -sf $(CURDIR)/build/corners/$(CORNER).spice build/blocks/$(DECK)/$(CORNER)/corner.spice
+	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/blocks/$(DECK)/$(CORNER)/.spiceinit
+	cd build/blocks/$(DECK)/$(CORNER) && ngspice -b $(CURDIR)/bench/blocks/$(DECK).spice > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep -E '^[a-z_0-9]+ += +[^ ]+$$' build/blocks/$(DECK)/$(CORNER)/run.log || { echo "$(DECK) printed no figures"; exit 1; }
+
+# MAIN JOB AND TESTS
+sim: netlists
+	signoff sim signoff/submon.toml chain --corner tt
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -1,0 +1,69 @@
+* bias block operating point and idle figures
+.include corner.spice
+.include ../../build/xschem/bias.spice
+
+* LOADS OF THE BIAS LINES
+* Ten VBN and ten VBP units sit behind the 200 kohm, 5 pF line filters.
+.subckt bias_loads VDDL GNDL VBN VBP VBR
+XLN1 VDDL VBN GNDL GNDL sky130_fd_pr__nfet_01v8 L=2 W=100 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1 nrd=0.0029 nrs=0.0029
+XRFN VBN VBNF GNDL sky130_fd_pr__res_high_po W=1.41 L=870
+XCFN VBNF GNDL sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+XLN2 VDDL VBNF GNDL GNDL sky130_fd_pr__nfet_01v8 L=2 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0.0145 nrs=0.0145
+XLP1 GNDL VBP VDDL VDDL sky130_fd_pr__pfet_01v8 L=2 W=120 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.3 nrd=0.002417 nrs=0.002417
+XRFP VBP VBPF GNDL sky130_fd_pr__res_high_po W=1.41 L=870
+XCFP VDDL VBPF sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
+XLP2 GNDL VBPF VDDL VDDL sky130_fd_pr__pfet_01v8 L=2 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0.00725 nrs=0.00725
+XLR VDDL VBR GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=78 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6 nrd=0.003718 nrs=0.003718
+CWN VBN GNDL 100f
+CWP VBP GNDL 100f
+CWR VBR GNDL 100f
+.ends
+
+* SUPPLIES
+* The loads ramp with the bias on a source of their own, so that idd_ua is the bias alone.
+VDD vsupply 0 dc {vdd} pwl(0 0 1u {vdd})
+RDD vsupply vdd 1
+VDDL vloads 0 dc {vdd} pwl(0 0 1u {vdd})
+RDDL vloads vddl 1
+
+XBIAS vdd 0 vbn vbp vbr bias
+XLOADS vddl 0 vbn vbp vbr bias_loads
+
+* VBR UNIT INTO THE TEST RESISTOR
+* 11.25 kohm drops 450 mV at 40 uA at tt, like an LO buffer load on a VBR tail.
+XTAIL vtail vbr 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XRLOAD vddl vtail 0 sky130_fd_pr__res_high_po W=1.41 L=47.64
+
+* SOURCE RESISTOR VALUE
+* A copy of R1 held at 0.2 V gives its value at this corner.
+VRCOPY 0 rcopy -0.2
+XRCOPY rcopy 0 0 sky130_fd_pr__res_high_po W=1.41 L=38
+
+.nodeset v(xbias.ncore)=0.95 v(xbias.pg)={vdd-0.9}
+
+.control
+op
+echo "operating point"
+print v(vdd) v(vbn) v(vbp) v(vbr) v(xbias.pg) v(xbias.vs) v(xbias.gw) v(xbias.vr) v(xbias.tl) v(xbias.drv) v(xbias.mir) v(xbias.vres)
+print -i(vdd)
+
+* idle figures from the end of a transient that starts with a 1 us supply ramp
+save vdd vbn vbp vbr vtail vddl xbias.vs vrcopy#branch vdd#branch @m.xbias.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 20n 40u 0 50n
+let last = length(time) - 1
+let iref_ua = v(xbias.vs)[last] * i(vrcopy)[last] / 0.2 * 1e6
+let idd_ua = -i(vdd)[last] * 1e6
+let ir_vbr_v = v(vddl)[last] - v(vtail)[last]
+let istart_ua = @m.xbias.xm5.msky130_fd_pr__nfet_01v8_lvt[id][last] * 1e6
+let vbn = v(vbn)[last]
+let vbp = v(vbp)[last]
+let vbr = v(vbr)[last]
+print iref_ua
+print idd_ua
+print vbn
+print vbp
+print vbr
+print ir_vbr_v
+print istart_ua
+.endc
+.end

@@ -1,0 +1,61 @@
+* infollow operating point and ac response
+.include corner.spice
+.include ../../build/xschem/infollow.spice
+
+* SUPPLY AND BIAS LINE
+vdd vdd 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+iref vbp 0 20u
+xbias vbp vbp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+
+* PROBE AND LOCAL GROUND
+vprobe probe_source 0 dc 0 ac 1
+rprobe probe_source probe 50
+rgndl gndl gndl_return 0.5
+lgndl gndl_return 0 0.5n
+
+xdut vdd gndl probe vbp rfp rfn infollow
+
+* MIXER RF PAIR AS LOAD
+* Tail sources sit at RFx - 0.75 V, set after a first operating point. They
+* are AC ground, so the full gate capacitance of the RF pair loads RFP and RFN.
+vtailp tailp 0 0.3
+vtailn tailn 0 0.3
+vdrain rf_drain 0 0.8
+xloadp rf_drain rfp tailp gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+xloadn rf_drain rfn tailn gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+cwirep rfp gndl 30f
+cwiren rfn gndl 30f
+
+.control
+op
+let tail_p = v(rfp) - 0.75
+let tail_n = v(rfn) - 0.75
+alter vtailp dc = tail_p
+alter vtailn dc = tail_n
+
+* OPERATING POINT
+op
+let shift = v(rfp)
+let offset = 1000 * (v(rfp) - v(rfn))
+let idd = -1000 * i(vdd)
+let vsd_src = v(vdd) - v(rfp)
+let vdsat_src = @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "shift_v = $&shift"
+echo "offset_mv = $&offset"
+echo "idd_ma = $&idd"
+echo "vsd_src_v = $&vsd_src"
+echo "vdsat_src_v = $&vdsat_src"
+
+* FREQUENCY RESPONSE
+ac dec 50 10meg 20g
+let gain = db(v(rfp) / v(probe))
+meas ac gain_ref find gain at=10meg
+meas ac gain_db find gain at=135meg
+meas ac gain_1g_db find gain at=1g
+let level = gain_ref - 3
+meas ac f3db_hz when gain = level fall=1
+let f3db = f3db_hz / 1e9
+echo "f3db_ghz = $&f3db"
+.endc
+.end

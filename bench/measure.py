@@ -1,0 +1,179 @@
+"""Tone amplitudes and bench figures from ngspice wrdata files."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+IF_WINDOW = 200e-9  # one period of the 5 MHz IF
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header or header[0] != "time":
+            raise MeasureError(f"{path}: no 'time' header line")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable data ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape} does not match header {header}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite samples")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+
+
+# SINGLE-BIN DFT
+
+def clip(time, value, start, stop):
+    """Samples inside [start, stop], with the end points interpolated."""
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]))
+    return t, v
+
+
+def tone(time, value, frequency, start, stop):
+    """Peak amplitude of one frequency over [start, stop], a whole number of its periods."""
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"{frequency:g} Hz has {cycles:g} periods in the window, "
+                           "not a whole number")
+    t, v = clip(time, value, start, stop)
+    phase = 2 * math.pi * frequency * t
+    span = stop - start
+    real = np.trapezoid(v * np.cos(phase), t) * 2 / span
+    imag = np.trapezoid(v * np.sin(phase), t) * 2 / span
+    return math.hypot(real, imag)
+
+
+def mean(time, value, start, stop):
+    t, v = clip(time, value, start, stop)
+    return np.trapezoid(v, t) / (stop - start)
+
+
+def dbv(peak):
+    """RMS level in dBV of a sine of the given peak amplitude."""
+    if peak <= 0:
+        raise MeasureError("zero amplitude has no level")
+    return 20 * math.log10(peak / math.sqrt(2))
+
+
+def db(ratio):
+    if ratio <= 0:
+        raise MeasureError("zero ratio has no gain")
+    return 20 * math.log10(ratio)
+
+
+# BENCH FIGURES
+
+def windows(settle, count):
+    return [(settle + k * IF_WINDOW, settle + (k + 1) * IF_WINDOW) for k in range(count)]
+
+
+def conversion(wave, f_rf, f_if, start, stop):
+    """Gain from the probe tone at PROBE to the IF tone at IFOUT."""
+    time = wave["time"]
+    probe = tone(time, wave["v(probe)"], f_rf, start, stop)
+    output = tone(time, wave["v(ifout)"], f_if, start, stop)
+    return probe, output
+
+
+def chain(folder, settle, count=1, f_rf=135e6, f_lo=140e6):
+    wave = read_wrdata(os.path.join(folder, "chain.dat"))
+    start, stop = settle, settle + count * IF_WINDOW
+    probe, output = conversion(wave, f_rf, f_lo - f_rf, start, stop)
+    supply = mean(wave["time"], wave["idd"], start, stop)
+    return {"gain_db": db(output / probe), "idd_ma": supply * 1e3,
+            "probe_dbv": dbv(probe), "if_dbv": dbv(output)}
+
+
+def compression(levels, gains, small_count=3):
+    """Probe level where the gain falls 1 dB under its small-signal value.
+
+    levels and gains are per window in rising order; the first small_count
+    windows set the small-signal gain.
+    """
+    levels = np.asarray(levels, float)
+    gains = np.asarray(gains, float)
+    if len(levels) != len(gains) or len(levels) <= small_count:
+        raise MeasureError("too few compression steps")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("probe levels do not rise from step to step")
+    target = np.mean(gains[:small_count]) - 1.0
+    for k in range(small_count, len(gains)):
+        if gains[k] <= target:
+            g0, g1 = gains[k - 1], gains[k]
+            x0, x1 = levels[k - 1], levels[k]
+            return x0 + (target - g0) * (x1 - x0) / (g1 - g0)
+    raise MeasureError(f"gain never fell 1 dB (last step {gains[-1] - target - 1:+.2f} dB "
+                       f"at {levels[-1]:.1f} dBV)")
+
+
+def p1db(folder, settle, count, f_rf=135e6, f_lo=140e6):
+    wave = read_wrdata(os.path.join(folder, "p1db.dat"))
+    levels, gains = [], []
+    for start, stop in windows(settle, count):
+        probe, output = conversion(wave, f_rf, f_lo - f_rf, start, stop)
+        levels.append(dbv(probe))
+        gains.append(db(output / probe))
+    return {"ip1db_dbv": compression(levels, gains), "gain0_db": float(np.mean(gains[:3]))}
+
+
+def flat(folder, settle, count=1):
+    gains = {}
+    for name, f_rf, f_lo in (("low", 135e6, 140e6), ("high", 1.000e9, 1.005e9)):
+        wave = read_wrdata(os.path.join(folder, f"flat_{name}.dat"))
+        probe, output = conversion(wave, f_rf, f_lo - f_rf, settle, settle + count * IF_WINDOW)
+        gains[name] = db(output / probe)
+    return {"gain_delta_db": gains["high"] - gains["low"],
+            "gain_135m_db": gains["low"], "gain_1g_db": gains["high"]}
+
+
+def loft(folder, settle, count=1, f_lo=140e6):
+    wave = read_wrdata(os.path.join(folder, "loft.dat"))
+    level = tone(wave["time"], wave["v(ifout)"], f_lo, settle, settle + count * IF_WINDOW)
+    return {"loft_dbv": dbv(level)}
+
+
+BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft}
+
+
+def main(argv):
+    if len(argv) < 3:
+        raise MeasureError("usage: measure.py BENCH SETTLE_S [WINDOWS]")
+    bench = BENCHES.get(argv[1])
+    if bench is None:
+        raise MeasureError(f"unknown bench {argv[1]}")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    arguments = [float(argv[2])] + [int(a) for a in argv[3:]]
+    for name, value in bench(folder, *arguments).items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan of the monitor was reviewed before design work by reviewers who got
+only the specification and the plan. They worked concrete cases by hand at the
+worst corner and reported faults they could show. A second reading of the plan
+added R13. Every finding below is folded into the design, and the table names
+the run or test that covers it. Figures quoted here come from schematic
+simulation; the runs that made them are named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With 50% bleed the quad pairs cut off at half the tail current, so the
+       cell compresses at about 0.69 Vov and the probe P1dB at ss_cold lands
+       on the -22 dBV limit.
+     - high
+     - Bleed of 25% and an RF-pair overdrive chosen for P1dB at ss_cold.
+     - p1db at every corner (row ip1db)
+   * - R2
+     - At ss_cold the grown follower shift and the quad Vgs at the LO
+       crossing put the RF pair in triode.
+     - high
+     - The second LO stage switches fully on its loads, so the quad gates
+       swing down from VDD, and the follower shift is held near 1.05 V at tt.
+     - chain and p1db at ss_cold
+   * - R3
+     - With the LO high level at VDD the quad leaves saturation at the LO crest
+       when the load drop grows at ff_hot.
+     - medium
+     - Load drop held near 0.4 V at tt; triode at the crest near P1dB is
+       accepted only where p1db still holds.
+     - chain and p1db at ff_hot
+   * - R4
+     - At ff_hot the follower shift falls while the RF overdrive grows, which
+       leaves the tail without room.
+     - high
+     - Wide tail with a Vdsat near 0.1 V, sized from a wide VBN unit.
+     - p1db at ff_hot; crossing ff, 1.62 V, 105 C
+   * - R5
+     - CML tails on the constant-gm current swing 1.5 times wider at ff,
+       1.62 V, 105 C and pull the LO common mode down to the RF gate level.
+     - high
+     - The bias gives a V/R current (VBR) for the LO buffer tails.
+     - crossing runs of chain and p1db at ff, 1.62 V, 105 C (outside CI)
+   * - R6
+     - The single-ended output takes tail and bias-line noise at 5 MHz
+       without mixing.
+     - medium
+     - RC filters of poly and MIM on VBN and VBP at the core, long tail and
+       bleed devices.
+     - model bench noise run (row linear_range)
+   * - R7
+     - The LO termination current shared with GNDL puts the LO on the
+       reference follower, the IF capacitors and the driver ground.
+     - high
+     - The termination returns on its own pin LOGND, and every bench reaches
+       ground through separate GNDL and LOGND connection estimates.
+     - loft at every corner and in the mismatch run
+   * - R8
+     - An output impedance of 0.5 kohm from the driver would need a large
+       overdrive and drop IFOUT too low at ss_cold.
+     - medium
+     - Follower at moderate overdrive, series poly of about 300 ohm for the
+       pole with 10 pF, capacitive dummy on OUTN.
+     - chain and p1db at ss_cold
+   * - R9
+     - The RF drain pole falls towards 1 GHz at ss_cold.
+     - medium
+     - 25% bleed, small quad devices, LO tails on VBR.
+     - flat at every corner (row gain_1ghz)
+   * - R10
+     - A 1 ms start-up ramp with a live LO would take hours.
+     - medium
+     - The start-up bench holds the LO and probe at 0 V behind 50 ohm.
+     - startup (row bias_startup)
+   * - R11
+     - Drawing a cell must not drop the wire loads between blocks.
+     - low
+     - Wire loads between blocks live in the top level, not in any leaf.
+     - waits for the drawn core
+   * - R12
+     - The gain and current budgets of the plan did not add up.
+     - low
+     - Budgets recomputed from the schematic.
+     - chain (rows conv_gain and supply_current)
+   * - R13
+     - The start-up row passes when the bias never starts, because the
+       reference copy can also settle in the zero-current state.
+     - high
+     - The reference copy is put on its running state by a nodeset, and its
+       own current is a row (bias_reference_running, 10 to 40 uA).
+     - startup (rows bias_startup and bias_reference_running) and the
+       planted start-up fault

@@ -1,0 +1,30 @@
+* Substrate coupling monitor top level
+
+.subckt submon VDD GNDL LOGND PROBE LO IFOUT
+
+* BLOCKS
+xbias VDD GNDL VBN VBP VBR bias
+xin VDD GNDL PROBE VBP RFP RFN infollow
+xmix VDD GNDL RFP RFN LOP LON VBN VBP OUTP OUTN mixer_core
+xlo VDD GNDL LOGND LO VBR LOP LON lo_buffer
+xout VDD GNDL OUTP OUTN VBN IFOUT out_driver
+
+* DEEP N-WELL JUNCTIONS
+* DNW of about 200 um by 200 um, p-well inside about half of it
+xdpw GNDL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
+xdps PROBE VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=40000 perim=800
+
+* WIRE LOADS BETWEEN BLOCKS
+cw_rfp RFP GNDL 30f
+cw_rfn RFN GNDL 30f
+cw_lop LOP GNDL 25f
+cw_lon LON GNDL 25f
+cw_outp OUTP GNDL 15f
+cw_outn OUTN GNDL 15f
+cw_vbn VBN GNDL 100f
+cw_vbp VBP VDD 100f
+cw_vbr VBR GNDL 100f
+cw_ifout IFOUT GNDL 20f
+cw_lo LO LOGND 30f
+
+.ends submon
