@@ -1,0 +1,146 @@
+"""Results table of the README, written from a signoff run's spec/values.csv."""
+
+import csv
+import datetime
+import os
+import subprocess
+import sys
+import tomllib
+
+BEGIN = "<!-- results table: written by doc/results_table.py -->"
+END = "<!-- end of results table -->"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+class TableError(RuntimeError):
+    pass
+
+
+# LIMITS
+
+def rows_of(paths):
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    if not rows:
+        raise TableError("no [[spec]] rows in " + ", ".join(paths))
+    return rows
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts)
+
+
+def margin(row, value):
+    """Distance inside the row's limits; negative when outside."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances)
+
+
+def worst(row, values):
+    return min(values, key=lambda value: margin(row, value))
+
+
+# VALUES
+
+def read_values(path):
+    if not os.path.isfile(path):
+        raise TableError(f"missing {path}; run signoff first")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: unexpected columns {reader.fieldnames}")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError) as error:
+                raise TableError(f"{path}: unreadable value in {line}") from error
+            corner = line["where"].split()[0]
+            values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
+            values[line["row"]].setdefault("_netlist", set()).add(line["netlist"])
+            values[line["row"]]["_unit"] = line["unit"]
+    if not values:
+        raise TableError(f"{path}: no values")
+    return values
+
+
+# TABLE
+
+def table(rows, values):
+    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        found = values.get(row["name"], {})
+        cells, status = [], "met"
+        for corner in CORNERS:
+            if corner in found:
+                value = worst(row, found[corner])
+                cells.append(f"{value:.4g}")
+                if margin(row, value) < 0:
+                    status = "missed"
+            else:
+                cells.append("")
+        if not any(cells):
+            status = "not run"
+        if row.get("stretch"):
+            status += " (stretch)"
+        netlist = ", ".join(sorted(found.get("_netlist", []))) or "none"
+        unit = found.get("_unit", row.get("unit", ""))
+        lines.append(f"| {row['name']} | {limit_text(row)} | {unit} | " + " | ".join(cells)
+                     + f" | {netlist} | {status} |")
+    return lines
+
+
+def provenance(values_path, config):
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(values_path), datetime.timezone.utc)
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise TableError(f"git did not answer: {error}") from error
+    state = " with uncommitted changes" if dirty else ""
+    return (f"From `signoff run {config}` on commit {commit}{state}, "
+            f"{stamp:%Y-%m-%d %H:%M} UTC. Worst value at each corner over its runs "
+            "(ramps, mismatch samples).")
+
+
+def splice(readme, block):
+    if readme.count(BEGIN) != 1 or readme.count(END) != 1:
+        raise TableError("README must hold the table markers once each")
+    head, rest = readme.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + BEGIN + "\n" + block + "\n" + END + tail
+
+
+def main(argv):
+    config = argv[1] if len(argv) > 1 else "signoff/submon.toml"
+    name = os.path.splitext(os.path.basename(config))[0]
+    values_path = os.path.join("build", "signoff", name, "spec", "values.csv")
+    rows = rows_of([os.path.join(os.path.dirname(config), f"{name}.limits.toml"), config])
+    lines = table(rows, read_values(values_path))
+    block = provenance(values_path, config) + "\n\n" + "\n".join(lines)
+    with open("README.md") as handle:
+        readme = handle.read()
+    with open("README.md", "w") as handle:
+        handle.write(splice(readme, block))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except TableError as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,69 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
+import results_table  # noqa: E402
+
+ROWS = [{"name": "gain", "min": -6, "unit": "dB"},
+        {"name": "loft", "max": -40, "unit": "dBV"},
+        {"name": "ratio", "min": 0.95, "max": 1.05},
+        {"name": "spare", "min": 60, "stretch": True}]
+
+
+def write_values(path, lines):
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+
+
+# WORST PICK
+
+@pytest.mark.parametrize("values", [[-1.0, -7.0], [-7.0, -1.0]])
+def test_worst_of_a_minimum_row_in_both_orders(values):
+    assert results_table.worst(ROWS[0], values) == -7.0
+
+
+@pytest.mark.parametrize("values", [[-80.0, -45.0], [-45.0, -80.0]])
+def test_worst_of_a_maximum_row_in_both_orders(values):
+    assert results_table.worst(ROWS[1], values) == -45.0
+
+
+@pytest.mark.parametrize("values", [[0.97, 1.04], [1.04, 0.97]])
+def test_worst_of_a_band_in_both_orders(values):
+    assert results_table.worst(ROWS[2], values) == 1.04
+
+
+# TABLE
+
+def test_table_from_known_values(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, ["gain,tt,0.45,dB,schematic", "gain,ss_cold,-7.5,dB,schematic",
+                        "loft,tt sample 1,-62,dBV,schematic", "loft,tt sample 2,-90,dBV,schematic",
+                        "ratio,ff_hot tramp=1m,1.0,,schematic"])
+    lines = results_table.table(ROWS, results_table.read_values(str(path)))
+    assert lines[2] == "| gain | ≥ -6 | dB | 0.45 | -7.5 |  | schematic | missed |"
+    assert lines[3] == "| loft | ≤ -40 | dBV | -62 |  |  | schematic | met |"
+    assert lines[4] == "| ratio | ≥ 0.95 and ≤ 1.05 |  |  |  | 1 | schematic | met |"
+    assert lines[5] == "| spare | ≥ 60 |  |  |  |  | none | not run (stretch) |"
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(tmp_path / "values.csv"))
+
+
+def test_garbled_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, ["gain,tt,oops,dB,schematic"])
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(path))
+    path.write_text("row,value\ngain,1\n")
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(str(path))
+
+
+def test_splice_needs_markers():
+    text = f"intro\n{results_table.BEGIN}\nold\n{results_table.END}\nrest\n"
+    assert results_table.splice(text, "new") == f"intro\n{results_table.BEGIN}\nnew\n{results_table.END}\nrest\n"
+    with pytest.raises(results_table.TableError):
+        results_table.splice("no markers", "new")

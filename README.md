@@ -1,0 +1,86 @@
+# Substrate coupling monitor
+
+The monitor is hard IP in SKY130 for our optical-link transceiver chips. It
+senses the substrate at a probe point against its own local ground and
+down-converts it to a 5 MHz IF that a tester reads. A PMOS follower pair lifts
+the 0 V substrate node and its local-ground reference into a restacked Gilbert
+cell, whose LO quad is switched down from VDD by a limiting CML buffer. An
+NMOS follower drives the IF off the die, and a beta-multiplier bias with a V/R
+leg feeds every block. The whole detector sits in one deep n-well and runs
+from 1.62 to 1.98 V over -40 to 105 C.
+
+```
+ PROBE --> [infollow: probe pSF] --RFP--+
+                                        +--> [mixer_core] --OUTP--> [out_driver] --300 ohm--> IFOUT
+ GNDL  --> [infollow: ref pSF]   --RFN--+         ^     \--OUTN--> capacitive dummy
+                                                  |
+ LO --> 50 ohm to LOGND --> MIM --> [lo_buffer] --LOP/LON
+
+ [bias: beta multiplier, start-up, V/R leg] --> VBN, VBP, VBR to every block
+```
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | Also ties the DNW and the PMOS n-wells |
+| GNDL | ground | 0 V | Local ground and the reference follower gate |
+| LOGND | ground | 0 V | Return of the LO termination only |
+| PROBE | input | 0 V DC | Substrate probe tap, high impedance |
+| LO | input | 0 dBm from 50 ohm | Terminated in 50 ohm on die, AC coupled |
+| IFOUT | output | 0.5 to 0.95 V DC | Single-ended IF into 10 pF in parallel with 100 kohm |
+
+## Results
+
+Every figure below comes from the schematic netlists (leaf cells netlisted
+from xschem, top level in SPICE) simulated in ngspice by `signoff`. No block
+is drawn yet, so no figure is extracted. The model rows wait for the error
+and noise model.
+
+<!-- results table: written by doc/results_table.py -->
+From `signoff run signoff/submon.toml` on commit f8cc23c, 2026-12-22 21:13 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt | ≥ -6 | dB | 0.4476 |  |  | schematic | met |
+| conv_gain | ≥ -6 | dB | 0.4476 | -0.224 | -0.5106 | schematic | met |
+| ip1db | ≥ -22 | dBV | -15.16 | -18.62 | -16.5 | schematic | met |
+| gain_1ghz | ≥ -4 and ≤ 4 | dB | -1.011 | -1.223 | -0.8751 | schematic | met |
+| lo_feedthrough | ≤ -40 | dBV | -82.92 | -89.24 | -76.48 | schematic | met |
+| lo_feedthrough_mismatch | ≤ -40 | dBV | -61.95 |  |  | schematic | met |
+| lo_feedthrough_stretch | ≤ -50 | dBV | -82.92 | -89.24 | -76.48 | schematic | met (stretch) |
+| linear_range | ≥ 60 | dB |  |  |  | none | not run |
+| linear_range_stretch | ≥ 70 | dB |  |  |  | none | not run (stretch) |
+| model_agreement | ≤ 1 | dB |  |  |  | none | not run |
+| supply_current | ≤ 4 | mA | 2.853 |  |  | schematic | met |
+| bias_startup | ≥ 0.95 and ≤ 1.05 |  | 1 | 1 | 1 | schematic | met |
+| bias_reference_running | ≥ 10 and ≤ 40 | uA | 19.08 | 11.38 | 34.59 | schematic | met |
+| vbr_loop_stability | ≥ 45 | deg | 67.94 | 75.63 | 57.98 | schematic | met |
+<!-- end of results table -->
+
+Rows not met or not built stand in `signoff/pending`, which the test command
+prints.
+
+## Running it
+
+`signoff` is a required tool: it is the project's sign-off, and only a run
+whose last line is SIGNOFF PASS is signed off. ngspice, xschem and the sky130A
+PDK under `$PDK_ROOT` are needed as well.
+
+```
+make sim     # netlists from xschem, then the chain bench at tt
+make test    # own tests, then signoff run on every configuration, then the open items
+```
+
+After a full `signoff run`, `python3 doc/results_table.py` writes the table
+above from `build/signoff/submon/spec/values.csv`. Block decks under
+`bench/blocks` run one at a time with `make block DECK=bias_op CORNER=ss_cold`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | Leaf schematics and symbols, one block a file, and the xschemrc |
+| spice/ | The top level `submon.spice` |
+| bench/ | One ngspice deck per signoff bench, the bench fixture, the tone and loop-gain measurements, and block decks |
+| signoff/ | The locked limits, the configuration and `pending` |
+| tests/ | Own tests, with tests/faults/ for planted faults |
+| doc/ | Design review table, failure notes, changes to the plan |

@@ -1,0 +1,54 @@
+# Changes to the plan
+
+The first cut follows the plan of the monitor (Substrate coupling monitor
+architecture) block for block. Sizing it in ngspice moved the points below.
+Figures are from the schematic at the corner named, from the runs in
+brackets.
+
+## Bias lines as units
+
+Every block mirrors the bias lines with repeated unit devices of the sizes below.
+
+| Line | Unit diode | Current at tt | Reason |
+|---|---|---|---|
+| VBN | nfet_01v8 W=10 L=2 nf=2 | Iref, 19 uA | Vov near 0.12 V, so the mixer tail and the driver sink sit near a Vdsat of 0.1 V |
+| VBP | pfet_01v8_lvt W=4 L=2 | Iref, 19 uA | Vsg 1.07 V at tt and 1.17 V at ss_cold; a pfet_01v8 unit needs 1.56 to 1.62 V and does not fit at 1.62 V |
+| VBR | nfet_01v8 W=2 L=1 | 41 uA | the LO buffer tails and its input bias |
+
+The constant-gm current moves 0.60 times at ss_cold and 1.81 times at ff_hot
+against tt (bias_op), wider than the plan's 0.7 and 1.5, because the
+temperature coefficient of res_high_po adds to the mobility.
+
+## Bias
+
+- The beta multiplier has an nfet_01v8 pair of W=2 and W=8 (L=2), a res_high_po
+  of 9 kohm and a pfet_01v8_lvt mirror. Its diode node (NCORE) stays inside
+  the cell, and a mirror leg feeds the wide VBN unit.
+- VBP is made by an NMOS sink pulling Iref out of the lvt VBP unit.
+- The start-up device (nfet_01v8_lvt, W=0.42 L=1) injects from VDD into NCORE
+  while VBP sits near VDD and is cut off once VBP falls.
+- The V/R leg uses a feedback amplifier. An OTA (lvt NMOS pair, PMOS mirror
+  load, tail at Iref/4) drives a PMOS pass device so that the voltage across
+  a 37 kohm res_high_po equals the gate voltage of an NMOS diode run at
+  Iref/4, and a second PMOS mirrors twice that current into the VBR unit. A
+  1.8 pF Miller capacitor compensates it. A follower version of this leg did
+  not fit in 1.62 V. The loop gets a stability bench (vbr_loop, double
+  injection at the OTA feedback input) and a row of its own (phase margin
+  45 degrees or more).
+- I times R of VBR against res_high_po holds within -1% and +6% over the three
+  corners (bias_op).
+
+## Signal path
+
+- The follower pole is near 2 GHz, not above 5 GHz. At a 1.05 V shift and
+  0.24 mA the follower gives gm plus gmb of about 1.1 mS against about 75 fF
+  on RFP. The 1 GHz gain loss is budgeted as about 1 dB in the followers.
+- The RF pair is nfet_01v8_lvt W=8 L=0.25, on a 0.4 mA tail of 20 VBN units.
+  The bleed is 50 uA a side (25%), the quad W=8 L=0.15 nf=4, the loads 3 kohm
+  of res_high_po (0.43 V drop at tt), and the IF capacitors 2.6 pF of MIM.
+- The LO buffer draws 1.46 mA (first stage 0.48 mA, second 0.96 mA), and
+  the termination is res_generic_po.
+- The driver is an nfet_01v8_lvt follower on a 0.4 mA sink of 20 VBN units,
+  with 300 ohm of res_high_po to IFOUT and an nfet_01v8_lvt dummy on OUTN.
+
+The supply current at tt is 2.85 mA against a plan of 3.05 mA (chain).

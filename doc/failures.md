@@ -1,0 +1,69 @@
+# Design failures
+
+Each failure met while building the first cut, with its cause and fix. All
+were found on the schematic in ngspice.
+
+## Bias
+
+- **Bias line units too narrow.** The first units were an nfet_01v8 of W=2 L=2
+  and a pfet_01v8 of W=4 L=2. The NMOS unit runs at a Vov of 0.35 to 0.4 V, so
+  the mixer tail mirrored from it had no room under the RF pair. The PMOS
+  unit needs a Vsg of 1.56 V at tt and 1.62 V at ss_cold, so VBP sat at about
+  1 mV at 1.62 V. Fix: a wide VBN unit (W=10 L=2 nf=2) fed by a mirror of the
+  core, and an lvt VBP unit.
+- **Core pair in triode.** With a pfet_01v8 mirror the drain of the ratioed NMOS
+  sat at 0.25 V. Fix: an lvt mirror in the core, with VBP made apart by an
+  NMOS sink.
+- **VBP sink current short.** The sink lost 5 to 9% of Iref at L=2 with 0.14 V
+  across it. Fix: L=4.
+- **V/R follower loop out of room.** A V/R leg with an NMOS follower put its
+  inner node at 1.62 V at tt. Fix: an OTA with a PMOS pass device and a Miller
+  capacitor, which then needed its own stability bench.
+- **V/R reference drift.** Referencing the V/R leg to VBN gave I times R of -7%
+  and +17% over corners. Fix: a separate NMOS diode at Iref/4, where Vt drift
+  and Vov drift cancel (0% and +6%).
+- **Start-up parked.** An injector gated by PG acted as a follower against the
+  mirror and parked the core at 0.5 V for 15 us at ss_cold, whatever its
+  width. Fix: gate the injector from VBP, which follows VDD while the core is
+  off.
+- **Start-up stuck in the block deck.** The loads were fed from a supply that
+  was already up while the bias ramped, which held VBP low. Fix: the loads
+  ramp with the bias, as they do on the chip.
+
+## Signal path
+
+- **Mixer compressed early.** With an RF pair of W=16 L=0.25 the cell fell
+  1 dB at 0.13 V differential, a probe P1dB near -19 dBV at tt, because the
+  overdrive was small. Fix: W=8, which moves P1dB to -15 dBV at tt for 2 dB
+  less gain.
+- **Bleed devices netlisted inside out.** The PMOS symbols carry the source
+  on top, and the bleed devices were first labelled with the drain there.
+  Fix: relabelled, and every netlist is read after a change.
+- **MIM dummy on OUTN off at ss_cold.** A MIM dummy follows the capacitor
+  corner while the driver input does not (29.6 against 24.3 fF). Fix: an
+  nfet_01v8_lvt dummy with drain and source at VDD, cut to 6 fingers.
+- **Follower pole near 2 GHz.** At a 1.05 V shift the overdrive is about
+  0.44 V, so gm plus gmb is 1.1 mS against 75 fF. No size within 0.5 mA
+  reaches 5 GHz. The cost is about 1 dB at 1 GHz, budgeted against the 4 dB
+  limit.
+- **Slow LO edges at 1 GHz.** The first LO buffer (input pair W=8, 0.4 mA on
+  1.27 kohm) rose in 171 ps at tt. Fix: a W=40 input pair and a smaller second
+  stage on 0.96 mA and 470 ohm.
+
+## Benches
+
+- **Start-up ramp ignored.** A default `.param tramp` in the start-up deck came
+  after the value set for the row, so every run used 1 ms. Fix: the deck has
+  no default and takes tramp from the row only.
+- **Compression bench out of convergence.** Stepping the probe to -5 dBV drove
+  the follower source above VDD, and ngspice stopped with a time step too
+  small. Fix: the sweep stops near -12 dBV at the probe, well past P1dB.
+- **Compression reference biased.** The first window after settling had no
+  amplitude step while later windows had one, so the small-signal gain was
+  0.1 dB high. Fix: the probe steps every window from t = 0, and the
+  measured windows all follow a step.
+- **Loop broken inside the Miller loop.** Breaking the V/R loop at the pass
+  device gates left the path through the Miller capacitor closed, and the
+  measured loop showed a phase rise. Fix: break at the OTA feedback input.
+- **Unit suffixes in ngspice control.** `set tag = 1g` became 1000000000 and
+  140m became 0.14 in figure names. Fix: plain MHz numbers in the names.
