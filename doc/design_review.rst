@@ -99,3 +99,89 @@ simulation; the runs that made them are named in the last column.
        own current is a row (bias_reference_running, 10 to 40 uA).
      - startup (rows bias_startup and bias_reference_running) and the
        planted start-up fault
+
+What the first-cut runs showed
+------------------------------
+
+The runs below are one full ``signoff run signoff/submon.toml`` on the
+schematic netlists (2026-12-22). The corner runs are in, so no finding waits
+for corners. R5 waits for the crossing runs outside CI, R6 for the model's
+noise run and R11 for the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 14 14 14 28
+
+   * - Id
+     - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Note
+   * - R1
+     - p1db ip1db_dbv
+     - -15.2 dBV
+     - -18.6 dBV
+     - -16.5 dBV
+     - limit -22 dBV; RF pair W=8 L=0.25 on a 0.4 mA tail, 25% bleed
+   * - R2
+     - chain gain_db
+     - 0.45 dB
+     - -0.22 dB
+     - -0.51 dB
+     - limit -6 dB; the gain holds at ss_cold, so the RF pair keeps its room
+   * - R3
+     - p1db ip1db_dbv
+     - -15.2 dBV
+     - -18.6 dBV
+     - -16.5 dBV
+     - load drop 0.43 V at tt
+   * - R4
+     - p1db and chain at ff_hot
+     -
+     -
+     - -16.5 dBV, -0.51 dB
+     - VBN unit W=10 L=2 puts the tail near a Vdsat of 0.1 V
+   * - R7
+     - loft loft_dbv
+     - -82.9 dBV
+     - -89.2 dBV
+     - -76.5 dBV
+     - with 0.5 ohm and 0.5 nH in each of GNDL and LOGND; worst of 10 mismatch samples at tt -62.0 dBV
+   * - R8
+     - chain gain_db, out_driver_ac
+     - IFOUT 0.72 V
+     - IFOUT 0.51 V
+     - IFOUT 0.94 V
+     - block deck out_driver_ac; swing room above the sink's Vdsat 0.23 V at ss_cold
+   * - R9
+     - flat gain_delta_db
+     - -1.01 dB
+     - -1.22 dB
+     - -0.88 dB
+     - limit 4 dB; the follower pole near 2 GHz costs about 1 dB of it
+   * - R10
+     - startup run time
+     - under 1 s a run
+     - under 1 s a run
+     - under 1 s a run
+     - nine runs in all
+   * - R12
+     - chain idd_ma
+     - 2.85 mA
+     -
+     -
+     - limit 4 mA at tt; 4.17 mA at ff_hot
+   * - R13
+     - startup iref_ratio, ref_iref_ua
+     - 1.000, 19.1 uA
+     - 1.000, 11.4 uA
+     - 1.000, 34.6 uA
+     - all three ramps; see below
+
+R13 was also run against its failing case, outside CI on a scratch copy.
+With the planted start-up fault applied and the reference copy started from
+the zero-current state (``.ic`` with ``uic``) at ss_cold, the reference copy
+settled at about 1e-7 uA and bias_reference_running missed on all three
+ramps. Without the fault and at tt or ff_hot, the whole IP started on the
+ramp even without its injector, so the planted fault is caught at ss_cold.
