@@ -123,7 +123,7 @@ noise run and R11 for the drawn core.
      - -15.2 dBV
      - -18.6 dBV
      - -16.5 dBV
-     - limit -22 dBV; RF pair W=8 L=0.25 on a 0.4 mA tail, 25% bleed
+     - limit -22 dBV; RF pair W=8 L=0.25 (Vov 0.18 V at tt) on a 0.36 mA tail, 25% bleed
    * - R2
      - chain gain_db
      - 0.45 dB
@@ -141,7 +141,7 @@ noise run and R11 for the drawn core.
      -
      -
      - -16.5 dBV, -0.51 dB
-     - VBN unit W=10 L=2 puts the tail near a Vdsat of 0.1 V
+     - tail Vds 0.23 V against a Vdsat of 0.16 V at tt, from the wide VBN unit
    * - R7
      - loft loft_dbv
      - -82.9 dBV

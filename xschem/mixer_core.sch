@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=VBNF}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l23 sig_type=std_logic lab=GNDL}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l24 sig_type=std_logic lab=GNDL}
-T {20 VBN units, 0.4 mA, long for 1/f noise, Vdsat near 0.1} 490 -10 0 0 0.2 0.2 {}
+T {20 VBN units, 0.36 mA at tt, long for 1/f noise} 490 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 150 0 0 {name=M1 L=0.25 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 420 120 0 1 {name=l25 sig_type=std_logic lab=XP}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l26 sig_type=std_logic lab=RFP}
 C {devices/lab_pin.sym} 420 180 0 1 {name=l27 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 150 0 1 {name=l28 sig_type=std_logic lab=GNDL}
-T {Vov near 0.28 V sets P1dB} 490 140 0 0 0.2 0.2 {}
+T {Vov 0.18 V at tt sets P1dB} 490 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=M2 L=0.25 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -126,7 +126,7 @@ C {sky130_fd_pr/res_high_po.sym} 1900 0 0 0 {name=Rlp W=1.41 L=12 model=res_high
 C {devices/lab_pin.sym} 1900 -30 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1900 30 0 1 {name=l58 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l59 sig_type=std_logic lab=GNDL}
-T {3 k, drop near 0.45 V at tt} 1990 -10 0 0 0.2 0.2 {}
+T {3 k, drop 0.43 V at tt} 1990 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 150 0 0 {name=Rln W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1900 120 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1900 180 0 1 {name=l61 sig_type=std_logic lab=OUTN}

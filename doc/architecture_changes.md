@@ -43,7 +43,8 @@ temperature coefficient of res_high_po adds to the mobility.
 - The follower pole is near 2 GHz, not above 5 GHz. At a 1.05 V shift and
   0.24 mA the follower gives gm plus gmb of about 1.1 mS against about 75 fF
   on RFP. The 1 GHz gain loss is budgeted as about 1 dB in the followers.
-- The RF pair is nfet_01v8_lvt W=8 L=0.25, on a 0.4 mA tail of 20 VBN units.
+- The RF pair is nfet_01v8_lvt W=8 L=0.25 at a Vov of 0.18 V, on a tail of 20
+  VBN units that carries 0.36 mA at tt.
   The bleed is 50 uA a side (25%), the quad W=8 L=0.15 nf=4, the loads 3 kohm
   of res_high_po (0.43 V drop at tt), and the IF capacitors 2.6 pF of MIM.
 - The LO buffer draws 1.46 mA (first stage 0.48 mA, second 0.96 mA), and
