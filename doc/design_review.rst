@@ -185,3 +185,62 @@ the zero-current state (``.ic`` with ``uic``) at ss_cold, the reference copy
 settled at about 1e-7 uA and bias_reference_running missed on all three
 ramps. Without the fault and at tt or ff_hot, the whole IP started on the
 ramp even without its injector, so the planted fault is caught at ss_cold.
+
+Review of the changes to the plan
+---------------------------------
+
+The changes found while sizing the first cut (bias line units, the OTA in
+the V/R leg, the follower pole near 2 GHz) went to a reviewer who got only
+the specification, the plan and the change note, with read access to the
+netlists. The reviewer ran schematic decks at 18 points of process, supply,
+temperature and passives. Start-up on every ramp, the V/R loop (phase margin
+58.8 degrees or more, gain margin 7.6 dB or more, no wrong state from either
+rail) and the 1 GHz row (-0.67 to -1.46 dB) held at every point. The faults
+it showed are below. None makes a binding row fail on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none yet
+     - Covered by
+   * - F1
+     - The follower current sources leave saturation when hot at 1.62 V. At
+       ss transistors with low-R passives, 105 C, 1.62 V, Vsd is 0.48 V
+       against a Vdsat of 0.70 V, the follower gain falls to 0.64 and the
+       conversion gain to -4.3 dB, 1.7 dB from the limit.
+     - medium
+     - Lower the Vov of the VBP mirrors. A 4 times wider unit restores the
+       follower gain but adds drain capacitance on RFP, so the 1 GHz row must
+       be rerun with it; not applied in the first cut.
+     - crossing runs with the corners work (listed as open)
+   * - F2
+     - The VBN mirrors run at a Vov of 0.18 V at tt and 0.31 V at ff_hot, not
+       the 0.12 V planned. The tail room rule (Vdsat plus 0.05 V) misses by
+       0.05 V at ff_hot and by 0.09 V at ff, 1.62 V, 105 C, and the driver
+       sink nears its Vdsat at ss with low-R passives, 105 C, 1.62 V.
+       Compression stays under 1 dB at -22 dBV there.
+     - medium
+     - A wider VBN unit, tail and sink, possibly with more follower shift;
+       not applied in the first cut.
+     - p1db at ff_hot (met, -16.5 dBV) and the crossing runs (listed as open)
+   * - F3
+     - The core mirror runs in triode when hot at 1.62 V, so Iref rises 22 to
+       32% from 1.62 V to 1.98 V there (7% at tt).
+     - medium
+     - Wider core pair with a smaller source resistor (5 to 6% in the
+       reviewer's trial), and Iref against supply in bias_op; not applied in
+       the first cut.
+     - crossing runs (listed as open)
+   * - F4
+     - The supply current and Iref did not reproduce the change note (3.10 mA
+       and 21.4 uA against 2.84 mA and 19 uA at tt).
+     - low
+     - Not a design fault. The reviewer's decks ran without the kit's
+       ``set ngbehavior=hsa``, which the PDK's spinit, signoff and the block
+       runner set. The same operating-point deck gives 3.10 mA without it and
+       2.84 mA with it. The README now says so.
+     - chain (supply_current, 2.85 mA)

@@ -63,7 +63,9 @@ prints.
 
 `signoff` is a required tool: it is the project's sign-off, and only a run
 whose last line is SIGNOFF PASS is signed off. ngspice, xschem and the sky130A
-PDK under `$PDK_ROOT` are needed as well.
+PDK under `$PDK_ROOT` are needed as well. Every ngspice run needs the kit's
+`set ngbehavior=hsa`, which signoff and the block runner set; without it the
+operating point moves by about 9%.
 
 ```
 make sim     # netlists from xschem, then the chain bench at tt
