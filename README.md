@@ -36,7 +36,7 @@ is drawn yet, so no figure is extracted. The model rows wait for the error
 and noise model.
 
 <!-- results table: written by doc/results_table.py -->
-From `signoff run signoff/submon.toml` on commit f8cc23c, 2026-12-22 21:13 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
+From `signoff run signoff/submon.toml` on commit 3f421dc, 2026-12-22 21:41 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
