@@ -3,7 +3,7 @@
 The first cut follows the plan of the monitor (Substrate coupling monitor
 architecture) block for block. Sizing it in ngspice moved the points below.
 Figures are from the schematic at the corner named, from the runs in
-brackets.
+brackets: the block decks under bench/blocks and the signoff benches.
 
 ## Bias lines as units
 
@@ -11,8 +11,8 @@ Every block mirrors the bias lines with repeated unit devices of the sizes below
 
 | Line | Unit diode | Current at tt | Reason |
 |---|---|---|---|
-| VBN | nfet_01v8 W=10 L=2 nf=2 | Iref, 19 uA | Vov near 0.12 V, so the mixer tail and the driver sink sit near a Vdsat of 0.1 V |
-| VBP | pfet_01v8_lvt W=4 L=2 | Iref, 19 uA | Vsg 1.07 V at tt and 1.17 V at ss_cold; a pfet_01v8 unit needs 1.56 to 1.62 V and does not fit at 1.62 V |
+| VBN | nfet_01v8 W=10 L=2 nf=2 | Iref, 19 uA | the mixer tail keeps room under the RF pair, with Vds 0.23 V against a Vdsat of 0.16 V at tt (operating point of the chain deck); a W=2 unit ran at a Vov near 0.4 V |
+| VBP | pfet_01v8_lvt W=4 L=2 | Iref, 19 uA | Vsg 1.06 V at tt and ss_cold and 1.15 V at ff_hot (bias_op); a pfet_01v8 unit needed 1.56 V at tt and 1.62 V at ss_cold in the first block decks, so it did not fit at 1.62 V |
 | VBR | nfet_01v8 W=2 L=1 | 41 uA | the LO buffer tails and its input bias |
 
 The constant-gm current moves 0.60 times at ss_cold and 1.81 times at ff_hot
