@@ -19,7 +19,7 @@ C {sky130_fd_pr/res_high_po.sym} -100 0 0 0 {name=Rfn W=0.35 L=200 model=res_hig
 C {devices/lab_pin.sym} -100 -30 0 1 {name=l11 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} -100 30 0 1 {name=l12 sig_type=std_logic lab=VBNF}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l13 sig_type=std_logic lab=GNDL}
-T {200k with Cfn, 0.8 MHz corner keeps VBN noise off the IF} -10 -10 0 0 0.2 0.2 {}
+T {200k with Cfn, 0.16 MHz corner keeps VBN noise off the IF} -10 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 150 0 0 {name=Cfn model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 120 0 1 {name=l14 sig_type=std_logic lab=VBNF}
 C {devices/lab_pin.sym} -100 180 0 1 {name=l15 sig_type=std_logic lab=GNDL}

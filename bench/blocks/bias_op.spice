@@ -3,17 +3,18 @@
 .include ../../build/xschem/bias.spice
 
 * LOADS OF THE BIAS LINES
-* Ten VBN and ten VBP units sit behind the 200 kohm, 5 pF line filters.
+* As at the top level: mixer tail and bleeds behind the 200 kohm, 5 pF line
+* filters, driver sink and follower sources direct, 37 VBR units in the LO buffer.
 .subckt bias_loads VDDL GNDL VBN VBP VBR
-XLN1 VDDL VBN GNDL GNDL sky130_fd_pr__nfet_01v8 L=2 W=100 nf=50 ad=14.5 as=15.08 pd=114.5 ps=119.1 nrd=0.0029 nrs=0.0029
-XRFN VBN VBNF GNDL sky130_fd_pr__res_high_po W=1.41 L=870
+XLN1 VDDL VBN GNDL GNDL sky130_fd_pr__nfet_01v8 L=2 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 nrd=0.00145 nrs=0.00145
+XRFN VBN VBNF GNDL sky130_fd_pr__res_high_po W=0.35 L=200
 XCFN VBNF GNDL sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
-XLN2 VDDL VBNF GNDL GNDL sky130_fd_pr__nfet_01v8 L=2 W=20 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0.0145 nrs=0.0145
-XLP1 GNDL VBP VDDL VDDL sky130_fd_pr__pfet_01v8 L=2 W=120 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.3 nrd=0.002417 nrs=0.002417
-XRFP VBP VBPF GNDL sky130_fd_pr__res_high_po W=1.41 L=870
+XLN2 VDDL VBNF GNDL GNDL sky130_fd_pr__nfet_01v8 L=2 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 nrd=0.00145 nrs=0.00145
+XLP1 GNDL VBP VDDL VDDL sky130_fd_pr__pfet_01v8_lvt L=2 W=96 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 nrd=0.00302 nrs=0.00302
+XRFP VBP VBPF GNDL sky130_fd_pr__res_high_po W=0.35 L=200
 XCFP VDDL VBPF sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
-XLP2 GNDL VBPF VDDL VDDL sky130_fd_pr__pfet_01v8 L=2 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0.00725 nrs=0.00725
-XLR VDDL VBR GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=78 nf=39 ad=11.6 as=11.6 pd=91.6 ps=91.6 nrd=0.003718 nrs=0.003718
+XLP2 GNDL VBPF VDDL VDDL sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
+XLR VDDL VBR GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=74 nf=37 ad=11.02 as=11.02 pd=87.02 ps=87.02 nrd=0.00392 nrs=0.00392
 CWN VBN GNDL 100f
 CWP VBP GNDL 100f
 CWR VBR GNDL 100f
