@@ -3,6 +3,7 @@ PDK ?= sky130A
 PYTHON ?= python3
 CELLS := bias infollow mixer_core lo_buffer out_driver
 CORNERS := tt ss_cold ff_hot
+CROSSINGS := ss_hot_lv_rlow ff_hot_lv ss_cold_rlow ff_hot_rhigh
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -19,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
 
 # CORNER HEADERS FOR BLOCK DECKS
-corners: $(CORNERS:%=build/corners/%.spice)
+corners: $(CORNERS:%=build/corners/%.spice) $(CROSSINGS:%=build/corners/%.spice)
 
 build/corners/tt.spice: FET = tt
 build/corners/tt.spice: RC = res_typical__cap_typical
@@ -33,6 +34,23 @@ build/corners/ff_hot.spice: FET = ff
 build/corners/ff_hot.spice: RC = res_low__cap_low
 build/corners/ff_hot.spice: PAR = res_low cap_low
 build/corners/ff_hot.spice: COND = 105 1.98
+
+build/corners/ss_hot_lv_rlow.spice: FET = ss
+build/corners/ss_hot_lv_rlow.spice: RC = res_low__cap_low
+build/corners/ss_hot_lv_rlow.spice: PAR = res_low cap_low
+build/corners/ss_hot_lv_rlow.spice: COND = 105 1.62
+build/corners/ff_hot_lv.spice: FET = ff
+build/corners/ff_hot_lv.spice: RC = res_low__cap_low
+build/corners/ff_hot_lv.spice: PAR = res_low cap_low
+build/corners/ff_hot_lv.spice: COND = 105 1.62
+build/corners/ss_cold_rlow.spice: FET = ss
+build/corners/ss_cold_rlow.spice: RC = res_low__cap_low
+build/corners/ss_cold_rlow.spice: PAR = res_low cap_low
+build/corners/ss_cold_rlow.spice: COND = -40 1.62
+build/corners/ff_hot_rhigh.spice: FET = ff
+build/corners/ff_hot_rhigh.spice: RC = res_high__cap_high
+build/corners/ff_hot_rhigh.spice: PAR = res_high cap_high
+build/corners/ff_hot_rhigh.spice: COND = 105 1.98
 
 build/corners/%.spice: Makefile
 	@mkdir -p build/corners

@@ -1,0 +1,78 @@
+* whole-IP operating point at the LO crossing: headroom of every stacked device
+.include corner.spice
+.include ../../build/xschem/bias.spice
+.include ../../build/xschem/infollow.spice
+.include ../../build/xschem/mixer_core.spice
+.include ../../build/xschem/lo_buffer.spice
+.include ../../build/xschem/out_driver.spice
+.include ../../spice/submon.spice
+
+* FIXTURE
+* LO and probe idle behind 50 ohm, so LOP and LON sit at the crossing level,
+* where the RF drain has the least room.
+vdd vdd 0 {vdd}
+rgndl gndl 0 0.5
+rlognd lognd 0 0.5
+rlo lo lognd 50
+rprobe probe 0 50
+cload ifout 0 10p
+rload ifout 0 100k
+xdut vdd gndl lognd probe lo ifout submon
+
+* SOURCE RESISTOR VALUE
+vrcopy 0 rcopy -0.2
+xrcopy rcopy 0 0 sky130_fd_pr__res_high_po W=1.41 L=38
+
+.nodeset v(xdut.xbias.ncore)=0.95 v(xdut.xbias.pg)={vdd-0.9}
+
+.control
+op
+let iref_ua = (v(xdut.xbias.vs) - v(gndl)) * i(vrcopy) / 0.2 * 1e6
+let idd_ma = -1000 * i(vdd)
+
+* follower current source
+let src_vsd_v = v(vdd) - v(xdut.rfp)
+let src_vdsat_v = @m.xdut.xin.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let follower_shift_v = v(xdut.rfp) - v(gndl)
+
+* mixer tail, RF pair, quad
+let tail_vds_v = v(xdut.xmix.tail) - v(gndl)
+let tail_vdsat_v = @m.xdut.xmix.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let rf_vds_v = v(xdut.xmix.xp) - v(xdut.xmix.tail)
+let rf_vdsat_v = @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let quad_vds_v = v(xdut.outp) - v(xdut.xmix.xp)
+let quad_vdsat_v = @m.xdut.xmix.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let load_drop_v = v(vdd) - v(xdut.outp)
+
+* output driver sink
+let sink_vds_v = v(xdut.xout.source) - v(gndl)
+let sink_vdsat_v = @m.xdut.xout.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let ifout_v = v(ifout)
+
+* bias core
+let core_vds_v = v(xdut.xbias.pg) - v(xdut.xbias.vs)
+let core_vdsat_v = @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let mirror_vsd_v = v(vdd) - v(xdut.xbias.ncore)
+let mirror_vdsat_v = @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+echo "iref_ua = $&iref_ua"
+echo "idd_ma = $&idd_ma"
+echo "follower_shift_v = $&follower_shift_v"
+echo "src_vsd_v = $&src_vsd_v"
+echo "src_vdsat_v = $&src_vdsat_v"
+echo "tail_vds_v = $&tail_vds_v"
+echo "tail_vdsat_v = $&tail_vdsat_v"
+echo "rf_vds_v = $&rf_vds_v"
+echo "rf_vdsat_v = $&rf_vdsat_v"
+echo "quad_vds_v = $&quad_vds_v"
+echo "quad_vdsat_v = $&quad_vdsat_v"
+echo "load_drop_v = $&load_drop_v"
+echo "sink_vds_v = $&sink_vds_v"
+echo "sink_vdsat_v = $&sink_vdsat_v"
+echo "ifout_v = $&ifout_v"
+echo "core_vds_v = $&core_vds_v"
+echo "core_vdsat_v = $&core_vdsat_v"
+echo "mirror_vsd_v = $&mirror_vsd_v"
+echo "mirror_vdsat_v = $&mirror_vdsat_v"
+.endc
+.end
