@@ -19,6 +19,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/xschem/$*.log; exit 1; }
 
+# LAYOUT
+# Each script runs in build/layout and writes CELL.gds there, from the kit's
+# devices placed by Magic's own generators.
+DRAWN := infollow mixer_core
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -30 $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -30 build/layout/$*.log; exit 1; }
+
 # CORNER HEADERS FOR BLOCK DECKS
 corners: $(CORNERS:%=build/corners/%.spice) $(CROSSINGS:%=build/corners/%.spice)
 
@@ -83,7 +96,7 @@ block: build/corners/$(CORNER).spice
 sim: netlists
 	signoff sim signoff/submon.toml chain --corner tt
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \

@@ -10,7 +10,7 @@ C {devices/opin.sym} -300 -320 0 0 {name=p3 lab=VBN}
 C {devices/opin.sym} -300 -280 0 0 {name=p4 lab=VBP}
 C {devices/opin.sym} -300 -240 0 0 {name=p5 lab=VBR}
 T {CONSTANT-GM CORE} 0 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M3 L=2 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M3 L=2 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -18,8 +18,8 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=PG}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=NCORE}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {lvt mirror leaves M2 drain room at 1.62 V} 130 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=M4 L=2 W=8 nf=2 mult=1
+T {wide lvt mirror, Vdsat near 0.2 V, stays saturated hot at 1.62 V} 130 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=M4 L=2 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -55,12 +55,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l20 lab=VDD}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l21 lab=VBP}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l21 lab=VBPD}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l22 lab=NCORE}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l23 lab=GNDL}
-T {start-up, cut off once VBP falls} 130 390 0 0 0.2 0.2 {}
+T {start-up, cut off once VBPD falls} 130 390 0 0 0.2 0.2 {}
 T {VBP LINE} 600 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=M6 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=M6 L=2 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -82,22 +82,22 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M8 L=4 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l32 lab=VBP}
+C {devices/lab_pin.sym} 620 -130 0 1 {name=l32 lab=VBPD}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l33 lab=GW}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l34 lab=GNDL}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l35 lab=GNDL}
-T {sinks Iref with VBP down to 0.14 V} 730 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 50 0 0 {name=M9 L=2 W=4 nf=1 mult=1
+T {sinks Iref from the VBP unit} 730 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 50 0 0 {name=M9 L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 20 0 1 {name=l36 lab=VDD}
-C {devices/lab_pin.sym} 580 50 0 0 {name=l37 lab=VBP}
-C {devices/lab_pin.sym} 620 80 0 1 {name=l38 lab=VBP}
+C {devices/lab_pin.sym} 580 50 0 0 {name=l37 lab=VBPD}
+C {devices/lab_pin.sym} 620 80 0 1 {name=l38 lab=VBPD}
 C {devices/lab_pin.sym} 620 50 0 1 {name=l39 lab=VDD}
-T {VBP unit diode, lvt for room at 1.62 V} 730 40 0 0 0.2 0.2 {}
+T {VBP unit diode, W/L 8 for Vdsat near 0.26 V} 730 40 0 0 0.2 0.2 {}
 T {V/R LEG} 1200 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=M10 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=M10 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -220,24 +220,43 @@ C {devices/capa.sym} 2760 -250 0 0 {name=Cw8 value=10f m=1}
 C {devices/lab_pin.sym} 2760 -280 0 1 {name=l99 lab=VRES}
 C {devices/lab_pin.sym} 2760 -220 0 1 {name=l100 lab=GNDL}
 T {VBN LINE} 0 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=M20 L=2 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=M20 L=2 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l202 lab=PG}
-C {devices/lab_pin.sym} 20 730 0 1 {name=l203 lab=VBN}
+C {devices/lab_pin.sym} 20 730 0 1 {name=l203 lab=VBND}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l204 lab=VDD}
 T {copy of M3, Iref into the VBN unit} 130 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=M21 L=2 W=10 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=M21 L=1 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 820 0 1 {name=l205 lab=VBN}
-C {devices/lab_pin.sym} -20 850 0 0 {name=l206 lab=VBN}
+C {devices/lab_pin.sym} 20 820 0 1 {name=l205 lab=VBND}
+C {devices/lab_pin.sym} -20 850 0 0 {name=l206 lab=VBND}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l207 lab=GNDL}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l208 lab=GNDL}
-T {VBN unit diode, wide so mirrors sit near Vdsat 0.1 V} 130 840 0 0 0.2 0.2 {}
+T {VBN unit diode, W/L 20 for Vdsat near 0.09 V} 130 840 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2760 -100 0 0 {name=Cw9 value=5f m=1}
 C {devices/lab_pin.sym} 2760 -130 0 1 {name=l209 lab=NCORE}
 C {devices/lab_pin.sym} 2760 -70 0 1 {name=l210 lab=GNDL}
+T {BIAS LINE FILTERS} 600 620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 600 750 0 0 {name=RFN W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 720 0 1 {name=l211 lab=VBND}
+C {devices/lab_pin.sym} 600 780 0 1 {name=l212 lab=VBN}
+C {devices/lab_pin.sym} 580 750 0 0 {name=l213 lab=GNDL}
+T {200 k with CFN, 0.16 MHz, quiets VBN at every mirror} 730 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=CFN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 870 0 1 {name=l214 lab=VBN}
+C {devices/lab_pin.sym} 600 930 0 1 {name=l215 lab=GNDL}
+T {5 pF} 730 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 750 0 0 {name=RFP W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 720 0 1 {name=l216 lab=VBPD}
+C {devices/lab_pin.sym} 1200 780 0 1 {name=l217 lab=VBP}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=l218 lab=GNDL}
+T {200 k with CFP, quiets VBP at the follower sources and bleeds} 1330 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CFP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 870 0 1 {name=l219 lab=VDD}
+C {devices/lab_pin.sym} 1200 930 0 1 {name=l220 lab=VBP}
+T {5 pF to VDD, the PMOS source reference} 1330 890 0 0 0.2 0.2 {}

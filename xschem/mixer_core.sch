@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} -100 420 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -100 480 0 1 {name=l20 sig_type=std_logic lab=VBPF}
 T {5 pF to VDD, the bleed gate reference} -10 440 0 0 0.2 0.2 {}
 T {TAIL AND RF PAIR} 400 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mt L=2 W=200 nf=40 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=Mt L=1 W=400 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l21 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=VBNF}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l23 sig_type=std_logic lab=GNDL}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l24 sig_type=std_logic lab=GNDL}
-T {20 VBN units, 0.36 mA at tt, long for 1/f noise} 490 -10 0 0 0.2 0.2 {}
+T {20 VBN units, 0.36 mA at tt, Vdsat under 0.15 V at ff_hot} 490 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 150 0 0 {name=M1 L=0.25 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 420 330 0 1 {name=l31 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l32 sig_type=std_logic lab=GNDL}
 T {matched to M1, common centroid} 490 290 0 0 0.2 0.2 {}
 T {BLEED 25 PERCENT} 900 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=Mb1 L=2 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=Mb1 L=1 W=20 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l34 sig_type=std_logic lab=VBPF}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {2.5 VBP units, 50 uA} 990 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 150 0 0 {name=Mb2 L=2 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 150 0 0 {name=Mb2 L=1 W=20 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

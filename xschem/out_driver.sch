@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l2 lab=OUTP}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l3 lab=SOURCE}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l4 lab=GNDL}
-C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M2 L=2 W=200 nf=40 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M2 L=1 W=400 nf=80 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
