@@ -3,17 +3,18 @@
 .include ../../build/xschem/bias.spice
 
 * LOADS OF THE BIAS LINES
-* As at the top level: mixer tail and bleeds behind the 200 kohm, 5 pF line
-* filters, driver sink and follower sources direct, 37 VBR units in the LO buffer.
+* As at the top level: mixer tail and bleeds behind the core's own 200 kohm,
+* 5 pF filters, driver sink and follower sources on the lines, 37 VBR units in
+* the LO buffer.
 .subckt bias_loads VDDL GNDL VBN VBP VBR
-XLN1 VDDL VBN GNDL GNDL sky130_fd_pr__nfet_01v8 L=2 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 nrd=0.00145 nrs=0.00145
+XLN1 VDDL VBN GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=400 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 nrd=0.000725 nrs=0.000725
 XRFN VBN VBNF GNDL sky130_fd_pr__res_high_po W=0.35 L=200
 XCFN VBNF GNDL sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
-XLN2 VDDL VBNF GNDL GNDL sky130_fd_pr__nfet_01v8 L=2 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 nrd=0.00145 nrs=0.00145
-XLP1 GNDL VBP VDDL VDDL sky130_fd_pr__pfet_01v8_lvt L=2 W=96 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 nrd=0.00302 nrs=0.00302
+XLN2 VDDL VBNF GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=400 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 nrd=0.000725 nrs=0.000725
+XLP1 GNDL VBP VDDL VDDL sky130_fd_pr__pfet_01v8_lvt L=1 W=192 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5 nrd=0.00151 nrs=0.00151
 XRFP VBP VBPF GNDL sky130_fd_pr__res_high_po W=0.35 L=200
 XCFP VDDL VBPF sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
-XLP2 GNDL VBPF VDDL VDDL sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145
+XLP2 GNDL VBPF VDDL VDDL sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0.00725 nrs=0.00725
 XLR VDDL VBR GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=74 nf=37 ad=11.02 as=11.02 pd=87.02 ps=87.02 nrd=0.00392 nrs=0.00392
 CWN VBN GNDL 100f
 CWP VBP GNDL 100f
@@ -66,5 +67,28 @@ print vbp
 print vbr
 print ir_vbr_v
 print istart_ua
+
+* IREF AGAINST SUPPLY
+alter vdd dc = 1.62
+alter vddl dc = 1.62
+op
+let iref_ua_1v62 = v(xbias.vs) * i(vrcopy) / 0.2 * 1e6
+echo "iref_ua_1v62 = $&iref_ua_1v62"
+set iref_1v62 = $&iref_ua_1v62
+alter vdd dc = 1.8
+alter vddl dc = 1.8
+op
+let iref_ua_1v80 = v(xbias.vs) * i(vrcopy) / 0.2 * 1e6
+echo "iref_ua_1v80 = $&iref_ua_1v80"
+set iref_1v80 = $&iref_ua_1v80
+alter vdd dc = 1.98
+alter vddl dc = 1.98
+op
+let iref_ua_1v98 = v(xbias.vs) * i(vrcopy) / 0.2 * 1e6
+echo "iref_ua_1v98 = $&iref_ua_1v98"
+set iref_1v98 = $&iref_ua_1v98
+* each op opens a new plot, so the three currents are carried as variables
+let iref_supply_pct = 100 * ($iref_1v98 - $iref_1v62) / $iref_1v80
+echo "iref_supply_pct = $&iref_supply_pct"
 .endc
 .end
