@@ -7,7 +7,7 @@ CROSSINGS := ss_hot_lv_rlow ff_hot_lv ss_cold_rlow ff_hot_rhigh
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists corners block sim test crossings layout clean
+.PHONY: all netlists corners block sim test mismatch crossings crossing_chain layout clean
 
 all: netlists corners
 
@@ -69,15 +69,26 @@ clean:
 	rm -rf build
 
 # BLOCK DECKS
-# make block DECK=bias_op CORNER=tt runs bench/blocks/bias_op.spice in build/blocks/bias_op/tt
+# make block DECK=bias_op CORNER=tt runs bench/blocks/bias_op.spice in build/blocks/bias_op/tt.
+# NGVARS=name sets an ngspice variable that a deck may test (noise_held: bias_bypass).
 DECK ?= bias_op
 CORNER ?= tt
+NGVARS ?=
+RUN_DIR = build/blocks/$(DECK)/$(CORNER)
+
+# scripts run after a deck, in its folder, and the figures that it must print
+BLOCK_POST_noise_held = $(PYTHON) $(CURDIR)/bench/noise.py noise_a noise_b
+BLOCK_FIGURES_noise_held = onoise_uv_a onoise_uv_b onoise_uv density_nv mixer_load_uv poly_uv
+
 block: build/corners/$(CORNER).spice
-	@mkdir -p build/blocks/$(DECK)/$(CORNER)
-	@ln -sf $(CURDIR)/build/corners/$(CORNER).spice build/blocks/$(DECK)/$(CORNER)/corner.spice
-	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/blocks/$(DECK)/$(CORNER)/.spiceinit
-	cd build/blocks/$(DECK)/$(CORNER) && ngspice -b $(CURDIR)/bench/blocks/$(DECK).spice > run.log 2>&1 || { tail -20 run.log; exit 1; }
-	@grep -E '^[a-z_0-9]+ += +[^ ]+$$' build/blocks/$(DECK)/$(CORNER)/run.log || { echo "$(DECK) printed no figures"; exit 1; }
+	@mkdir -p $(RUN_DIR)
+	@ln -sf $(CURDIR)/build/corners/$(CORNER).spice $(RUN_DIR)/corner.spice
+	@printf 'set num_threads=1\nset ngbehavior=hsa\n$(foreach v,$(NGVARS),set $(v)\n)' > $(RUN_DIR)/.spiceinit
+	cd $(RUN_DIR) && ngspice -b $(CURDIR)/bench/blocks/$(DECK).spice > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	$(if $(BLOCK_POST_$(DECK)),cd $(RUN_DIR) && $(BLOCK_POST_$(DECK)) >> run.log 2>&1 || { tail -5 run.log; exit 1; })
+	@for figure in $(BLOCK_FIGURES_$(DECK)); do \
+	  grep -Eq "^$$figure += +[-+0-9.eE]+$$" $(RUN_DIR)/run.log || { echo "$(DECK) printed no $$figure"; exit 1; }; done
+	@grep -E '^[a-z_0-9]+ += +[^ ]+$$' $(RUN_DIR)/run.log || { echo "$(DECK) printed no figures"; exit 1; }
 
 # MAIN JOB AND TESTS
 sim: netlists
@@ -88,3 +99,48 @@ test: netlists
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# MISMATCH RECORD
+# The LO feedthrough bench with fixed-seed mismatch samples at tt, outside CI.
+# MISMATCH_SAMPLES=4 MISMATCH_DOC=build/mismatch.md tries the target quickly.
+MISMATCH_SAMPLES ?= 100
+MISMATCH_DOC ?= doc/mismatch.md
+SIM_JOBS ?= 2
+MISMATCH_COMMAND = signoff sim signoff/submon.toml loft --corner tt --samples $(MISMATCH_SAMPLES) -j $(SIM_JOBS) --out build/mismatch
+mismatch: netlists
+	@status=0; $(MISMATCH_COMMAND) > build/mismatch.log 2>&1 || status=1; \
+	tail -4 build/mismatch.log; \
+	$(PYTHON) doc/mismatch_record.py --run build/mismatch --log build/mismatch.log \
+	  --samples $(MISMATCH_SAMPLES) --command "$(MISMATCH_COMMAND)" --out $(MISMATCH_DOC) || status=1; \
+	echo "wrote $(MISMATCH_DOC)"; exit $$status
+
+# CROSSINGS
+# Each block's shortest bench once at each crossing, outside CI. The chain
+# bench runs in a wrapper of its own, because signoff sim moves only temp and
+# vdd of a locked corner.
+CROSSING_DECKS := bias_op infollow_ac lo_buffer_tran out_driver_ac headroom_op
+CROSSINGS_DOC ?= doc/crossings.md
+CASE ?= ss_hot_lv_rlow
+CHAIN_POST = $(shell $(PYTHON) -c 'import tomllib; print(next(b["post"] for b in tomllib.load(open("signoff/submon.toml", "rb"))["bench"] if b["name"] == "chain"))')
+
+crossings: netlists corners
+	@status=0; for case in $(CROSSINGS); do \
+	  rm -f $(CROSSING_DECKS:%=build/blocks/%/$$case/run.log) build/crossings/$$case/figures.log; \
+	  for deck in $(CROSSING_DECKS); do \
+	    $(MAKE) -s block DECK=$$deck CORNER=$$case > /dev/null || { echo "$$deck did not run at $$case"; status=1; }; \
+	  done; \
+	  $(MAKE) -s crossing_chain CASE=$$case > /dev/null || { echo "chain did not run at $$case"; status=1; }; \
+	done; \
+	$(PYTHON) doc/crossings_record.py --command "make crossings" --out $(CROSSINGS_DOC) $(CROSSINGS) || status=1; \
+	echo "wrote $(CROSSINGS_DOC)"; exit $$status
+
+crossing_chain: netlists build/corners/$(CASE).spice
+	@mkdir -p build/crossings/$(CASE)
+	@{ echo "* chain at $(CASE)"; \
+	  echo ".include $(CURDIR)/build/corners/$(CASE).spice"; \
+	  for cell in $(CELLS); do echo ".include $(CURDIR)/build/xschem/$$cell.spice"; done; \
+	  sed -e 1d -e 's#^\.include #.include $(CURDIR)/#' bench/chain.spice; } > build/crossings/$(CASE)/chain.spice
+	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/crossings/$(CASE)/.spiceinit
+	cd build/crossings/$(CASE) && ngspice -b chain.spice > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	SIGNOFF_DIR=build/crossings/$(CASE) $(CHAIN_POST) > build/crossings/$(CASE)/figures.log
+	@cat build/crossings/$(CASE)/figures.log

@@ -154,12 +154,27 @@ def loft(folder, settle, count=1, f_lo=140e6):
     return {"loft_dbv": dbv(level)}
 
 
-BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft}
+def offset(folder, settle, periods=14, f_lo=140e6):
+    """DC of IFOUT and of OUTP - OUTN, averaged over whole LO periods."""
+    wave = read_wrdata(os.path.join(folder, "offset.dat"))
+    missing = {"v(ifout)", "v(xdut.outp)", "v(xdut.outn)"} - set(wave)
+    if missing:
+        raise MeasureError(f"offset.dat has no {', '.join(sorted(missing))}")
+    if periods < 1:
+        raise MeasureError("the window needs at least one LO period")
+    time = wave["time"]
+    start, stop = settle, settle + periods / f_lo
+    ifout = mean(time, wave["v(ifout)"], start, stop)
+    difference = mean(time, wave["v(xdut.outp)"] - wave["v(xdut.outn)"], start, stop)
+    return {"ifout_dc_mv": ifout * 1e3, "mix_diff_mv": difference * 1e3}
+
+
+BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft, "offset": offset}
 
 
 def main(argv):
     if len(argv) < 3:
-        raise MeasureError("usage: measure.py BENCH SETTLE_S [WINDOWS]")
+        raise MeasureError("usage: measure.py BENCH SETTLE_S [WINDOWS or LO PERIODS]")
     bench = BENCHES.get(argv[1])
     if bench is None:
         raise MeasureError(f"unknown bench {argv[1]}")

@@ -80,6 +80,40 @@ def test_loft_level(tmp_path):
     assert measure.loft(str(tmp_path), 400e-9, 1)["loft_dbv"] == pytest.approx(-40.0, abs=0.05)
 
 
+def offset_wave(path, diff):
+    time = uneven_time(300e-9, 20e-12)
+    ripple = 0.2 * np.sin(2 * math.pi * 140e6 * time + 0.3)
+    write_wave(path / "offset.dat", time, {
+        "v(ifout)": 0.6 + ripple,
+        "v(xdut.outp)": 1.4 + diff / 2 + ripple,
+        "v(xdut.outn)": 1.4 - diff / 2 - ripple})
+
+
+def test_offset_averages_whole_lo_periods(tmp_path):
+    offset_wave(tmp_path, 0.003)
+    figures = measure.offset(str(tmp_path), 200e-9, 14)
+    assert figures["ifout_dc_mv"] == pytest.approx(600.0, abs=0.05)
+    assert figures["mix_diff_mv"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_offset_sign_follows_outp_less_outn(tmp_path):
+    offset_wave(tmp_path, -0.003)
+    assert measure.offset(str(tmp_path), 200e-9, 14)["mix_diff_mv"] == pytest.approx(-3.0, abs=0.05)
+
+
+def test_offset_window_outside_run_fails(tmp_path):
+    offset_wave(tmp_path, 0.003)
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path), 250e-9, 14)
+
+
+def test_offset_needs_the_mixer_outputs(tmp_path):
+    time = uneven_time(300e-9, 20e-12)
+    write_wave(tmp_path / "offset.dat", time, {"v(ifout)": 0.6 + 0 * time})
+    with pytest.raises(measure.MeasureError):
+        measure.offset(str(tmp_path), 200e-9, 14)
+
+
 def test_compression_interpolates():
     levels = [-40, -39, -38, -37, -36, -35]
     gains = [2.0, 2.0, 2.0, 1.8, 1.4, 0.6]

@@ -44,6 +44,16 @@ let quad_vds_v = v(xdut.outp) - v(xdut.xmix.xp)
 let quad_vdsat_v = @m.xdut.xmix.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let load_drop_v = v(vdd) - v(xdut.outp)
 
+* bleed source
+let bleed_vsd_v = v(vdd) - v(xdut.xmix.xp)
+let bleed_vdsat_v = @m.xdut.xmix.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+* LO buffer tails
+let lo_tail1_vds_v = v(xdut.xlo.tail1) - v(gndl)
+let lo_tail1_vdsat_v = @m.xdut.xlo.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let lo_tail2_vds_v = v(xdut.xlo.tail2) - v(gndl)
+let lo_tail2_vdsat_v = @m.xdut.xlo.xmt2.msky130_fd_pr__nfet_01v8[vdsat]
+
 * output driver sink
 let sink_vds_v = v(xdut.xout.source) - v(gndl)
 let sink_vdsat_v = @m.xdut.xout.xm2.msky130_fd_pr__nfet_01v8[vdsat]
@@ -54,6 +64,14 @@ let core_vds_v = v(xdut.xbias.pg) - v(xdut.xbias.vs)
 let core_vdsat_v = @m.xdut.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let mirror_vsd_v = v(vdd) - v(xdut.xbias.ncore)
 let mirror_vdsat_v = @m.xdut.xbias.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+* bias line legs
+let vbn_leg_vsd_v = v(vdd) - v(xdut.vbn)
+let vbn_leg_vdsat_v = @m.xdut.xbias.xm20.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let vbp_sink_vds_v = v(xdut.vbp) - v(gndl)
+let vbp_sink_vdsat_v = @m.xdut.xbias.xm8.msky130_fd_pr__nfet_01v8[vdsat]
+let vbr_leg_vsd_v = v(vdd) - v(xdut.vbr)
+let vbr_leg_vdsat_v = @m.xdut.xbias.xm18.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 echo "iref_ua = $&iref_ua"
 echo "idd_ma = $&idd_ma"
@@ -67,6 +85,12 @@ echo "rf_vdsat_v = $&rf_vdsat_v"
 echo "quad_vds_v = $&quad_vds_v"
 echo "quad_vdsat_v = $&quad_vdsat_v"
 echo "load_drop_v = $&load_drop_v"
+echo "bleed_vsd_v = $&bleed_vsd_v"
+echo "bleed_vdsat_v = $&bleed_vdsat_v"
+echo "lo_tail1_vds_v = $&lo_tail1_vds_v"
+echo "lo_tail1_vdsat_v = $&lo_tail1_vdsat_v"
+echo "lo_tail2_vds_v = $&lo_tail2_vds_v"
+echo "lo_tail2_vdsat_v = $&lo_tail2_vdsat_v"
 echo "sink_vds_v = $&sink_vds_v"
 echo "sink_vdsat_v = $&sink_vdsat_v"
 echo "ifout_v = $&ifout_v"
@@ -74,5 +98,11 @@ echo "core_vds_v = $&core_vds_v"
 echo "core_vdsat_v = $&core_vdsat_v"
 echo "mirror_vsd_v = $&mirror_vsd_v"
 echo "mirror_vdsat_v = $&mirror_vdsat_v"
+echo "vbn_leg_vsd_v = $&vbn_leg_vsd_v"
+echo "vbn_leg_vdsat_v = $&vbn_leg_vdsat_v"
+echo "vbp_sink_vds_v = $&vbp_sink_vds_v"
+echo "vbp_sink_vdsat_v = $&vbp_sink_vdsat_v"
+echo "vbr_leg_vsd_v = $&vbr_leg_vsd_v"
+echo "vbr_leg_vdsat_v = $&vbr_leg_vdsat_v"
 .endc
 .end

@@ -68,13 +68,18 @@ PDK under `$PDK_ROOT` are needed as well. Every ngspice run needs the kit's
 operating point moves by about 9%.
 
 ```
-make sim     # netlists from xschem, then the chain bench at tt
-make test    # own tests, then signoff run on every configuration, then the open items
+make sim        # netlists from xschem, then the chain bench at tt
+make test       # own tests, then signoff run on every configuration, then the open items
+make mismatch   # loft on 100 fixed-seed mismatch samples at tt, recorded in doc/mismatch.md
+make crossings  # each block's shortest bench and the chain at the four crossings, recorded in doc/crossings.md
+make crossing_chain CASE=ff_hot_lv  # the chain bench alone at one corner header, outside signoff
 ```
 
 After a full `signoff run`, `python3 doc/results_table.py` writes the table
 above from `build/signoff/submon/spec/values.csv`. Block decks under
 `bench/blocks` run one at a time with `make block DECK=bias_op CORNER=ss_cold`.
+The held-state noise estimate is the block deck noise_held, and
+`NGVARS=bias_bypass` reruns it with VBN and VBP bypassed.
 
 ## Layout of the repository
 
