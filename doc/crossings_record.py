@@ -19,32 +19,37 @@ class RecordError(RuntimeError):
 
 
 # RULES
-# Each rule judges one figure of one bench from that bench's figures.
+# Each rule gives the band (low, high) that one figure of one bench must lie
+# in, from that bench's figures; None leaves a side open.
 
-def at_least(figure, bound):
-    return lambda figures: figures[figure] >= bound
-
-
-def within(figure, low, high):
-    return lambda figures: low <= figures[figure] <= high
+def at_least(bound):
+    return lambda figures: (bound, None)
 
 
-def above(figure, other, margin=0.0):
-    return lambda figures: figures[figure] > figures[other] + margin
+def at_most(bound):
+    return lambda figures: (None, bound)
+
+
+def within(low, high):
+    return lambda figures: (low, high)
+
+
+def above(other, margin=0.0):
+    return lambda figures: (figures[other] + margin, None)
 
 
 def saturation(deck, vds, vdsat, device):
-    return (deck, vds, f"{device}: above {vdsat}", above(vds, vdsat), True)
+    return (deck, vds, f"{device}: at least {vdsat}", above(vdsat), True)
 
 
 RULES = [
     ("bias_op", "iref_ua", "10 to 40 uA, the band of the bias_reference_running row",
-     within("iref_ua", 10, 40), True),
+     within(10, 40), True),
     saturation("infollow_ac", "vsd_src_v", "vdsat_src_v", "follower current source"),
-    ("out_driver_ac", "swing_ok_v", "sink Vds (IFOUT) above its Vdsat: above 0",
-     lambda f: f["swing_ok_v"] > 0, True),
+    ("out_driver_ac", "swing_ok_v", "sink Vds (IFOUT) less its Vdsat: at least 0",
+     at_least(0), True),
     ("headroom_op", "tail_vds_v", "mixer tail: at least tail_vdsat_v + 0.05 V",
-     lambda f: f["tail_vds_v"] >= f["tail_vdsat_v"] + 0.05, True),
+     above("tail_vdsat_v", 0.05), True),
     saturation("headroom_op", "src_vsd_v", "src_vdsat_v", "follower current source"),
     saturation("headroom_op", "bleed_vsd_v", "bleed_vdsat_v", "mixer bleed source"),
     saturation("headroom_op", "lo_tail1_vds_v", "lo_tail1_vdsat_v", "LO buffer first tail"),
@@ -55,9 +60,9 @@ RULES = [
     saturation("headroom_op", "vbn_leg_vsd_v", "vbn_leg_vdsat_v", "VBN leg PMOS mirror"),
     saturation("headroom_op", "vbp_sink_vds_v", "vbp_sink_vdsat_v", "VBP sink"),
     saturation("headroom_op", "vbr_leg_vsd_v", "vbr_leg_vdsat_v", "VBR leg PMOS mirror"),
-    ("chain", "gain_db", "at least -6 dB (conv_gain)", at_least("gain_db", -6), True),
+    ("chain", "gain_db", "at least -6 dB (conv_gain)", at_least(-6), True),
     ("chain", "idd_ma", "at most 4 mA (supply_current, which binds at tt only)",
-     lambda f: f["idd_ma"] <= 4, False),
+     at_most(4), False),
 ]
 
 
@@ -108,17 +113,27 @@ def conditions(path):
 # JUDGING
 
 def judge(rule, figures):
-    """Status of one rule on one bench's figures."""
-    deck, figure, text, test, binding = rule
+    """Status of one rule on one bench's figures, and the band that it needs."""
+    deck, figure, text, band, binding = rule
     if figures is None:
-        return NOT_RUN
+        return NOT_RUN, None
     try:
-        ok = test(figures)
+        value = figures[figure]
+        low, high = band(figures)
     except KeyError:
-        return NOT_RUN
-    if ok:
-        return MET
-    return FAILS if binding else NOT_BINDING
+        return NOT_RUN, None
+    if (low is None or value >= low) and (high is None or value <= high):
+        return MET, (low, high)
+    return (FAILS if binding else NOT_BINDING), (low, high)
+
+
+def needed(band):
+    if band is None:
+        return ""
+    low, high = band
+    if low is not None and high is not None:
+        return f"{low:.4g} to {high:.4g}"
+    return f"at least {low:.4g}" if low is not None else f"at most {high:.4g}"
 
 
 def table(cases, runs):
@@ -141,10 +156,10 @@ def table(cases, runs):
                 figures = runs[case][deck]
                 value = None if figures is None else figures.get(name)
                 if rule:
-                    status = judge(rule, figures)
+                    status, band = judge(rule, figures)
                 else:
-                    status = NOT_RUN if value is None else RECORDED
-                cells.append((value, status))
+                    status, band = (NOT_RUN if value is None else RECORDED), None
+                cells.append((value, status, band))
             rows.append((deck, name, rule[2] if rule else "", cells))
     return rows
 
@@ -153,9 +168,9 @@ def failures(cases, rows):
     found = []
     for index, case in enumerate(cases):
         for deck, name, text, cells in rows:
-            value, status = cells[index]
+            value, status, band = cells[index]
             if status in (FAILS, NOT_RUN):
-                found.append((case, deck, name, value, text or "printed", status))
+                found.append((case, deck, name, value, text or "printed", needed(band), status))
     return found
 
 
@@ -206,10 +221,11 @@ def record(cases, corner_conditions, rows, command, revision, date):
     if found:
         lines += [f"Failing: {', '.join(failing_cases)}. Every failure also stays marked "
                   "in the table below.", "",
-                  "| Case | Bench | Figure | Value | Rule | Status |", "|---|---|---|---|---|---|"]
-        for case, deck, name, value, text, status in found:
+                  "| Case | Bench | Figure | Value | Needed | Rule | Status |",
+                  "|---|---|---|---|---|---|---|"]
+        for case, deck, name, value, text, band, status in found:
             shown = "" if value is None else f"{value:.4g}"
-            lines.append(f"| {case} | {deck} | {name} | {shown} | {text} | {status} |")
+            lines.append(f"| {case} | {deck} | {name} | {shown} | {band} | {text} | {status} |")
     else:
         lines.append("Every rule is met at every crossing.")
     lines += ["", "## Figures", "",
@@ -219,7 +235,7 @@ def record(cases, corner_conditions, rows, command, revision, date):
               "|---|---|---|" + "---|" * len(cases)]
     for deck, name, text, cells in rows:
         lines.append(f"| {deck} | {name} | {text} | "
-                     + " | ".join(cell(v, s) for v, s in cells) + " |")
+                     + " | ".join(cell(value, status) for value, status, _ in cells) + " |")
     lines.append("")
     return "\n".join(lines), failing_cases
 
@@ -242,7 +258,7 @@ def main(argv):
     with open(args.out, "w") as handle:
         handle.write(text)
     print(f"failing cases: {', '.join(failing) if failing else 'none'}", file=sys.stderr)
-    not_run = [f for f in failures(args.cases, rows) if f[5] == NOT_RUN]
+    not_run = [f for f in failures(args.cases, rows) if f[-1] == NOT_RUN]
     return 1 if not_run else 0
 
 

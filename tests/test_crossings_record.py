@@ -17,7 +17,7 @@ HEADER = """* corner ff_hot_lv for block decks
 
 
 def status(deck, figure, figures):
-    return crossings.judge(RULES[(deck, figure)], figures)
+    return crossings.judge(RULES[(deck, figure)], figures)[0]
 
 
 def write_runs(root, case, figures):
@@ -36,6 +36,18 @@ def write_runs(root, case, figures):
 @pytest.mark.parametrize("vds,expected", [(0.28, crossings.FAILS), (0.30, crossings.MET)])
 def test_tail_needs_vdsat_plus_50_mv(vds, expected):
     assert status("headroom_op", "tail_vds_v", {"tail_vds_v": vds, "tail_vdsat_v": 0.24}) == expected
+
+
+def test_band_that_a_failure_needed():
+    rule = RULES[("headroom_op", "tail_vds_v")]
+    _, band = crossings.judge(rule, {"tail_vds_v": 0.2, "tail_vdsat_v": 0.24})
+    assert crossings.needed(band) == "at least 0.29"
+
+
+@pytest.mark.parametrize("iref,expected", [(9.0, crossings.FAILS), (25.0, crossings.MET),
+                                           (41.0, crossings.FAILS)])
+def test_reference_current_band(iref, expected):
+    assert status("bias_op", "iref_ua", {"iref_ua": iref}) == expected
 
 
 @pytest.mark.parametrize("vsd,vdsat,expected", [(0.5, 0.6, crossings.FAILS), (0.6, 0.5, crossings.MET)])
@@ -109,5 +121,6 @@ def test_failing_and_missing_cases_stay_in_the_record(tmp_path, monkeypatch):
     text, failing_cases = crossings.record(cases, conditions, rows, "make crossings", "abc", "now")
     assert failing_cases == ["case_bad", "case_missing"]
     assert "-7 **FAILS**" in text
+    assert "| case_bad | chain | gain_db | -7 | at least -6 |" in text
     assert "**NOT RUN**" in text
     assert "4.3 (over, not binding)" in text
