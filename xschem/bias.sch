@@ -185,7 +185,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 350 0 0 {name=C1 model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 1800 320 0 1 {name=l79 lab=DRV}
 C {devices/lab_pin.sym} 1800 380 0 1 {name=l80 lab=VRES}
 T {Miller, phase margin 58 deg or more} 1930 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M19 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M19 L=1 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 1820 470 0 1 {name=l81 lab=VBR}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l82 lab=VBR}
 C {devices/lab_pin.sym} 1820 530 0 1 {name=l83 lab=GNDL}
 C {devices/lab_pin.sym} 1820 500 0 1 {name=l84 lab=GNDL}
-T {VBR unit diode} 1930 490 0 0 0.2 0.2 {}
+T {VBR unit diode, W/L 8 keeps the LO tails saturated hot at 1.62 V} 1930 490 0 0 0.2 0.2 {}
 T {WIRE LOADS} 2400 -520 0 0 0.3 0.3 {}
 C {devices/capa.sym} 2400 -400 0 0 {name=Cw1 value=10f m=1}
 C {devices/lab_pin.sym} 2400 -430 0 1 {name=l85 lab=PG}

@@ -30,7 +30,7 @@ C {sky130_fd_pr/res_high_po.sym} 480 100 0 0 {name=RCM W=0.69 L=12 model=res_hig
 C {devices/lab_pin.sym} 480 70 0 1 {name=l24 lab=VDD}
 C {devices/lab_pin.sym} 480 130 0 1 {name=l25 lab=VCM}
 C {devices/lab_pin.sym} 460 100 0 0 {name=l26 lab=GNDL}
-C {sky130_fd_pr/nfet_01v8.sym} 580 100 0 0 {name=MCM L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 580 100 0 0 {name=MCM L=1 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 1060 100 0 0 {name=l54 lab=VCM}
 C {devices/lab_pin.sym} 1100 130 0 1 {name=l55 lab=TAIL1}
 C {devices/lab_pin.sym} 1100 100 0 1 {name=l56 lab=GNDL}
 T {wide for gm, input is driven from 25 ohm} 900 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 280 0 0 {name=MT1 L=1 W=24 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 280 0 0 {name=MT1 L=1 W=96 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1560 100 0 0 {name=l81 lab=OUT1N}
 C {devices/lab_pin.sym} 1600 130 0 1 {name=l82 lab=TAIL2}
 C {devices/lab_pin.sym} 1600 100 0 1 {name=l83 lab=GNDL}
 T {small to keep the first stage fast} 1400 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 280 0 0 {name=MT2 L=1 W=48 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 280 0 0 {name=MT2 L=1 W=192 nf=96 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -15,7 +15,7 @@ XLP1 GNDL VBP VDDL VDDL sky130_fd_pr__pfet_01v8_lvt L=1 W=192 nf=48 ad=27.84 as=
 XRFP VBP VBPF GNDL sky130_fd_pr__res_high_po W=0.35 L=200
 XCFP VDDL VBPF sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 XLP2 GNDL VBPF VDDL VDDL sky130_fd_pr__pfet_01v8_lvt L=1 W=40 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0.00725 nrs=0.00725
-XLR VDDL VBR GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=74 nf=37 ad=11.02 as=11.02 pd=87.02 ps=87.02 nrd=0.00392 nrs=0.00392
+XLR VDDL VBR GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=296 nf=148 ad=42.92 as=43.21 pd=356.44 ps=358.85 nrd=0.00098 nrs=0.00098
 CWN VBN GNDL 100f
 CWP VBP GNDL 100f
 CWR VBR GNDL 100f
@@ -33,7 +33,7 @@ XLOADS vddl 0 vbn vbp vbr bias_loads
 
 * VBR UNIT INTO THE TEST RESISTOR
 * 11.25 kohm drops 450 mV at 40 uA at tt, like an LO buffer load on a VBR tail.
-XTAIL vtail vbr 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XTAIL vtail vbr 0 0 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625
 XRLOAD vddl vtail 0 sky130_fd_pr__res_high_po W=1.41 L=47.64
 
 * SOURCE RESISTOR VALUE

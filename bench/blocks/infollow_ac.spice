@@ -1,12 +1,13 @@
 * infollow operating point and ac response
 .include corner.spice
+.include ../../build/xschem/bias.spice
 .include ../../build/xschem/infollow.spice
 
 * SUPPLY AND BIAS LINE
+* The real bias sets VBP, so the follower current follows the corner.
 vdd vdd 0 {vdd}
-vdd_bias vdd_bias 0 {vdd}
-iref vbp 0 20u
-xbias vbp vbp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xbias vdd gndl vbn vbp vbr bias
+.nodeset v(xbias.ncore)=0.95 v(xbias.pg)={vdd-0.9}
 
 * PROBE AND LOCAL GROUND
 vprobe probe_source 0 dc 0 ac 1
@@ -22,8 +23,8 @@ xdut vdd gndl probe vbp rfp rfn infollow
 vtailp tailp 0 0.3
 vtailn tailn 0 0.3
 vdrain rf_drain 0 0.8
-xloadp rf_drain rfp tailp gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
-xloadn rf_drain rfn tailn gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+xloadp rf_drain rfp tailp gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
+xloadn rf_drain rfn tailn gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
 cwirep rfp gndl 30f
 cwiren rfn gndl 30f
 

@@ -17,7 +17,7 @@ llognd lognd_pkg 0 0.5n
 * The reference leg has its own supply so that idd counts the buffer alone.
 vbias bias_supply 0 {vdd}
 ibr bias_supply vbr 40u
-xbr vbr vbr gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xbr vbr vbr gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 
 * LO SOURCE
 vlo lo_emf lognd sin(0 {lo_emf} {lo_mhz*1e6})

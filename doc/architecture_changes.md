@@ -8,21 +8,30 @@ brackets: the block decks under bench/blocks and the signoff benches.
 ## Bias lines as units
 
 Every block mirrors the bias lines with repeated unit devices of the sizes below.
+The units were widened during the corners work, so that every copy keeps its
+saturation hot at 1.62 V (review items F1 to F3 and the crossing runs).
 
 | Line | Unit diode | Current at tt | Reason |
 |---|---|---|---|
-| VBN | nfet_01v8 W=10 L=2 nf=2 | Iref, 19 uA | the mixer tail keeps room under the RF pair, with Vds 0.23 V against a Vdsat of 0.16 V at tt (operating point of the chain deck); a W=2 unit ran at a Vov near 0.4 V |
-| VBP | pfet_01v8_lvt W=4 L=2 | Iref, 19 uA | Vsg 1.06 V at tt and ss_cold and 1.15 V at ff_hot (bias_op); a pfet_01v8 unit needed 1.56 V at tt and 1.62 V at ss_cold in the first block decks, so it did not fit at 1.62 V |
-| VBR | nfet_01v8 W=2 L=1 | 41 uA | the LO buffer tails and its input bias |
+| VBN | nfet_01v8 W=20 L=1 nf=4 | Iref, 19.8 uA | Vdsat 0.09 V at tt and 0.14 V at ff_hot, so the mixer tail keeps 0.12 V of room there (headroom_op); the first unit (W=10 L=2) left the tail in triode at ff_hot |
+| VBP | pfet_01v8_lvt W=8 L=1 nf=2 | Iref, 19.8 uA | Vdsat 0.27 V at tt against 0.49 V for the first unit (W=4 L=2), which took the follower sources out of saturation hot at 1.62 V |
+| VBR | nfet_01v8 W=8 L=1 nf=4 | 41 uA | Vdsat 0.18 V at tt; the first unit (W=2 L=1) left the second LO tail in triode at ss, 1.62 V, 105 C with low-R passives |
 
-The constant-gm current moves 0.60 times at ss_cold and 1.81 times at ff_hot
+VBN and VBP leave the bias through filters of 200 kohm res_high_po and 5 pF of
+MIM (0.16 MHz), so every block that mirrors them sees a quiet line. The mixer
+core keeps its own filters in series.
+
+The constant-gm current moves 0.59 times at ss_cold and 1.86 times at ff_hot
 against tt (bias_op), wider than the plan's 0.7 and 1.5, because the
 temperature coefficient of res_high_po adds to the mobility.
 
 ## Bias
 
 - The beta multiplier has an nfet_01v8 pair of W=2 and W=8 (L=2), a res_high_po
-  of 9 kohm and a pfet_01v8_lvt mirror. Its diode node (NCORE) stays inside
+  of 9 kohm and a pfet_01v8_lvt mirror of W=32 L=2, wide enough to stay
+  saturated hot at 1.62 V. Iref then moves 6% from 1.62 to 1.98 V at tt and
+  8% at ff_hot (bias_op), against 22 to 32% hot at 1.62 V with the first
+  mirror of W=8. Its diode node (NCORE) stays inside
   the cell, and a mirror leg feeds the wide VBN unit.
 - VBP is made by an NMOS sink pulling Iref out of the lvt VBP unit.
 - The start-up device (nfet_01v8_lvt, W=0.42 L=1) injects from VDD into NCORE
@@ -44,12 +53,14 @@ temperature coefficient of res_high_po adds to the mobility.
   0.24 mA the follower gives gm plus gmb of about 1.1 mS against about 75 fF
   on RFP. The 1 GHz gain loss is budgeted as about 1 dB in the followers.
 - The RF pair is nfet_01v8_lvt W=8 L=0.25 at a Vov of 0.18 V, on a tail of 20
-  VBN units that carries 0.36 mA at tt.
-  The bleed is 50 uA a side (25%), the quad W=8 L=0.15 nf=4, the loads 3 kohm
-  of res_high_po (0.43 V drop at tt), and the IF capacitors 2.6 pF of MIM.
+  VBN units (W=400 L=1) that carries 0.37 mA at tt.
+  The bleed is 2.5 VBP units a side (25%), the quad W=8 L=0.15 nf=4, the
+  loads 3 kohm of res_high_po (0.42 V drop at tt), and the IF capacitors
+  2.6 pF of MIM.
+- The follower current sources are 12 VBP units each (W=96 L=1).
 - The LO buffer draws 1.46 mA (first stage 0.48 mA, second 0.96 mA), and
   the termination is res_generic_po.
-- The driver is an nfet_01v8_lvt follower on a 0.4 mA sink of 20 VBN units,
+- The driver is an nfet_01v8_lvt follower on a 0.4 mA sink of 20 VBN units (W=400 L=1),
   with 300 ohm of res_high_po to IFOUT and an nfet_01v8_lvt dummy on OUTN.
 
 The supply current at tt is 2.85 mA against a plan of 3.05 mA (chain).
