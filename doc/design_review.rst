@@ -213,10 +213,12 @@ it showed are below. None makes a binding row fail on the schematic.
        against a Vdsat of 0.70 V, the follower gain falls to 0.64 and the
        conversion gain to -4.3 dB, 1.7 dB from the limit.
      - medium
-     - Lower the Vov of the VBP mirrors. A 4 times wider unit restores the
-       follower gain but adds drain capacitance on RFP, so the 1 GHz row must
-       be rerun with it; not applied in the first cut.
-     - crossing runs with the corners work (listed as open)
+     - Closed. The VBP unit became pfet_01v8_lvt W=8 L=1 (W/L 8 against 2),
+       and the follower sources 12 such units. At the same case the source
+       now has 0.42 V against a Vdsat of 0.40 V and the follower gives
+       -3.1 dB (infollow_ac). The drain capacitance moved the 1 GHz row from
+       -1.01 to -1.20 dB at tt.
+     - headroom_op and infollow_ac in the crossing runs; flat (gain_1ghz)
    * - F2
      - The VBN mirrors run at a Vov of 0.18 V at tt and 0.31 V at ff_hot, not
        the 0.12 V planned. The tail room rule (Vdsat plus 0.05 V) misses by
@@ -224,17 +226,21 @@ it showed are below. None makes a binding row fail on the schematic.
        sink nears its Vdsat at ss with low-R passives, 105 C, 1.62 V.
        Compression stays under 1 dB at -22 dBV there.
      - medium
-     - A wider VBN unit, tail and sink, possibly with more follower shift;
-       not applied in the first cut.
-     - p1db at ff_hot (met, -16.5 dBV) and the crossing runs (listed as open)
+     - Closed. The VBN unit became nfet_01v8 W=20 L=1 (W/L 20 against 5),
+       and the tail and sink 20 such units. The tail now has 0.26 V against
+       a Vdsat of 0.14 V at ff_hot and 0.20 V against 0.14 V at ff, 1.62 V,
+       105 C.
+     - headroom_op at every corner and in the crossing runs; p1db
    * - F3
      - The core mirror runs in triode when hot at 1.62 V, so Iref rises 22 to
        32% from 1.62 V to 1.98 V there (7% at tt).
      - medium
-     - Wider core pair with a smaller source resistor (5 to 6% in the
-       reviewer's trial), and Iref against supply in bias_op; not applied in
-       the first cut.
-     - crossing runs (listed as open)
+     - Closed. The core mirror is four times wider (pfet_01v8_lvt W=32
+       L=2), so it keeps 0.41 V against a Vdsat of 0.30 V at the worst
+       crossing. Iref moves 6% from 1.62 to 1.98 V at tt, 7% at ss_cold and
+       8% at ff_hot.
+     - bias_op (iref_ua_1v62, iref_ua_1v80, iref_ua_1v98) at every corner
+       and in the crossing runs
    * - F4
      - The supply current and Iref did not reproduce the change note (3.10 mA
        and 21.4 uA against 2.84 mA and 19 uA at tt).
@@ -244,3 +250,105 @@ it showed are below. None makes a binding row fail on the schematic.
        runner set. The same operating-point deck gives 3.10 mA without it and
        2.84 mA with it. The README now says so.
      - chain (supply_current, 2.85 mA)
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read device by device and its waveforms were plotted at
+the three corners. It switched cleanly, the quad sources dipped about 0.14 V
+at each LO crossing, and the RF pair stayed saturated. The findings below
+were mended in the corners work. Figures are from the schematic netlists, in
+the block decks and signoff benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The VBP unit (pfet_01v8_lvt W=4 L=2) ran at an overdrive near 0.55 V,
+       and the follower sources copied it, which is the cause of F1.
+     - medium
+     - VBP unit W=8 L=1 and every copy rescaled (follower sources, mixer
+       bleeds). The drain capacitance on RFP costs 0.2 dB at 1 GHz.
+     - headroom_op, infollow_ac, flat (gain_1ghz -1.20, -1.53 and -1.15 dB)
+   * - C2
+     - The mixer tail sat at 0.25 V against a Vdsat of 0.26 V at ff_hot, in
+       triode (F2).
+     - medium
+     - VBN unit W=20 L=1 and every copy rescaled (tail, driver sink). The
+       tail figures are in the table below.
+     - headroom_op at every corner and crossing; p1db
+   * - C3
+     - The core mirror of the bias ran in triode hot at 1.62 V, with Iref
+       moving 22 to 32% over supply there (F3).
+     - medium
+     - Mirror four times wider. Iref against supply is printed by bias_op.
+     - bias_op at every corner and crossing
+   * - C4
+     - All five leaf schematics joined their devices by net labels alone,
+       so the follower pair and the Gilbert cell could not be read as
+       circuits.
+     - low
+     - infollow and mixer_core redrawn with wires, supply up and GNDL down,
+       the size reasons beside the devices. bias, lo_buffer and out_driver
+       follow with the datasheet.
+     - LVS of the drawn cells against these schematics
+   * - C5
+     - Noise on the bias lines reached IFOUT without mixing. The held-state
+       noise in 4.5 to 5.5 MHz was 47, 34 and 81 uV at tt, ss_cold and
+       ff_hot, and 27, 23 and 27 uV with VBN and VBP bypassed.
+     - medium
+     - VBN and VBP leave the bias through 200 kohm and 5 pF filters, so
+       every mirror sees a quiet line. The held-state noise is now 31, 25
+       and 35 uV. The mixer tail is the largest contributor (39 to 45%).
+     - noise_held block deck, kept for the model
+   * - C6
+     - The supply current at ff_hot was 4.17 mA, outside the results table,
+       which printed the tt bound alone.
+     - low
+     - A project row prints the supply current at every corner (4.50 mA at
+       ff_hot after the repairs, which raised Iref hot).
+     - chain (rows supply_current and supply_current_corners)
+
+Headroom at the LO crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The headroom_op block deck holds the LO at its crossing, where the RF drain
+has least room, and prints the stacked devices' drain voltages against their
+Vdsat. Values in volts, from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Mixer tail, Vds / Vdsat
+     - 0.235 / 0.092
+     - 0.238 / 0.061
+     - 0.264 / 0.141
+   * - RF pair, Vds / Vdsat
+     - 0.583 / 0.163
+     - 0.364 / 0.109
+     - 0.740 / 0.250
+   * - Follower source, Vsd / Vdsat
+     - 0.755 / 0.273
+     - 0.570 / 0.169
+     - 0.852 / 0.436
+   * - Driver sink, Vds / Vdsat
+     - 0.615 / 0.092
+     - 0.573 / 0.061
+     - 0.515 / 0.141
+   * - Bias core mirror, Vsd / Vdsat
+     - 0.817 / 0.209
+     - 0.713 / 0.131
+     - 0.810 / 0.334
+
+The crossing runs (Crossing runs, doc/crossings.md) give the same figures at
+the four crossings.
