@@ -1,7 +1,7 @@
 # Design failures
 
-Each failure met while building the first cut, with its cause and fix. All
-were found on the schematic in ngspice.
+Each failure met while building and correcting the monitor, with its cause
+and fix. All were found on the schematic in ngspice unless a layout is named.
 
 ## Bias
 
@@ -67,3 +67,40 @@ were found on the schematic in ngspice.
   measured loop showed a phase rise. Fix: break at the OTA feedback input.
 - **Unit suffixes in ngspice control.** `set tag = 1g` became 1000000000 and
   140m became 0.14 in figure names. Fix: plain MHz numbers in the names.
+
+## Corners and crossings
+
+- **Follower sources out of saturation hot at 1.62 V.** The VBP unit ran at
+  W/L 2 with an overdrive near 0.5 V, and the follower sources copied it. At
+  ss, low-R passives, 105 C and 1.62 V they had 0.48 V against a Vdsat of
+  0.70 V and the conversion gain fell to -4.3 dB. Fix: a VBP unit of W/L 8
+  (W=8 L=1) and every copy rescaled.
+- **Mixer tail in triode at ff_hot.** The VBN unit's overdrive of 0.31 V at
+  ff_hot exceeded the 0.25 V that the follower shift leaves under the RF
+  pair. Fix: a VBN unit of W/L 20 (W=20 L=1); the tail and driver sink follow.
+- **Bias core mirror in triode hot at 1.62 V.** Iref moved 22 to 32% over
+  supply there. Fix: a mirror four times wider (W=32 L=2). Iref then rose by
+  16% at ss, low-R passives, 105 C, 1.62 V, where the triode mirror had
+  pinched it, so the load drop there grew to 0.69 V and the chain gain is
+  -4.9 dB at that crossing, against -6 dB.
+- **LO buffer second tail in triode at the same crossing.** With the bias
+  repaired the VBR unit (W=2 L=1) left the second tail 12 mV into triode.
+  Fix: a VBR unit of W/L 8 (W=8 L=1) and the LO buffer tails rescaled.
+- **Bias-line noise at the output.** Only the mixer core filtered VBN and VBP,
+  so the follower sources and the driver sink passed the bias core's noise to
+  IFOUT without mixing (68% of the output noise power at tt and 89% at
+  ff_hot). Fix: 200 kohm and 5 pF filters on VBN and VBP at the bias outputs.
+
+## Benches
+
+- **Follower block deck behind the design.** infollow_ac fed its VBP unit from
+  a fixed 20 uA and kept the first unit's size, so after the resizing it
+  reported the follower sources in triode at every crossing. Fix: the deck
+  takes VBP from the real bias.
+- **Noise total of ngspice unreadable.** The integrated output noise that
+  .noise prints came out as nan, from the ps2dn junction under the IP. Fix:
+  the held-state noise deck integrates the output spectrum itself
+  (bench/noise.py) and checks that the contributions add up to it.
+- **Parallel signoff runs refused.** Two `signoff sim` runs of one bench at
+  different corners share an output folder, and the second stops. Fix: give
+  each run its own `--out`.
