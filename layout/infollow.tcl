@@ -1,0 +1,240 @@
+# Run from build/layout by make layout; writes infollow.gds there.
+drc off
+units internal
+snap internal
+load infollow
+box values 0 0 0 0
+
+# PROCEDURES
+# Coordinates are in um. Every device is placed by its own origin, which the
+# generator puts at the centre of its diffusion when it has gate contacts on
+# both sides.
+proc pfet {name x y args} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name guard 0 {*}$args
+    select cell $name
+    set def [instance list celldef $name]
+    delete
+    getcell $def child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+proc at {x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via1 {x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    sky130::via1_draw
+}
+
+proc via2 {x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    sky130::via2_draw
+}
+
+proc mcon {x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    sky130::mcon_draw horz
+}
+
+# via1 from a vertical device strip at x onto the track y1..y2
+proc strip_to {x y1 y2} {
+    via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# FLOOR PLAN
+set pitch 1.29              ;# finger pitch of the L=1 sources
+set row1 0.0                ;# source row, A B B A
+set row2 -6.0               ;# source row, B A A B
+set row3 -13.5              ;# follower row
+set rfp_x -0.6              ;# output straps on metal3, either side of the centre line
+set rfn_x 0.6
+
+# CURRENT SOURCES
+# Each source is four pieces of 6 fingers (three VBP units) that share their
+# end strips with the next piece, so every row is one diffusion of 26 fingers
+# with a dummy finger at each end. Outer strips of a piece are VDD, which
+# leaves 12 drain strips on each of RFP and RFN.
+proc source_row {y order} {
+    global pitch
+    set tag [expr {int(-$y)}]
+    set half [expr {12.5 * $pitch}]
+    pfet dummy_l$tag -$half $y w 4 l 1 nf 1
+    pfet dummy_r$tag $half $y w 4 l 1 nf 1
+    for {set i 0} {$i < 4} {incr i} {
+        set net [lindex $order $i]
+        pfet src_${net}_$tag$i [expr {(6 * $i - 9) * $pitch}] $y w 4 l 1 nf 6
+    }
+
+    # tracks: VDD above, then the two drain nets
+    set vdd_lo [expr {$y + 1.0}]
+    set vdd_hi [expr {$y + 1.6}]
+    rect metal2 -18.1 $vdd_lo 18.1 $vdd_hi
+    set track(upper) [list [expr {$y - 0.2}] [expr {$y + 0.2}]]
+    set track(lower) [list [expr {$y - 1.4}] [expr {$y - 1.0}]]
+    set where([lindex $order 0]) upper
+    set where([lindex $order 1]) lower
+    foreach side {upper lower} {
+        rect metal2 -14.4 [lindex $track($side) 0] 14.4 [lindex $track($side) 1]
+    }
+
+    for {set g 0} {$g <= 26} {incr g} {
+        set x [expr {($g - 13) * $pitch}]
+        if {$g % 2 == 1 || $g == 0 || $g == 26} {
+            strip_to $x $vdd_lo $vdd_hi
+        } else {
+            set net [lindex $order [expr {($g - 2) / 6}]]
+            strip_to $x {*}$track($where($net))
+        }
+    }
+
+    # dummy gates tied to their outer strips
+    foreach sign {-1 1} {
+        set strip [expr {$sign * 13 * $pitch}]
+        set pad [expr {$sign * ($half - 0.48)}]
+        rect metal1 [expr {$strip - 0.115}] [expr {$y + 2.0}] [expr {$strip + 0.115}] [expr {$y + 2.435}]
+        rect metal1 [expr {min($strip - 0.115, $pad)}] [expr {$y + 2.205}] [expr {max($strip + 0.115, $pad)}] [expr {$y + 2.435}]
+    }
+
+    # VBP gate bar over the 24 active fingers
+    set bar [expr {11.5 * $pitch + 0.48}]
+    rect metal1 -$bar [expr {$y + 2.205}] $bar [expr {$y + 2.435}]
+    via1 -15.2 [expr {$y + 2.19}] -14.94 [expr {$y + 2.45}]
+
+    # drain tracks onto the output straps
+    global rfp_x rfn_x
+    foreach net {RFP RFN} x [list $rfp_x $rfn_x] {
+        lassign $track($where($net)) lo hi
+        via2 [expr {$x - 0.2}] [expr {$lo + 0.05}] [expr {$x + 0.2}] [expr {$hi - 0.05}]
+    }
+    return [list $vdd_lo $vdd_hi]
+}
+
+set vdd1 [source_row $row1 {RFP RFN RFN RFP}]
+set vdd2 [source_row $row2 {RFN RFP RFP RFN}]
+
+# VBP lines: row 1 runs to the left edge, row 2 joins it on a strap
+rect metal2 -21.4 [expr {$row1 + 2.14}] -14.89 [expr {$row1 + 2.5}]
+rect metal2 -16.9 [expr {$row2 + 2.14}] -14.89 [expr {$row2 + 2.5}]
+rect metal3 -16.9 [expr {$row2 + 2.1}] -16.3 [expr {$row1 + 2.54}]
+foreach y [list $row1 $row2] {
+    via2 -16.75 [expr {$y + 2.18}] -16.45 [expr {$y + 2.46}]
+}
+
+# FOLLOWERS
+# One W=7 finger per island: A is the probe follower M1, B the reference M2,
+# in A B B A between dummies. Sources face outwards on A and inwards on B.
+set y $row3
+pfet dummy_fl -4.0 $y w 7 l 0.5 nf 1
+pfet probe_a1 -2.4 $y w 7 l 0.5 nf 1
+pfet ref_b1 -0.8 $y w 7 l 0.5 nf 1
+pfet ref_b2 0.8 $y w 7 l 0.5 nf 1
+pfet probe_a2 2.4 $y w 7 l 0.5 nf 1
+pfet dummy_fr 4.0 $y w 7 l 0.5 nf 1
+
+# RFN runs as far as RFP so that both carry the same track
+set lane(RFP) [list [expr {$y + 1.8}] [expr {$y + 2.2}]]
+set lane(GNDL) [list [expr {$y - 0.4}] [expr {$y + 0.4}]]
+set lane(RFN) [list [expr {$y - 2.2}] [expr {$y - 1.8}]]
+foreach {net x} {RFP 3.0 RFN 3.0 GNDL 6.3} {
+    lassign $lane($net) lo hi
+    rect metal2 -$x $lo $x $hi
+}
+
+foreach {x net} {
+    -4.395 GNDL -3.605 GNDL
+    -2.795 RFP -2.005 GNDL
+    -1.195 RFN -0.405 GNDL
+    0.405 GNDL 1.195 RFN
+    2.005 GNDL 2.795 RFP
+    3.605 GNDL 4.395 GNDL
+} {
+    strip_to $x {*}$lane($net)
+}
+
+# dummies: both strips and the top gate contact on one plate
+foreach x {-4.0 4.0} {
+    rect metal1 [expr {$x - 0.51}] [expr {$y + 3.5}] [expr {$x + 0.51}] [expr {$y + 3.935}]
+}
+
+# reference gates to GNDL through the inner strips, below the row
+rect metal1 -1.03 [expr {$y - 3.935}] 1.03 [expr {$y - 3.705}]
+foreach x {-0.405 0.405} {
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 3.935}] [expr {$x + 0.115}] [expr {$y - 3.5}]
+}
+
+# probe gates on metal2 above the row, out to the left edge
+foreach x {-2.4 2.4} {
+    via1 [expr {$x - 0.13}] [expr {$y + 3.69}] [expr {$x + 0.13}] [expr {$y + 3.95}]
+}
+rect metal2 -21.4 [expr {$y + 3.64}] 2.53 [expr {$y + 4.0}]
+
+# output straps to the bottom edge, equal in length
+foreach net {RFP RFN} x [list $rfp_x $rfn_x] {
+    rect metal3 [expr {$x - 0.3}] -21.9 [expr {$x + 0.3}] [expr {$row1 + 0.3}]
+    lassign $lane($net) lo hi
+    via2 [expr {$x - 0.2}] [expr {$lo + 0.05}] [expr {$x + 0.2}] [expr {$hi - 0.05}]
+}
+
+# WELLS AND RINGS
+# Inner n-well with its VDD tap ring, a GNDL p-tap ring in the isolated
+# p-well, and the deep n-well with its n-well ring. Nothing taps the
+# substrate outside the deep n-well, which is PROBE.
+at -18.0 -18.5 18.0 3.5
+sky130::nwell_draw
+at -19.4 -19.9 19.4 4.9
+sky130::subconn_guard_draw
+at -21.0 -21.5 21.0 6.5
+sky130::deep_nwell_draw
+
+# VDD RAIL
+# Both n-tap rings tie to a metal1 plate along the top, with a metal2 rail on it.
+mcon -17.7 3.415 17.7 3.585
+mcon -20.7 6.445 20.7 6.615
+rect metal1 -18.3 3.3 18.3 6.8
+via1 -18.0 3.5 18.0 6.6
+rect metal2 -18.3 3.3 18.3 6.8
+foreach x {-17.8 17.8} {
+    rect metal3 [expr {$x - 0.3}] [expr {[lindex $vdd2 0] - 0.05}] [expr {$x + 0.3}] 5.3
+    foreach y [list [lindex $vdd1 0] [lindex $vdd2 0]] {
+        via2 [expr {$x - 0.15}] [expr {$y + 0.1}] [expr {$x + 0.15}] [expr {$y + 0.5}]
+    }
+    via2 [expr {$x - 0.15}] 4.8 [expr {$x + 0.15}] 5.2
+}
+
+# GNDL RAIL
+# The p-tap ring ties to GNDL along the bottom; the follower row joins it on two straps.
+mcon -19.1 -19.985 19.1 -19.815
+rect metal1 -19.0 -20.2 19.0 -19.6
+via1 -18.5 -20.1 18.5 -19.7
+rect metal2 -19.0 -20.3 19.0 -19.5
+foreach x {-6.0 6.0} {
+    rect metal3 [expr {$x - 0.3}] -20.3 [expr {$x + 0.3}] [expr {$row3 + 0.4}]
+    via2 [expr {$x - 0.15}] [expr {$row3 - 0.15}] [expr {$x + 0.15}] [expr {$row3 + 0.15}]
+    via2 [expr {$x - 0.15}] -20.05 [expr {$x + 0.15}] -19.75
+}
+
+# PORTS
+pin VDD 1 metal2 -1.0 5.5 1.0 6.5
+pin GNDL 2 metal2 -12.0 -20.3 -10.0 -19.5
+pin PROBE 3 metal2 -21.4 [expr {$row3 + 3.64}] -20.6 [expr {$row3 + 4.0}]
+pin VBP 4 metal2 -21.4 [expr {$row1 + 2.14}] -20.6 [expr {$row1 + 2.5}]
+pin RFP 5 metal3 [expr {$rfp_x - 0.3}] -21.9 [expr {$rfp_x + 0.3}] -21.1
+pin RFN 6 metal3 [expr {$rfn_x - 0.3}] -21.9 [expr {$rfn_x + 0.3}] -21.1
+
+select top cell
+gds write infollow
+quit -noprompt

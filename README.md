@@ -69,6 +69,7 @@ operating point moves by about 9%.
 
 ```
 make sim     # netlists from xschem, then the chain bench at tt
+make layout  # GDS of the drawn cells from their Magic scripts, into build/layout
 make test    # own tests, then signoff run on every configuration, then the open items
 ```
 
