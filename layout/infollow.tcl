@@ -46,7 +46,17 @@ proc mcon {x1 y1 x2 y2} {
 
 # via1 from a vertical device strip at x onto the track y1..y2
 proc strip_to {x y1 y2} {
-    via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+    set half [expr {max(0.13, ($y2 - $y1) / 2 - 0.05)}]
+    set y [expr {($y1 + $y2) / 2}]
+    via1 [expr {$x - 0.13}] [expr {$y - $half}] [expr {$x + 0.13}] [expr {$y + $half}]
+}
+
+# via2 from the track y1..y2 onto the strap at x
+proc track_to {x y1 y2} {
+    global strap
+    set half [expr {max(0.14, ($y2 - $y1) / 2 - 0.05)}]
+    set y [expr {($y1 + $y2) / 2}]
+    via2 [expr {$x - $strap + 0.05}] [expr {$y - $half}] [expr {$x + $strap - 0.05}] [expr {$y + $half}]
 }
 
 proc pin {name index layer x1 y1 x2 y2} {
@@ -60,8 +70,10 @@ set pitch 1.29              ;# finger pitch of the L=1 sources
 set row1 0.0                ;# source row, A B B A
 set row2 -6.0               ;# source row, B A A B
 set row3 -13.5              ;# follower row
-set rfp_x -0.6              ;# output straps on metal3, either side of the centre line
-set rfn_x 0.6
+set rfp_x -0.645            ;# output straps on metal3, over the two centre gates
+set rfn_x 0.645
+set strap 0.2               ;# half width of the output straps
+set lane 0.15               ;# half width of the RF tracks
 
 # CURRENT SOURCES
 # Each source is four pieces of 6 fingers (three VBP units) that share their
@@ -83,8 +95,9 @@ proc source_row {y order} {
     set vdd_lo [expr {$y + 1.0}]
     set vdd_hi [expr {$y + 1.6}]
     rect metal2 -18.1 $vdd_lo 18.1 $vdd_hi
-    set track(upper) [list [expr {$y - 0.2}] [expr {$y + 0.2}]]
-    set track(lower) [list [expr {$y - 1.4}] [expr {$y - 1.0}]]
+    global lane
+    set track(upper) [list [expr {$y - $lane}] [expr {$y + $lane}]]
+    set track(lower) [list [expr {$y - 1.2 - $lane}] [expr {$y - 1.2 + $lane}]]
     set where([lindex $order 0]) upper
     set where([lindex $order 1]) lower
     foreach side {upper lower} {
@@ -117,8 +130,7 @@ proc source_row {y order} {
     # drain tracks onto the output straps
     global rfp_x rfn_x
     foreach net {RFP RFN} x [list $rfp_x $rfn_x] {
-        lassign $track($where($net)) lo hi
-        via2 [expr {$x - 0.2}] [expr {$lo + 0.05}] [expr {$x + 0.2}] [expr {$hi - 0.05}]
+        track_to $x {*}$track($where($net))
     }
     return [list $vdd_lo $vdd_hi]
 }
@@ -146,11 +158,11 @@ pfet probe_a2 2.4 $y w 7 l 0.5 nf 1
 pfet dummy_fr 4.0 $y w 7 l 0.5 nf 1
 
 # RFN runs as far as RFP so that both carry the same track
-set lane(RFP) [list [expr {$y + 1.8}] [expr {$y + 2.2}]]
-set lane(GNDL) [list [expr {$y - 0.4}] [expr {$y + 0.4}]]
-set lane(RFN) [list [expr {$y - 2.2}] [expr {$y - 1.8}]]
+set row(RFP) [list [expr {$y + 2.0 - $lane}] [expr {$y + 2.0 + $lane}]]
+set row(GNDL) [list [expr {$y - 0.4}] [expr {$y + 0.4}]]
+set row(RFN) [list [expr {$y - 2.0 - $lane}] [expr {$y - 2.0 + $lane}]]
 foreach {net x} {RFP 3.0 RFN 3.0 GNDL 6.3} {
-    lassign $lane($net) lo hi
+    lassign $row($net) lo hi
     rect metal2 -$x $lo $x $hi
 }
 
@@ -162,7 +174,7 @@ foreach {x net} {
     2.005 GNDL 2.795 RFP
     3.605 GNDL 4.395 GNDL
 } {
-    strip_to $x {*}$lane($net)
+    strip_to $x {*}$row($net)
 }
 
 # dummies: both strips and the top gate contact on one plate
@@ -184,9 +196,8 @@ rect metal2 -21.4 [expr {$y + 3.64}] 2.53 [expr {$y + 4.0}]
 
 # output straps to the bottom edge, equal in length
 foreach net {RFP RFN} x [list $rfp_x $rfn_x] {
-    rect metal3 [expr {$x - 0.3}] -21.9 [expr {$x + 0.3}] [expr {$row1 + 0.3}]
-    lassign $lane($net) lo hi
-    via2 [expr {$x - 0.2}] [expr {$lo + 0.05}] [expr {$x + 0.2}] [expr {$hi - 0.05}]
+    rect metal3 [expr {$x - $strap}] -21.9 [expr {$x + $strap}] [expr {$row1 + 0.3}]
+    track_to $x {*}$row($net)
 }
 
 # WELLS AND RINGS
@@ -232,8 +243,8 @@ pin VDD 1 metal2 -1.0 5.5 1.0 6.5
 pin GNDL 2 metal2 -12.0 -20.3 -10.0 -19.5
 pin PROBE 3 metal2 -21.4 [expr {$row3 + 3.64}] -20.6 [expr {$row3 + 4.0}]
 pin VBP 4 metal2 -21.4 [expr {$row1 + 2.14}] -20.6 [expr {$row1 + 2.5}]
-pin RFP 5 metal3 [expr {$rfp_x - 0.3}] -21.9 [expr {$rfp_x + 0.3}] -21.1
-pin RFN 6 metal3 [expr {$rfn_x - 0.3}] -21.9 [expr {$rfn_x + 0.3}] -21.1
+pin RFP 5 metal3 [expr {$rfp_x - $strap}] -21.9 [expr {$rfp_x + $strap}] -21.1
+pin RFN 6 metal3 [expr {$rfn_x - $strap}] -21.9 [expr {$rfn_x + $strap}] -21.1
 
 select top cell
 gds write infollow
