@@ -31,9 +31,9 @@ from 1.62 to 1.98 V over -40 to 105 C.
 ## Results
 
 Every figure below comes from the schematic netlists (leaf cells netlisted
-from xschem, top level in SPICE) simulated in ngspice by `signoff`. No block
-is drawn yet, so no figure is extracted. The model rows wait for the error
-and noise model.
+from xschem, top level in SPICE) simulated in ngspice by `signoff`. The chain
+benches do not take the drawn follower pair yet (see Layout), so no figure in
+the table is extracted. The model rows wait for the error and noise model.
 
 <!-- results table: written by doc/results_table.py -->
 From `signoff run signoff/submon.toml` on commit 3f421dc, 2026-12-22 21:41 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
@@ -59,6 +59,34 @@ From `signoff run signoff/submon.toml` on commit 3f421dc, 2026-12-22 21:41 UTC. 
 Rows not met or not built stand in `signoff/pending`, which the test command
 prints.
 
+## Layout
+
+The follower pair is drawn in `layout/infollow.tcl` from the kit's own Magic
+generators. The current sources are two rows of four 6-finger pieces, A B B A
+above B A A B, on one shared diffusion per row with a dummy finger at each
+end. The followers are four single-finger islands, probe and reference in
+A B B A between dummies. The cell sits in deep n-well with an n-well ring to
+VDD, and its p-well is tapped to GNDL by a ring. Nothing in the cell taps the
+substrate outside, which is PROBE. RFP and RFN leave on two metal3 straps of
+equal length at the bottom edge.
+
+![infollow layout](doc/infollow_layout.png)
+
+The image is written by `$PYTHON_EXE layout/png.py infollow` from the built
+GDS. The figures below come from `signoff run signoff/infollow.toml` (extracted
+cell) and `signoff sim signoff/infollow.toml infollow_gain --schematic`.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gain at 135 MHz, schematic | -1.52 dB | -1.66 dB | -1.48 dB |
+| Gain at 135 MHz, extracted (limit -2 dB) | -1.53 dB | -1.68 dB | -1.49 dB |
+| Gain at 1 GHz, schematic | -2.52 dB | -2.83 dB | -2.38 dB |
+| Gain at 1 GHz, extracted | -3.22 dB | -3.62 dB | -3.02 dB |
+
+The cell is 42.8 um by 28.8 um (1233 um2). Extraction gives 290 fF of wiring
+capacitance in all, of which about 31 fF sits on each of RFP and RFN. The rest
+is mostly the deep n-well and the VDD, GNDL and VBP wiring.
+
 ## Running it
 
 `signoff` is a required tool: it is the project's sign-off, and only a run
@@ -82,6 +110,7 @@ above from `build/signoff/submon/spec/values.csv`. Block decks under
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf schematics and symbols, one block a file, and the xschemrc |
+| layout/ | Magic scripts of the drawn cells and the PNG script |
 | spice/ | The top level `submon.spice` |
 | bench/ | One ngspice deck per signoff bench, the bench fixture, the tone and loop-gain measurements, and block decks |
 | signoff/ | The locked limits, the configuration and `pending` |

@@ -1,7 +1,8 @@
 # Design failures
 
-Each failure met while building the first cut, with its cause and fix. All
-were found on the schematic in ngspice.
+Each failure met while building the first cut, with its cause and fix. Those
+under Layout were found on the drawn cell; all others were found on the
+schematic in ngspice.
 
 ## Bias
 
@@ -67,3 +68,25 @@ were found on the schematic in ngspice.
   measured loop showed a phase rise. Fix: break at the OTA feedback input.
 - **Unit suffixes in ngspice control.** `set tag = 1g` became 1000000000 and
   140m became 0.14 in figure names. Fix: plain MHz numbers in the names.
+
+## Layout
+
+These were met while drawing the follower pair, on the GDS from
+`layout/infollow.tcl` and in `signoff extract` and `signoff run
+signoff/infollow.toml`.
+
+- **Source pieces six times too wide.** Magic's MOS generator takes `w` as the
+  width of one finger, and the first script gave it the piece's total of 24 um.
+  The device bounding box in the Magic log showed 25 um fingers before any
+  check ran. Fix: `w 4` with `nf 6`, one VBP unit finger.
+- **Metal2 notch at the output straps.** With the RF tracks cut to 0.3 um, the
+  via pads stood out of the track, and a strap via landed 0.01 um from a drain
+  via. Both DRC decks reported met2.2. Fix: the straps sit over the two centre
+  gates, away from every drain strip.
+- **Follower pole lowered by the drawn wiring.** Extraction puts about 31 fF on
+  each of RFP and RFN, mostly drain strips against the VBP gates (7.7 fF) and
+  metal over the VDD well (12 fF). In the block deck at tt the gain at 1 GHz
+  falls from -2.52 dB on the schematic to -3.22 dB extracted, while the gain at
+  135 MHz moves by 0.02 dB. Narrower tracks and straps took 2 fF off. The rest
+  sits in the generator's device strips, so the loss is taken against the
+  gain_1ghz row.
