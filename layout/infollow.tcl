@@ -1,4 +1,3 @@
-# Run from build/layout by make layout; writes infollow.gds there.
 drc off
 units internal
 snap internal
@@ -148,7 +147,8 @@ foreach y [list $row1 $row2] {
 
 # FOLLOWERS
 # One W=7 finger per island: A is the probe follower M1, B the reference M2,
-# in A B B A between dummies. Sources face outwards on A and inwards on B.
+# in A B B A between dummies. Every island has its source on the outer strip
+# and its GNDL drain on the inner one.
 set y $row3
 pfet dummy_fl -4.0 $y w 7 l 0.5 nf 1
 pfet probe_a1 -2.4 $y w 7 l 0.5 nf 1
@@ -157,7 +157,7 @@ pfet ref_b2 0.8 $y w 7 l 0.5 nf 1
 pfet probe_a2 2.4 $y w 7 l 0.5 nf 1
 pfet dummy_fr 4.0 $y w 7 l 0.5 nf 1
 
-# RFN runs as far as RFP so that both carry the same track
+# RFN runs as far as RFP, so both tracks load their nets alike
 set row(RFP) [list [expr {$y + 2.0 - $lane}] [expr {$y + 2.0 + $lane}]]
 set row(GNDL) [list [expr {$y - 0.4}] [expr {$y + 0.4}]]
 set row(RFN) [list [expr {$y - 2.0 - $lane}] [expr {$y - 2.0 + $lane}]]
