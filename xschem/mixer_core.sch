@@ -138,19 +138,3 @@ T {2.6 pF, IF pole near 20 MHz} 1990 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 450 0 0 {name=Cin model=cap_mim_m3_1 W=36 L=36 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 420 0 1 {name=l65 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 1900 480 0 1 {name=l66 sig_type=std_logic lab=GNDL}
-T {WIRE LOAD ESTIMATES} 2400 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 0 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2400 -30 0 1 {name=l67 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 2400 30 0 1 {name=l68 sig_type=std_logic lab=GNDL}
-C {devices/capa.sym} 2400 150 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2400 120 0 1 {name=l69 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 2400 180 0 1 {name=l70 sig_type=std_logic lab=GNDL}
-C {devices/capa.sym} 2400 300 0 0 {name=Cw3 m=1 value=15f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2400 270 0 1 {name=l71 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 2400 330 0 1 {name=l72 sig_type=std_logic lab=GNDL}
-C {devices/capa.sym} 2400 450 0 0 {name=Cw4 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2400 420 0 1 {name=l73 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 2400 480 0 1 {name=l74 sig_type=std_logic lab=GNDL}
-C {devices/capa.sym} 2400 600 0 0 {name=Cw5 m=1 value=10f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2400 570 0 1 {name=l75 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 2400 630 0 1 {name=l76 sig_type=std_logic lab=GNDL}
