@@ -56,6 +56,22 @@ From `signoff run signoff/submon.toml` on commit 3f421dc, 2026-12-22 21:41 UTC. 
 | vbr_loop_stability | ≥ 45 | deg | 67.94 | 75.63 | 57.98 | schematic | met |
 <!-- end of results table -->
 
+The mixer core is drawn (`layout/mixer_core.tcl`, built by `make layout`) and
+is signed off alone by `signoff run signoff/mixer_core.toml`: DRC, LVS, extraction
+and one row, the core's conversion gain with the LO, RF and bias drive of the
+chain and out_driver's loads (bench/cells/mixer_core_gain.spice). The chain
+rows above still simulate its schematic. The figures below are from
+`signoff run signoff/mixer_core.toml` (extracted) and `signoff sim
+signoff/mixer_core.toml mixer_gain --schematic` (schematic), both on the
+commit that added this note.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| core_gain (dB) | ≥ 1.5 | 3.19 | 3.16 | 2.37 | schematic |
+| core_gain (dB) | ≥ 1.5 | 3.29 | 3.17 | 2.50 | extracted |
+
+The drawn cell is 172 um by 118 um (20,296 um²) including its n-well ring.
+
 Rows not met or not built stand in `signoff/pending`, which the test command
 prints.
 
