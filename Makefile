@@ -22,7 +22,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # LAYOUT
 # Each script runs in build/layout and writes CELL.gds there, from the kit's
 # devices placed by Magic's own generators.
-DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+DRAWN := infollow mixer_core
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout: $(DRAWN:%=build/layout/%.gds)
