@@ -75,7 +75,7 @@ simulation; the runs that made them are named in the last column.
      - The RF drain pole falls towards 1 GHz at ss_cold.
      - medium
      - 25% bleed, small quad devices, LO tails on VBR.
-     - flat at every corner (row gain_1ghz)
+     - flat at every corner (row gain_1ghz), on the extracted core
    * - R10
      - A 1 ms start-up ramp with a live LO would take hours.
      - medium
@@ -85,7 +85,9 @@ simulation; the runs that made them are named in the last column.
      - Drawing a cell must not drop the wire loads between blocks.
      - low
      - Wire loads between blocks live in the top level, not in any leaf.
-     - waits for the drawn core
+       The drawn cells lost only their own estimates.
+     - infollow.toml and mixer_core.toml run whole in CI; every chain bench
+       simulates the extracted cells with the top level's loads
    * - R12
      - The gain and current budgets of the plan did not add up.
      - low

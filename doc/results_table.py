@@ -66,7 +66,7 @@ def read_values(path):
                 value = float(line["value"])
             except (TypeError, ValueError) as error:
                 raise TableError(f"{path}: unreadable value in {line}") from error
-            corner = line["where"].split()[0]
+            corner = line["where"].replace(",", " ").split()[0]
             values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
             values[line["row"]].setdefault("_netlist", set()).add(line["netlist"])
             values[line["row"]]["_unit"] = line["unit"]
@@ -77,13 +77,58 @@ def read_values(path):
 
 # TABLE
 
-def table(rows, values):
-    lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Status |",
-             "|---|---|---|---|---|---|---|---|"]
+def corners_of(paths):
+    """Corner names in the order the configuration files give them."""
+    names = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            names += [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    if not names:
+        raise TableError("no [[corner]] in " + ", ".join(paths))
+    return tuple(names)
+
+
+def drawn_cells(paths):
+    """Cells that the configuration simulates from their extracted layouts."""
+    cells = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            cells += [cell["name"] for cell in tomllib.load(handle).get("cell", []) if cell.get("layout")]
+    return tuple(cells)
+
+
+def command_cells(paths):
+    """Command benches and the cells that each one simulates."""
+    benches = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            for bench in tomllib.load(handle).get("bench", []):
+                if "command" in bench:
+                    benches[bench["name"]] = set(bench.get("cell", "").replace(",", " ").split())
+    return benches
+
+
+def netlist_label(row, found, drawn=(), commands=None):
+    """signoff names a run with any schematic leaf 'schematic'; a deck bench
+    takes the whole top level, so it holds the drawn cells extracted."""
+    labels = sorted(found.get("_netlist", []))
+    if not labels:
+        return "none"
+    bench = row["figure"].split(".")[0]
+    commands = commands or {}
+    covered = set(drawn) & commands[bench] if bench in commands else set(drawn)
+    if covered and labels == ["schematic"]:
+        return "extracted core"
+    return ", ".join(labels)
+
+
+def table(rows, values, corners=CORNERS, drawn=(), commands=None):
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Netlist | Status |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
         found = values.get(row["name"], {})
         cells, status = [], "met"
-        for corner in CORNERS:
+        for corner in corners:
             if corner in found:
                 value = worst(row, found[corner])
                 cells.append(f"{value:.4g}")
@@ -95,7 +140,7 @@ def table(rows, values):
             status = "not run"
         if row.get("stretch"):
             status += " (stretch)"
-        netlist = ", ".join(sorted(found.get("_netlist", []))) or "none"
+        netlist = netlist_label(row, found, drawn, commands)
         unit = found.get("_unit", row.get("unit", ""))
         lines.append(f"| {row['name']} | {limit_text(row)} | {unit} | " + " | ".join(cells)
                      + f" | {netlist} | {status} |")
@@ -129,8 +174,9 @@ def main(argv):
     config = argv[1] if len(argv) > 1 else "signoff/submon.toml"
     name = os.path.splitext(os.path.basename(config))[0]
     values_path = os.path.join("build", "signoff", name, "spec", "values.csv")
-    rows = rows_of([os.path.join(os.path.dirname(config), f"{name}.limits.toml"), config])
-    lines = table(rows, read_values(values_path))
+    paths = [os.path.join(os.path.dirname(config), f"{name}.limits.toml"), config]
+    lines = table(rows_of(paths), read_values(values_path), corners_of(paths),
+                  drawn_cells(paths), command_cells(paths))
     block = provenance(values_path, config) + "\n\n" + "\n".join(lines)
     with open("README.md") as handle:
         readme = handle.read()

@@ -6,10 +6,10 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "doc"))
 import results_table  # noqa: E402
 
-ROWS = [{"name": "gain", "min": -6, "unit": "dB"},
-        {"name": "loft", "max": -40, "unit": "dBV"},
-        {"name": "ratio", "min": 0.95, "max": 1.05},
-        {"name": "spare", "min": 60, "stretch": True}]
+ROWS = [{"name": "gain", "figure": "chain.gain_db", "min": -6, "unit": "dB"},
+        {"name": "loft", "figure": "loft.loft_dbv", "max": -40, "unit": "dBV"},
+        {"name": "ratio", "figure": "startup.iref_ratio", "min": 0.95, "max": 1.05},
+        {"name": "spare", "figure": "model.range_db", "min": 60, "stretch": True}]
 
 
 def write_values(path, lines):
@@ -45,6 +45,55 @@ def test_table_from_known_values(tmp_path):
     assert lines[3] == "| loft | ≤ -40 | dBV | -62 |  |  | schematic | met |"
     assert lines[4] == "| ratio | ≥ 0.95 and ≤ 1.05 |  |  |  | 1 | schematic | met |"
     assert lines[5] == "| spare | ≥ 60 |  |  |  |  | none | not run (stretch) |"
+
+
+def test_table_takes_the_configuration_corners(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, ["gain,ss_hot,-4.9,dB,extracted", "gain,tt,0.45,dB,extracted"])
+    lines = results_table.table(ROWS[:1], results_table.read_values(str(path)), ("tt", "ss_hot"))
+    assert lines[0] == "| Row | Limit | Unit | tt | ss_hot | Netlist | Status |"
+    assert lines[1] == "|---|---|---|---|---|---|---|"
+    assert lines[2] == "| gain | ≥ -6 | dB | 0.45 | -4.9 | extracted | met |"
+
+
+def test_sample_rows_read_their_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, ['offset,"tt, sigma of 20 samples",18.1,mV,schematic'])
+    assert results_table.read_values(str(path))["offset"]["tt"] == [18.1]
+
+
+def test_deck_rows_name_the_extracted_core():
+    found = {"_netlist": {"schematic"}}
+    row = {"name": "gain", "figure": "chain.gain_db"}
+    loop = {"name": "margin", "figure": "loop.pm_deg"}
+    commands = {"loop": {"bias"}}
+    assert results_table.netlist_label(row, found, ("mixer",), commands) == "extracted core"
+    assert results_table.netlist_label(loop, found, ("mixer",), commands) == "schematic"
+    assert results_table.netlist_label(row, found, (), commands) == "schematic"
+    assert results_table.netlist_label(row, {}, ("mixer",), commands) == "none"
+
+
+def test_drawn_and_command_cells(tmp_path):
+    config = tmp_path / "a.toml"
+    config.write_text('[[cell]]\nname = "core"\nlayout = "core.gds"\n[[cell]]\nname = "bias"\n'
+                      '[[bench]]\nname = "loop"\ncell = "bias"\ncommand = "run"\n'
+                      '[[bench]]\nname = "chain"\ndeck = "chain.spice"\n')
+    assert results_table.drawn_cells([str(config)]) == ("core",)
+    assert results_table.command_cells([str(config)]) == {"loop": {"bias"}}
+
+
+def test_corners_in_file_order(tmp_path):
+    first, second = tmp_path / "a.toml", tmp_path / "b.toml"
+    first.write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "ff_hot"\n')
+    second.write_text('[[corner]]\nname = "ss_hot"\n')
+    assert results_table.corners_of([str(first), str(second)]) == ("tt", "ff_hot", "ss_hot")
+
+
+def test_no_corners_fails(tmp_path):
+    empty = tmp_path / "a.toml"
+    empty.write_text("")
+    with pytest.raises(results_table.TableError):
+        results_table.corners_of([str(empty)])
 
 
 def test_missing_values_file_fails(tmp_path):

@@ -153,18 +153,18 @@ C {devices/lab_pin.sym} 880 -400 0 0 {name=l8 sig_type=std_logic lab=GNDL}
 C {devices/lab_pin.sym} 1180 -80 0 0 {name=l9 sig_type=std_logic lab=GNDL}
 C {devices/lab_pin.sym} 230 350 0 0 {name=l10 sig_type=std_logic lab=GNDL}
 T {LOADS AND IF POLE} 180 -580 0 0 0.2 0.2 {}
-T {3 k, drop 0.43 V at tt} 320 -420 0 0 0.2 0.2 {}
-T {2.6 pF, IF pole near 20 MHz} 1120 -200 0 0 0.2 0.2 {}
+T {3 k, drop 0.42 V at tt} 420 -410 0 0 0.2 0.2 {}
+T {2.6 pF, IF pole near 20 MHz} 1080 -270 0 0 0.2 0.2 {}
 T {LO QUAD} 380 -290 0 0 0.2 0.2 {}
-T {short and small, keeps the XP pole high} 800 -170 0 0 0.2 0.2 {}
+T {short and small, keeps the XP pole high} 380 -265 0 0 0.2 0.2 {}
 T {BLEED 25 PERCENT} 20 -160 0 0 0.2 0.2 {}
 T {2.5 VBP units, 50 uA} 20 -140 0 0 0.2 0.2 {}
-T {BIAS FILTERS} 1180 -200 0 0 0.2 0.2 {}
-T {5 pF to VDD, the bleed gate reference} 1320 -50 0 0 0.2 0.2 {}
-T {200k and 5 pF on VBP} 1220 -90 0 0 0.2 0.2 {}
+T {BIAS FILTERS} 1260 -175 0 0 0.2 0.2 {}
+T {5 pF to VDD, the bleed gate reference} 1280 30 0 0 0.2 0.2 {}
+T {200k and 5 pF on VBP} 1260 -150 0 0 0.2 0.2 {}
 T {TAIL AND RF PAIR} 700 220 0 0 0.2 0.2 {}
 T {Vov 0.18 V at tt sets P1dB} 420 160 0 0 0.2 0.2 {}
-T {matched to M1, common centroid} 680 260 0 0 0.2 0.2 {}
-T {20 VBN units, 0.36 mA at tt, Vdsat under 0.15 V at ff_hot} 580 370 0 0 0.2 0.2 {}
-T {200k with Cfn, 0.16 MHz corner keeps VBN noise off the IF} 20 260 0 0 0.2 0.2 {}
-T {5 pF} 370 420 0 0 0.2 0.2 {}
+T {matched to M1, common centroid} 760 240 0 0 0.2 0.2 {}
+T {20 VBN units, 0.37 mA at tt, Vdsat under 0.15 V at ff_hot} 660 390 0 0 0.2 0.2 {}
+T {200k with Cfn, 0.16 MHz corner keeps VBN noise off the IF} 20 410 0 0 0.2 0.2 {}
+T {5 pF} 440 470 0 0 0.2 0.2 {}

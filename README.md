@@ -30,47 +30,39 @@ from 1.62 to 1.98 V over -40 to 105 C.
 
 ## Results
 
-Every figure below comes from the schematic netlists (leaf cells netlisted
-from xschem, top level in SPICE) simulated in ngspice by `signoff`. The chain
-benches do not take the drawn follower pair yet (see Layout), so no figure in
-the table is extracted. The model rows wait for the error and noise model.
+The table below comes from one whole `signoff run` of the monitor. Every chain
+bench includes the whole top level, with the follower pair and the mixer core
+simulated from their extracted layouts (capacitance only) and the bias, the LO
+buffer and the output driver from their xschem schematics; the Netlist column
+calls that the extracted core. The V/R loop bench simulates the bias alone,
+from its schematic. The fourth corner, ss_hot_lv_rlow (ss transistors, low-R
+passives, 105 C, 1.62 V), is the project's own crossing kept in CI. The model
+rows wait for the error and noise model.
 
 <!-- results table: written by doc/results_table.py -->
-From `signoff run signoff/submon.toml` on commit 3f421dc, 2026-12-22 21:41 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
+From `signoff run signoff/submon.toml` on commit 7520cf1 with uncommitted changes, 2026-12-22 23:31 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlist | Status |
-|---|---|---|---|---|---|---|---|
-| function_tt | ≥ -6 | dB | 0.4476 |  |  | schematic | met |
-| conv_gain | ≥ -6 | dB | 0.4476 | -0.224 | -0.5106 | schematic | met |
-| ip1db | ≥ -22 | dBV | -15.16 | -18.62 | -16.5 | schematic | met |
-| gain_1ghz | ≥ -4 and ≤ 4 | dB | -1.011 | -1.223 | -0.8751 | schematic | met |
-| lo_feedthrough | ≤ -40 | dBV | -82.92 | -89.24 | -76.48 | schematic | met |
-| lo_feedthrough_mismatch | ≤ -40 | dBV | -61.95 |  |  | schematic | met |
-| lo_feedthrough_stretch | ≤ -50 | dBV | -82.92 | -89.24 | -76.48 | schematic | met (stretch) |
-| linear_range | ≥ 60 | dB |  |  |  | none | not run |
-| linear_range_stretch | ≥ 70 | dB |  |  |  | none | not run (stretch) |
-| model_agreement | ≤ 1 | dB |  |  |  | none | not run |
-| supply_current | ≤ 4 | mA | 2.853 |  |  | schematic | met |
-| bias_startup | ≥ 0.95 and ≤ 1.05 |  | 1 | 1 | 1 | schematic | met |
-| bias_reference_running | ≥ 10 and ≤ 40 | uA | 19.08 | 11.38 | 34.59 | schematic | met |
-| vbr_loop_stability | ≥ 45 | deg | 67.94 | 75.63 | 57.98 | schematic | met |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot_lv_rlow | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | ≥ -6 | dB | 0.5129 |  |  |  | extracted core | met |
+| conv_gain | ≥ -6 | dB | 0.5129 | -0.4011 | -0.9043 | -4.367 | extracted core | met |
+| ip1db | ≥ -22 | dBV | -14.94 | -18.68 | -18.41 | -15.65 | extracted core | met |
+| gain_1ghz | ≥ -4 and ≤ 4 | dB | -2.293 | -2.873 | -2.13 | -1.929 | extracted core | met |
+| lo_feedthrough | ≤ -40 | dBV | -82.95 | -89.57 | -75.86 | -80.58 | extracted core | met |
+| lo_feedthrough_mismatch | ≤ -40 | dBV | -63.38 |  |  |  | extracted core | met |
+| lo_feedthrough_stretch | ≤ -50 | dBV | -82.95 | -89.57 | -75.86 | -80.58 | extracted core | met (stretch) |
+| linear_range | ≥ 60 | dB |  |  |  |  | none | not run |
+| linear_range_stretch | ≥ 70 | dB |  |  |  |  | none | not run (stretch) |
+| model_agreement | ≤ 1 | dB |  |  |  |  | none | not run |
+| supply_current | ≤ 4 | mA | 2.981 |  |  |  | extracted core | met |
+| bias_startup | ≥ 0.95 and ≤ 1.05 |  | 1 | 1 | 1 | 1 | extracted core | met |
+| bias_reference_running | ≥ 10 and ≤ 40 | uA | 19.81 | 11.62 | 36.79 | 36.49 | extracted core | met |
+| vbr_loop_stability | ≥ 45 | deg | 67.04 | 75.21 | 56.24 | 59.42 | schematic | met |
+| ifout_offset_sigma | ≤ 40 | mV | 18.12 |  |  |  | extracted core | met |
+| mixer_offset_sigma | ≤ 20 | mV | 3.942 |  |  |  | extracted core | met |
+| supply_current_corners | ≤ 5 | mA | 2.981 | 2.202 | 4.521 | 4.314 | extracted core | met |
+| conv_gain_ff_hot_lv | ≥ -6 | dB |  |  | -1.974 |  | extracted core | met |
 <!-- end of results table -->
-
-The mixer core is drawn (`layout/mixer_core.tcl`, built by `make layout`) and
-is signed off alone by `signoff run signoff/mixer_core.toml`: DRC, LVS, extraction
-and one row, the core's conversion gain with the LO, RF and bias drive of the
-chain and out_driver's loads (bench/cells/mixer_core_gain.spice). The chain
-rows above still simulate its schematic. The figures below are from
-`signoff run signoff/mixer_core.toml` (extracted) and `signoff sim
-signoff/mixer_core.toml mixer_gain --schematic` (schematic), both on the
-commit that added this note.
-
-| Figure | Limit | tt | ss_cold | ff_hot | Netlist |
-|---|---|---|---|---|---|
-| core_gain (dB) | ≥ 1.5 | 3.19 | 3.16 | 2.37 | schematic |
-| core_gain (dB) | ≥ 1.5 | 3.29 | 3.17 | 2.50 | extracted |
-
-The drawn cell is 172 um by 118 um (20,296 um²) including its n-well ring.
 
 Rows not met or not built stand in `signoff/pending`, which the test command
 prints.

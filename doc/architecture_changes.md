@@ -64,3 +64,27 @@ temperature coefficient of res_high_po adds to the mobility.
   with 300 ohm of res_high_po to IFOUT and an nfet_01v8_lvt dummy on OUTN.
 
 The supply current at tt is 2.85 mA against a plan of 3.05 mA (chain).
+
+## Corners work
+
+The corners work and the crossing runs moved the points below. The blocks,
+their ports and the signal path are those of the plan.
+
+- VBN and VBP are filtered at the bias outputs (200 kohm res_high_po and 5 pF
+  of MIM each, 0.16 MHz), so the follower sources, the mixer bleeds and tail,
+  and the driver sink all mirror a quiet line. The plan filtered them at the
+  mixer core only, which left the bias core's noise on the follower sources
+  and the driver sink, where the single-ended output takes it without mixing.
+  The core keeps its own filters in series.
+- The start-up injector takes its gate from the VBP unit's diode node
+  (VBPD), ahead of the filter, so it still follows VDD while the core is off.
+- The bias line units were widened (see Bias lines as units), and the core
+  mirror of the beta multiplier is four times wider, so that every copy stays
+  saturated hot at 1.62 V.
+- The signoff configuration runs every row at a fourth corner of its own:
+  ss transistors with low-R passives at 105 C and 1.62 V, where the
+  constant-gm current is highest against the least room. A project row holds
+  the chain gain at ff, 105 C, 1.62 V, where the mixer tail has least room.
+- infollow and mixer_core are drawn in Magic (layout/). They carry no wire
+  estimates of their own, and every chain bench simulates their extraction,
+  with the estimates between blocks kept in the top level.
