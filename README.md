@@ -69,31 +69,49 @@ prints.
 
 ## Layout
 
-The follower pair is drawn in `layout/infollow.tcl` from the kit's own Magic
-generators. The current sources are two rows of four 6-finger pieces, A B B A
-above B A A B, on one shared diffusion per row with a dummy finger at each
-end. The followers are four single-finger islands, probe and reference in
-A B B A between dummies. The cell sits in deep n-well with an n-well ring to
-VDD, and its p-well is tapped to GNDL by a ring. Nothing in the cell taps the
-substrate outside, which is PROBE. RFP and RFN leave on two metal3 straps of
-equal length at the bottom edge.
+The follower pair and the mixer core are drawn as Magic Tcl scripts
+(`layout/infollow.tcl`, `layout/mixer_core.tcl`) that place the kit's devices
+with Magic's own generators and wire them with boxes and vias. `make layout`
+builds their GDS into build/layout. Each cell sits in its own deep n-well
+with an n-well ring to VDD, its p-well is tapped to GNDL only, and nothing in
+either cell taps the substrate outside, which is PROBE.
 
-![infollow layout](doc/infollow_layout.png)
+- **infollow** (42.8 um by 28.8 um). The current sources are two rows of four
+  6-finger pieces, A B B A above B A A B, with a dummy finger at each row end.
+  The probe and reference followers are four single-finger islands in
+  A B B A between dummies. RFP and RFN leave on two metal3 straps of equal
+  length.
+- **mixer_core** (172 um by 118 um). The RF pair is drawn as single-finger
+  halves in A B B A between dummies, and the LO quad as 16 single-finger
+  quarters in common centroid, so that each LO line drives four quarters and
+  XP and XN each take four sources. The XP, XN, OUTP and OUTN risers mirror
+  about the cell's axis. The filter resistors are eight 25 um segments each,
+  and the four MIM capacitors fill the right half.
 
-The image is written by `$PYTHON_EXE layout/png.py infollow` from the built
-GDS. The figures below come from `signoff run signoff/infollow.toml` (extracted
-cell) and `signoff sim signoff/infollow.toml infollow_gain --schematic`.
+| infollow | mixer_core |
+|---|---|
+| ![infollow layout](doc/infollow_layout.png) | ![mixer_core layout](doc/mixer_core_layout.png) |
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Gain at 135 MHz, schematic | -1.52 dB | -1.66 dB | -1.48 dB |
-| Gain at 135 MHz, extracted (limit -2 dB) | -1.53 dB | -1.68 dB | -1.49 dB |
-| Gain at 1 GHz, schematic | -2.52 dB | -2.83 dB | -2.38 dB |
-| Gain at 1 GHz, extracted | -3.22 dB | -3.62 dB | -3.02 dB |
+The images are written by `$PYTHON_EXE layout/png.py CELL` from the built GDS.
+Each cell is signed off alone by its own configuration of kind analog
+(`signoff/infollow.toml`, `signoff/mixer_core.toml`): DRC with the kit's
+KLayout deck and Magic's full rules, LVS, extraction, and one row on the block
+alone at tt, ss_cold and ff_hot. A planted layout slip (one quad quarter's
+gate strapped to LOP instead of LON, tests/faults/) must be caught by LVS.
+The figures below are from `signoff run` of those configurations (extracted)
+and `signoff sim ... --schematic` (schematic).
 
-The cell is 42.8 um by 28.8 um (1233 um2). Extraction gives 290 fF of wiring
-capacitance in all, of which about 31 fF sits on each of RFP and RFN. The rest
-is mostly the deep n-well and the VDD, GNDL and VBP wiring.
+| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| follower_gain, PROBE to RFP - RFN at 135 MHz (dB) | ≥ -2 | schematic | -1.52 | -1.66 | -1.48 |
+| follower_gain | ≥ -2 | extracted | -1.53 | -1.68 | -1.49 |
+| core_gain, RFP - RFN at 135 MHz to OUTP at 5 MHz (dB) | ≥ 1.5 | schematic | 3.19 | 3.16 | 2.37 |
+| core_gain | ≥ 1.5 | extracted | 3.29 | 3.17 | 2.50 |
+
+Extraction puts about 31 fF on each of RFP and RFN inside the follower cell
+and about 20 fF on each of XP and XN inside the core. Together they take about
+1 dB more off the 1 GHz gain than the schematic lost (gain_1ghz above, against
+-1.2 to -1.5 dB on the schematic).
 
 ## Running it
 

@@ -127,3 +127,24 @@ signoff/infollow.toml`.
   135 MHz moves by 0.02 dB. Narrower tracks and straps took 2 fF off. The rest
   sits in the generator's device strips, so the loss is taken against the
   gain_1ghz row.
+
+These were met while drawing the mixer core, on the GDS from
+`layout/mixer_core.tcl` and in `signoff run signoff/mixer_core.toml`.
+
+- **MIM capacitors drawn too small.** Magic's cap_mim_m3_1 generator cuts W
+  and L to 30 um without a word, so the 50 um and 36 um capacitors came out
+  short of the schematic. Fix: the script passes the generator's `wmax` and
+  `lmax` so the drawn sizes match.
+- **Gate contacts on alternate sides.** With short L and several fingers the
+  generator puts gate contacts top and bottom in turn, which breaks a
+  symmetric LO and RF gate route. Fix: the RF pair and the quad are placed
+  as single-finger devices, RFP and LOP gated from the top, RFN and LON from
+  the bottom.
+- **Shared guard rings.** Where two generated devices' rings met, their metal
+  broke contact and metal1 spacing (mcon.2). Fix: shared rings are left on
+  local interconnect only.
+- **Unused gate pads under minimum area.** The spare gate pads of the
+  single-finger devices failed metal1 minimum area. Fix: the pads are
+  padded out.
+- **Via stack near a MIM edge.** A via stack sat closer than 1.34 um to a MIM
+  plate edge (capm.11). Fix: the stack was moved.
