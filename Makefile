@@ -120,7 +120,7 @@ MISMATCH_SAMPLES ?= 100
 MISMATCH_DOC ?= doc/mismatch.md
 SIM_JOBS ?= 2
 MISMATCH_COMMAND = signoff sim signoff/submon.toml loft --corner tt --samples $(MISMATCH_SAMPLES) -j $(SIM_JOBS) --out build/mismatch
-mismatch: netlists
+mismatch: netlists layout
 	@status=0; $(MISMATCH_COMMAND) > build/mismatch.log 2>&1 || status=1; \
 	tail -4 build/mismatch.log; \
 	$(PYTHON) doc/mismatch_record.py --run build/mismatch --log build/mismatch.log \

@@ -49,7 +49,8 @@ simulation; the runs that made them are named in the last column.
        1.62 V, 105 C and pull the LO common mode down to the RF gate level.
      - high
      - The bias gives a V/R current (VBR) for the LO buffer tails.
-     - crossing runs of chain and p1db at ff, 1.62 V, 105 C (outside CI)
+     - row conv_gain_ff_hot_lv (chain at ff_hot, 1.62 V) in CI; crossing
+       runs (Crossing runs)
    * - R6
      - The single-ended output takes tail and bias-line noise at 5 MHz
        without mixing.
@@ -354,3 +355,37 @@ Vdsat. Values in volts, from the schematic.
 
 The crossing runs (Crossing runs, doc/crossings.md) give the same figures at
 the four crossings.
+
+Reference current against supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the bias_op block deck on the schematic, in uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+     - Change
+   * - tt
+     - 19.20
+     - 19.82
+     - 20.39
+     - 6.0%
+   * - ss_cold
+     - 11.63
+     - 12.07
+     - 12.49
+     - 7.1%
+   * - ff_hot
+     - 33.94
+     - 35.71
+     - 36.83
+     - 8.1%
+   * - ss_hot_lv_rlow
+     - 36.62
+     - 39.38
+     - 40.96
+     - 11.0%
