@@ -169,7 +169,21 @@ def offset(folder, settle, periods=14, f_lo=140e6):
     return {"ifout_dc_mv": ifout * 1e3, "mix_diff_mv": difference * 1e3}
 
 
-BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft, "offset": offset}
+def mixer_gain(folder, settle, count=1, f_rf=135e6, f_lo=140e6):
+    """Mixer core alone: differential RF at its gates to the IF at OUTP."""
+    wave = read_wrdata(os.path.join(folder, "mixer_gain.dat"))
+    for name in ("v(rfp)", "v(rfn)", "v(outp)"):
+        if name not in wave:
+            raise MeasureError(f"mixer_gain.dat has no {name}")
+    time = wave["time"]
+    start, stop = settle, settle + count * IF_WINDOW
+    rf = tone(time, wave["v(rfp)"] - wave["v(rfn)"], f_rf, start, stop)
+    output = tone(time, wave["v(outp)"], f_lo - f_rf, start, stop)
+    return {"gain_db": db(output / rf), "rf_mv": rf * 1e3, "if_mv": output * 1e3}
+
+
+BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft, "offset": offset,
+           "mixer_gain": mixer_gain}
 
 
 def main(argv):

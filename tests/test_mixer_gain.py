@@ -5,9 +5,9 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench", "cells"))
-import mixer_gain  # noqa: E402
-from measure import MeasureError  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import measure  # noqa: E402
+from measure import MeasureError, mixer_gain  # noqa: E402
 
 
 def write_wave(path, columns, time):
@@ -34,7 +34,7 @@ def core_wave(rf_pk, if_pk):
 def test_gain_of_a_known_core(tmp_path):
     time, columns = core_wave(10e-3, 14.6e-3)
     write_wave(tmp_path / "mixer_gain.dat", columns, time)
-    figures = mixer_gain.gain(str(tmp_path), 200e-9)
+    figures = mixer_gain(str(tmp_path), 200e-9)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(1.46), abs=0.02)
     assert figures["rf_mv"] == pytest.approx(10.0, rel=2e-3)
 
@@ -43,7 +43,7 @@ def test_single_ended_rf_reads_half_the_input(tmp_path):
     time, columns = core_wave(10e-3, 14.6e-3)
     columns["v(rfn)"] = np.full_like(time, 1.04)
     write_wave(tmp_path / "mixer_gain.dat", columns, time)
-    figures = mixer_gain.gain(str(tmp_path), 200e-9)
+    figures = mixer_gain(str(tmp_path), 200e-9)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2.92), abs=0.02)
 
 
@@ -51,7 +51,7 @@ def test_single_ended_rf_reads_half_the_input(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
-        mixer_gain.gain(str(tmp_path), 200e-9)
+        mixer_gain(str(tmp_path), 200e-9)
 
 
 def test_missing_column_fails(tmp_path):
@@ -59,13 +59,13 @@ def test_missing_column_fails(tmp_path):
     del columns["v(outp)"]
     write_wave(tmp_path / "mixer_gain.dat", columns, time)
     with pytest.raises(MeasureError):
-        mixer_gain.gain(str(tmp_path), 200e-9)
+        mixer_gain(str(tmp_path), 200e-9)
 
 
 def test_garbled_file_fails(tmp_path):
     (tmp_path / "mixer_gain.dat").write_text("time v(rfp) v(rfn) v(outp)\n0 1 1 nan-ish\n")
     with pytest.raises(MeasureError):
-        mixer_gain.gain(str(tmp_path), 200e-9)
+        mixer_gain(str(tmp_path), 200e-9)
 
 
 def test_short_run_fails(tmp_path):
@@ -73,13 +73,13 @@ def test_short_run_fails(tmp_path):
     keep = time < 300e-9
     write_wave(tmp_path / "mixer_gain.dat", {k: v[keep] for k, v in columns.items()}, time[keep])
     with pytest.raises(MeasureError):
-        mixer_gain.gain(str(tmp_path), 200e-9)
+        mixer_gain(str(tmp_path), 200e-9)
 
 
 def test_command_exits_non_zero_without_data(tmp_path):
     os.environ["SIGNOFF_DIR"] = str(tmp_path)
     try:
         with pytest.raises(MeasureError):
-            mixer_gain.main(["mixer_gain.py", "200e-9", "1"])
+            measure.main(["measure.py", "mixer_gain", "200e-9", "1"])
     finally:
         del os.environ["SIGNOFF_DIR"]
