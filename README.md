@@ -64,6 +64,12 @@ From `signoff run signoff/submon.toml` on commit 7520cf1 with uncommitted change
 | conv_gain_ff_hot_lv | ≥ -6 | dB |  |  | -1.974 |  | extracted core | met |
 <!-- end of results table -->
 
+Outside CI, `make mismatch` ran the LO feedthrough bench on 100 fixed-seed
+mismatch samples at tt with the extracted core (doc/mismatch.md, commit
+24ef1d1). The worst sample gave -57.4 dBV (seed 72) against -40 dBV, and the
+spread was 8.7 dB in sigma about a mean of -73.3 dBV. The crossing runs of
+every block's shortest bench are recorded in doc/crossings.md (schematic).
+
 Rows not met or not built stand in `signoff/pending`, which the test command
 prints.
 
