@@ -4,7 +4,7 @@ The signoff corners pair slow devices with cold and fast devices with hot. These
 
 This file is written by doc/crossings_record.py from the run.
 
-From `make crossings` on commit 1a894fa with uncommitted changes, 2026-12-22 23:02 UTC.
+From `make crossings` on commit 7c6e22d, 2026-12-22 23:58 UTC.
 
 | Case | Transistors | Passives | Supply (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ A figure with a rule is judged by it. The others are recorded for comparison wit
 | headroom_op | vbp_sink_vdsat_v |  | 0.1963 | 0.1891 | 0.09793 | 0.1507 |
 | headroom_op | vbr_leg_vsd_v | VBR leg PMOS mirror: at least vbr_leg_vdsat_v | 0.7997 | 0.8506 | 0.7665 | 1.258 |
 | headroom_op | vbr_leg_vdsat_v |  | 0.3509 | 0.3689 | 0.2503 | 0.3117 |
-| chain | gain_db | at least -6 dB (conv_gain) | -4.896 | -2.054 | -0.5682 | 0.7835 |
+| chain | gain_db | at least -6 dB (conv_gain) | -4.896 | -2.051 | -0.5666 | 0.7876 |
 | chain | idd_ma | at most 4 mA (supply_current, which binds at tt only) | 4.314 (over, not binding) | 4.111 (over, not binding) | 3.337 | 2.681 |
 | chain | probe_dbv |  | -39.62 | -39.97 | -42.81 | -42.17 |
-| chain | if_dbv |  | -44.52 | -42.03 | -43.38 | -41.39 |
+| chain | if_dbv |  | -44.52 | -42.02 | -43.38 | -41.38 |
