@@ -314,8 +314,9 @@ the block decks and signoff benches named.
      - The supply current at ff_hot was 4.17 mA, outside the results table,
        which printed the tt bound alone.
      - low
-     - A project row prints the supply current at every corner (4.50 mA at
-       ff_hot after the repairs, which raised Iref hot).
+     - A project row prints the supply current at every corner (see the
+       results table; the repairs raised Iref hot, and the halved driver
+       sink took 0.4 mA off again at ff_hot).
      - chain (rows supply_current and supply_current_corners)
 
 Headroom at the LO crossing
@@ -389,3 +390,69 @@ From the bias_op block deck on the schematic, in uA.
      - 39.38
      - 40.96
      - 11.0%
+
+Review of the corners work
+--------------------------
+
+The changes of the corners work (Changes to the plan, sections Bias lines as
+units, Bias and Corners work) went to a fresh reviewer who got only the
+specification, the plan and that note, with read access to the netlists and
+block decks. It ran schematic decks at tt, ss_cold, ff_hot and the four
+crossings. Start-up of the whole IP with the filtered lines (ramps of 10 ns
+to 1 ms, no wrong state, every line within 1% by 43 us), the headroom of the
+tail, RF pair, quad, mirrors and LO tails, P1dB, the 1 GHz row, signal
+coupling into the filtered lines, the line noise at 5 MHz and the supply
+current at tt held. It showed the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - At ss, low-R passives, 105 C, 1.62 V (Iref 36.6 uA, load drop
+       0.69 V) the driver sink had 0.17 V against a Vdsat of 0.14 V, so
+       IFOUT was 79 mV short of the plan's rule (sink Vdsat plus the IF swing
+       at P1dB), and the follower sources had 0.43 V against 0.40 V. The two
+       cost about 1.9 dB of gain there, against 1.6 dB of margin.
+     - medium
+     - The driver sink was halved to 10 VBN units, which lifts IFOUT to
+       0.23 V there, 0.09 V above the sink's Vdsat, and the chain gain from
+       -4.9 to -4.0 dB on the schematic. The follower sources are left as
+       they are, because more source width adds drain capacitance on RFP and
+       the 1 GHz row has about 1.1 dB of margin at ss_cold after extraction.
+     - project corner ss_hot_lv_rlow (every row in CI); headroom_op and
+       out_driver_ac in the crossing runs
+   * - V2
+     - The out_driver_ac block deck mirrored the sink from the first VBN unit
+       at a fixed 20 uA, a ratio of 80 instead of 20, and held OUTP at
+       VDD - 0.3 V, so its crossing figures could not show V1.
+     - medium
+     - The deck takes VBN from the real bias and builds each mixer output
+       from a copy of the core's load carrying 7.5 VBN units.
+     - out_driver_ac in the crossing runs
+   * - V3
+     - The wider VBN unit lowered the tail's overdrive and so raised its
+       thermal noise. The tail gives 39 to 47% of the held-state output noise
+       power, and the output noise in 1 MHz rose from 28.2 to 30.8 uV at tt
+       and from 28.4 to 34.8 uV at ff_hot against the first unit. The
+       reviewer's estimate of the linear range is 75.6 dB at tt and 70.6 dB at
+       the hot crossings, against the 60 dB row and the 70 dB stretch.
+     - low
+     - Accepted. The tail's room at ff_hot (F2) needs the low overdrive. The
+       linear range is judged by the model, which reads the held-state noise
+       deck.
+     - noise_held block deck; rows linear_range and linear_range_stretch
+       with the model
+   * - V4
+     - The lo_buffer_tran block deck fed VBR from a fixed 40 uA, where the
+       real VBR leg gives 52 to 53 uA with low-R passives, so its swing and
+       current at those crossings were understated.
+     - low
+     - The deck takes VBR from the real bias. The widening of the VBR unit
+       rests on headroom_op, which runs the whole IP with the real bias.
+     - lo_buffer_tran and headroom_op in the crossing runs

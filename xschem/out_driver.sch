@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l2 lab=OUTP}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l3 lab=SOURCE}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l4 lab=GNDL}
-C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M2 L=1 W=400 nf=80 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M2 L=1 W=200 nf=40 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -42,8 +42,8 @@ C {devices/capa.sym} 450 200 0 0 {name=Cw1 value=5f m=1}
 C {devices/lab_pin.sym} 450 170 0 1 {name=l16 lab=SOURCE}
 C {devices/lab_pin.sym} 450 230 0 1 {name=l17 lab=GNDL}
 T {lvt for IFOUT headroom at ss_cold} 150 90 0 0 0.2 0.2 {}
-T {20 units of the VBN mirror} 150 290 0 0 0.2 0.2 {}
-T {about 300 ohm, pole near 35 MHz with 10 pF} 380 150 0 0 0.2 0.2 {}
+T {10 units of the VBN mirror, 0.2 mA at tt; IFOUT keeps room hot at 1.62 V} 150 290 0 0 0.2 0.2 {}
+T {about 300 ohm, pole 24 to 35 MHz with 10 pF} 380 150 0 0 0.2 0.2 {}
 T {wire estimate} 480 220 0 0 0.2 0.2 {}
 T {OUTN dummy matching the M1 input} 650 70 0 0 0.2 0.2 {}
 T {drain and source at VDD, so no current} 650 110 0 0 0.2 0.2 {}

@@ -1,6 +1,7 @@
 * LO buffer transient into the mixer quad gates
 
 .include corner.spice
+.include ../../build/xschem/bias.spice
 .include ../../build/xschem/lo_buffer.spice
 
 .param lo_mhz=140 lo_att_db=0
@@ -14,10 +15,11 @@ rlognd lognd lognd_pkg 0.5
 llognd lognd_pkg 0 0.5n
 
 * VBR LINE
-* The reference leg has its own supply so that idd counts the buffer alone.
+* The real bias has its own supply, so that idd counts the buffer alone and
+* the tail currents follow the corner.
 vbias bias_supply 0 {vdd}
-ibr bias_supply vbr 40u
-xbr vbr vbr gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xbias bias_supply gndl vbn vbp vbr bias
+.nodeset v(xbias.ncore)=0.95 v(xbias.pg)={vdd-0.9}
 
 * LO SOURCE
 vlo lo_emf lognd sin(0 {lo_emf} {lo_mhz*1e6})

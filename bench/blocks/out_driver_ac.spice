@@ -1,24 +1,33 @@
 * out_driver operating point and ac response
 .include corner.spice
+.include ../../build/xschem/bias.spice
 .include ../../build/xschem/out_driver.spice
 
 * SUPPLY AND BIAS LINE
+* The real bias sets VBN from a supply of its own, so idd counts the driver
+* alone and the sink current follows the corner.
 vdd vdd 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
-iref vdd_bias vbn 20u
-xbias vbn vbn gndl gndl sky130_fd_pr__nfet_01v8 L=2 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029
+xbias vdd_bias gndl vbn vbp vbr bias
+.nodeset v(xbias.ncore)=0.95 v(xbias.pg)={vdd-0.9}
 rgndl gndl gndl_return 0.5
 lgndl gndl_return 0 0.5n
 
 * MIXER OUTPUTS
-* Each output is 2.5 kohm and 3 pF at VDD - 0.3 V, driven in antiphase. The
-* zero-volt sources read the current into each port.
-vmixp outp_source 0 dc {vdd-0.3} ac 1
-rmixp outp_source outp_load 2.5k
+* Each output is a copy of the core's load: 3 kohm of res_high_po from VDD
+* carrying 7.5 VBN units (half the tail less the bleed), with the IF
+* capacitor and wiring as 3 pF. The AC drive sits at the top of the load,
+* in antiphase on the two sides, and the zero-volt sources read the current
+* into each port. The copies have their own supply, out of idd.
+vdd_mix vdd_mix 0 {vdd}
+vmixp outp_top vdd_mix dc 0 ac 1
+xrmixp outp_top outp_load gndl sky130_fd_pr__res_high_po W=1.41 L=12
+xsinkp outp_load vbn gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.00193 nrs=0.00193
 cmixp outp_load gndl 3p
 vinp outp_load outp 0
-vmixn outn_source 0 dc {vdd-0.3} ac 1 180
-rmixn outn_source outn_load 2.5k
+vmixn outn_top vdd_mix dc 0 ac 1 180
+xrmixn outn_top outn_load gndl sky130_fd_pr__res_high_po W=1.41 L=12
+xsinkn outn_load vbn gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=150 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 nrd=0.00193 nrs=0.00193
 cmixn outn_load gndl 3p
 vinn outn_load outn 0
 

@@ -8,8 +8,10 @@ brackets: the block decks under bench/blocks and the signoff benches.
 ## Bias lines as units
 
 Every block mirrors the bias lines with repeated unit devices of the sizes below.
-The units were widened during the corners work, so that every copy keeps its
-saturation hot at 1.62 V (review items F1 to F3 and the crossing runs).
+The units were widened during the corners work, so that the copies keep
+their saturation hot at 1.62 V (review items F1 to F3 and the crossing runs).
+At the worst crossing (ss, low-R passives, 105 C, 1.62 V) the follower sources
+keep only 0.03 V above their Vdsat, and the driver sink 0.09 V.
 
 | Line | Unit diode | Current at tt | Reason |
 |---|---|---|---|
@@ -44,8 +46,9 @@ temperature coefficient of res_high_po adds to the mobility.
   not fit in 1.62 V. The loop gets a stability bench (vbr_loop, double
   injection at the OTA feedback input) and a row of its own (phase margin
   45 degrees or more).
-- I times R of VBR against res_high_po holds within -1% and +6% over the three
-  corners (bias_op).
+- I times R of VBR against res_high_po holds within -1.3% and +6.8% over the
+  three corners, and reaches +9.1% at ss, low-R passives, 105 C, 1.62 V
+  (bias_op).
 
 ## Signal path
 
@@ -60,10 +63,12 @@ temperature coefficient of res_high_po adds to the mobility.
 - The follower current sources are 12 VBP units each (W=96 L=1).
 - The LO buffer draws 1.46 mA (first stage 0.48 mA, second 0.96 mA), and
   the termination is res_generic_po.
-- The driver is an nfet_01v8_lvt follower on a 0.4 mA sink of 20 VBN units (W=400 L=1),
+- The driver is an nfet_01v8_lvt follower on a 0.2 mA sink of 10 VBN units
+  (W=200 L=1),
   with 300 ohm of res_high_po to IFOUT and an nfet_01v8_lvt dummy on OUTN.
 
-The supply current at tt is 2.85 mA against a plan of 3.05 mA (chain).
+The supply current at tt is 2.78 mA against a plan of 3.05 mA (chain, after
+the corners work).
 
 ## Corners work
 
@@ -79,8 +84,13 @@ their ports and the signal path are those of the plan.
 - The start-up injector takes its gate from the VBP unit's diode node
   (VBPD), ahead of the filter, so it still follows VDD while the core is off.
 - The bias line units were widened (see Bias lines as units), and the core
-  mirror of the beta multiplier is four times wider, so that every copy stays
+  mirror of the beta multiplier is four times wider, so that the mirrors stay
   saturated hot at 1.62 V.
+- The driver sink is 10 VBN units (0.2 mA at tt), half the plan's 0.4 mA. The
+  constant-gm current nearly doubles hot with low-R passives, and with 20
+  units the driver's Vgs left IFOUT 0.17 V above ground there, 0.03 V over the
+  sink's Vdsat. With 10 units IFOUT sits 0.09 V over it, and the output pole
+  with 10 pF stays between 24 and 35 MHz (out_driver_ac).
 - The signoff configuration runs every row at a fourth corner of its own:
   ss transistors with low-R passives at 105 C and 1.62 V, where the
   constant-gm current is highest against the least room. A project row holds

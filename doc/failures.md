@@ -92,12 +92,24 @@ found on the schematic in ngspice.
   IFOUT without mixing (68% of the output noise power at tt and 89% at
   ff_hot). Fix: 200 kohm and 5 pF filters on VBN and VBP at the bias outputs.
 
-## Benches
+- **Driver sink at the edge of triode hot at 1.62 V.** With 20 VBN units the
+  sink carried 0.73 mA at ss, low-R passives, 105 C, 1.62 V, and the driver's
+  Vgs left IFOUT at 0.17 V, 0.03 V over the sink's Vdsat. With the follower
+  sources also near their edge, the chain gain there was -4.9 dB. Fix: a sink
+  of 10 units, which lifts IFOUT to 0.23 V and the gain to -4.0 dB.
+
+## Benches of the corners work
 
 - **Follower block deck behind the design.** infollow_ac fed its VBP unit from
   a fixed 20 uA and kept the first unit's size, so after the resizing it
   reported the follower sources in triode at every crossing. Fix: the deck
   takes VBP from the real bias.
+- **Driver and LO buffer block decks behind the design.** out_driver_ac
+  mirrored its sink from the first VBN unit at a fixed 20 uA (a ratio of 80
+  instead of 20) and held OUTP at VDD - 0.3 V, and lo_buffer_tran fed VBR
+  from a fixed 40 uA, so neither showed the crossings as they are. Fix: both
+  take their line from the real bias, and out_driver_ac builds each mixer
+  output from a copy of the core's load.
 - **Noise total of ngspice unreadable.** The integrated output noise that
   .noise prints came out as nan, from the ps2dn junction under the IP. Fix:
   the held-state noise deck integrates the output spectrum itself
