@@ -7,7 +7,7 @@
 * 5 pF filters, driver sink and follower sources on the lines, 37 VBR units in
 * the LO buffer.
 .subckt bias_loads VDDL GNDL VBN VBP VBR
-XLN1 VDDL VBN GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=400 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 nrd=0.000725 nrs=0.000725
+XLN1 VDDL VBN GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145
 XRFN VBN VBNF GNDL sky130_fd_pr__res_high_po W=0.35 L=200
 XCFN VBNF GNDL sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1
 XLN2 VDDL VBNF GNDL GNDL sky130_fd_pr__nfet_01v8 L=1 W=400 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 nrd=0.000725 nrs=0.000725
