@@ -4,7 +4,7 @@ The signoff corners pair slow devices with cold and fast devices with hot. These
 
 This file is written by doc/crossings_record.py from the run.
 
-From `make crossings` on commit 7c6e22d, 2026-12-22 23:58 UTC.
+From `make crossings` on commit df2893b, 2026-12-23 00:22 UTC.
 
 | Case | Transistors | Passives | Supply (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -44,67 +44,67 @@ A figure with a rule is judged by it. The others are recorded for comparison wit
 | infollow_ac | gain_1g_db |  | -3.897 | -2.822 | -2.626 | -2.603 |
 | infollow_ac | f3db_hz |  | 2.28e+09 | 2.289e+09 | 2.154e+09 | 1.865e+09 |
 | infollow_ac | f3db_ghz |  | 2.28 | 2.289 | 2.154 | 1.865 |
-| lo_buffer_tran | idd_ma_140 |  | 1.465 | 1.472 | 1.458 | 1.505 |
-| lo_buffer_tran | lo_high_v_140 |  | 1.619 | 1.619 | 1.62 | 1.98 |
-| lo_buffer_tran | lo_low_v_140 |  | 1.227 | 1.222 | 1.247 | 1.435 |
-| lo_buffer_tran | swing_v_140 |  | 0.3924 | 0.3975 | 0.3729 | 0.5456 |
-| lo_buffer_tran | trise_ps_140 |  | 756.7 | 812.5 | 529.2 | 621.2 |
-| lo_buffer_tran | tfall_ps_140 |  | 707.2 | 773.1 | 472.7 | 560.4 |
-| lo_buffer_tran | duty_140 |  | 0.4968 | 0.4969 | 0.4966 | 0.4977 |
-| lo_buffer_tran | cross_frac_140 |  | 0.5152 | 0.5131 | 0.5225 | 0.5215 |
+| lo_buffer_tran | idd_ma_140 |  | 1.865 | 1.739 | 1.91 | 1.22 |
+| lo_buffer_tran | lo_high_v_140 |  | 1.62 | 1.619 | 1.621 | 1.98 |
+| lo_buffer_tran | lo_low_v_140 |  | 1.116 | 1.147 | 1.13 | 1.54 |
+| lo_buffer_tran | swing_v_140 |  | 0.5042 | 0.4726 | 0.4905 | 0.4396 |
+| lo_buffer_tran | trise_ps_140 |  | 765.1 | 820 | 549.4 | 621.3 |
+| lo_buffer_tran | tfall_ps_140 |  | 710.5 | 780.5 | 489.2 | 558.5 |
+| lo_buffer_tran | duty_140 |  | 0.4968 | 0.4968 | 0.4965 | 0.4978 |
+| lo_buffer_tran | cross_frac_140 |  | 0.5225 | 0.5156 | 0.5278 | 0.519 |
 | lo_buffer_tran | vin_pk_140 |  | 0.3059 | 0.3052 | 0.2855 | 0.349 |
-| lo_buffer_tran | idd_ma_1005 |  | 1.473 | 1.481 | 1.469 | 1.518 |
-| lo_buffer_tran | lo_high_v_1005 |  | 1.62 | 1.62 | 1.622 | 1.984 |
-| lo_buffer_tran | lo_low_v_1005 |  | 1.205 | 1.204 | 1.218 | 1.397 |
-| lo_buffer_tran | swing_v_1005 |  | 0.4154 | 0.4157 | 0.4035 | 0.587 |
-| lo_buffer_tran | trise_ps_1005 |  | 168.2 | 171.2 | 144.2 | 173.4 |
-| lo_buffer_tran | tfall_ps_1005 |  | 131.9 | 131.6 | 92.73 | 111.1 |
-| lo_buffer_tran | duty_1005 |  | 0.5032 | 0.5026 | 0.5032 | 0.5051 |
-| lo_buffer_tran | cross_frac_1005 |  | 0.5911 | 0.5621 | 0.6174 | 0.5914 |
-| lo_buffer_tran | vin_pk_1005 |  | 0.3059 | 0.3051 | 0.2855 | 0.3488 |
-| out_driver_ac | ifout_dc_v |  | 0.4506 | 0.5125 | 0.4376 | 0.8361 |
-| out_driver_ac | idd_ma |  | 1.154 | 1.161 | 1.126 | 1.193 |
-| out_driver_ac | vdsat_sink_v |  | 0.1705 | 0.1674 | 0.1117 | 0.1674 |
-| out_driver_ac | swing_ok_v | sink Vds (IFOUT) less its Vdsat: at least 0 | 0.2801 | 0.3451 | 0.3259 | 0.6687 |
-| out_driver_ac | gain_ref |  | -1.358 | -1.244 | -1.276 | -1.106 |
-| out_driver_ac | gain_db |  | -1.494 | -1.376 | -1.368 | -1.265 |
-| out_driver_ac | gain_140m_db |  | -12.48 | -12.26 | -11.47 | -13.82 |
-| out_driver_ac | f3db_hz |  | 3.829e+07 | 3.879e+07 | 4.34e+07 | 3.166e+07 |
-| out_driver_ac | f3db_mhz |  | 38.29 | 38.79 | 43.4 | 31.66 |
-| out_driver_ac | cin_outp_ff |  | 24.76 | 25.68 | 24.71 | 24.58 |
-| out_driver_ac | cin_outn_ff |  | 23.48 | 24.89 | 23.56 | 24.21 |
-| headroom_op | iref_ua |  | 36.58 | 33.91 | 20.25 | 19.22 |
-| headroom_op | idd_ma |  | 4.294 | 4.099 | 3.312 | 2.674 |
-| headroom_op | follower_shift_v |  | 1.193 | 1.049 | 1.131 | 0.9525 |
-| headroom_op | src_vsd_v | follower current source: at least src_vdsat_v | 0.4247 | 0.569 | 0.4877 | 1.026 |
+| lo_buffer_tran | idd_ma_1005 |  | 1.875 | 1.748 | 1.923 | 1.232 |
+| lo_buffer_tran | lo_high_v_1005 |  | 1.621 | 1.621 | 1.623 | 1.983 |
+| lo_buffer_tran | lo_low_v_1005 |  | 1.085 | 1.125 | 1.087 | 1.51 |
+| lo_buffer_tran | swing_v_1005 |  | 0.5369 | 0.4952 | 0.5362 | 0.4729 |
+| lo_buffer_tran | trise_ps_1005 |  | 176.9 | 176.3 | 157.7 | 169 |
+| lo_buffer_tran | tfall_ps_1005 |  | 126.1 | 129.5 | 90.83 | 116 |
+| lo_buffer_tran | duty_1005 |  | 0.5027 | 0.502 | 0.5031 | 0.5063 |
+| lo_buffer_tran | cross_frac_1005 |  | 0.5929 | 0.5595 | 0.6134 | 0.5993 |
+| lo_buffer_tran | vin_pk_1005 |  | 0.3058 | 0.3051 | 0.2855 | 0.3489 |
+| out_driver_ac | ifout_dc_v |  | 0.1708 | 0.256 | 0.4573 | 0.7299 |
+| out_driver_ac | idd_ma |  | 0.3401 | 0.3323 | 0.2022 | 0.2103 |
+| out_driver_ac | vdsat_sink_v |  | 0.1417 | 0.1358 | 0.07413 | 0.1109 |
+| out_driver_ac | swing_ok_v | sink Vds (IFOUT) less its Vdsat: at least 0 | 0.02912 | 0.1203 | 0.3832 | 0.619 |
+| out_driver_ac | gain_ref |  | -2.016 | -1.415 | -1.27 | -1.139 |
+| out_driver_ac | gain_db |  | -2.206 | -1.552 | -1.396 | -1.325 |
+| out_driver_ac | gain_140m_db |  | -14.5 | -14.02 | -14.02 | -16.3 |
+| out_driver_ac | f3db_hz |  | 3.375e+07 | 3.349e+07 | 3.294e+07 | 2.472e+07 |
+| out_driver_ac | f3db_mhz |  | 33.75 | 33.49 | 32.94 | 24.72 |
+| out_driver_ac | cin_outp_ff |  | 28.26 | 26.92 | 24.86 | 25.04 |
+| out_driver_ac | cin_outn_ff |  | 24.19 | 25.41 | 23.71 | 24.34 |
+| headroom_op | iref_ua |  | 36.59 | 33.91 | 20.25 | 19.22 |
+| headroom_op | idd_ma |  | 3.966 | 3.773 | 3.115 | 2.472 |
+| headroom_op | follower_shift_v |  | 1.193 | 1.049 | 1.131 | 0.9526 |
+| headroom_op | src_vsd_v | follower current source: at least src_vdsat_v | 0.4247 | 0.5689 | 0.4877 | 1.026 |
 | headroom_op | src_vdsat_v |  | 0.3961 | 0.4185 | 0.2143 | 0.3384 |
-| headroom_op | tail_vds_v | mixer tail: at least tail_vdsat_v + 0.05 V | 0.2348 | 0.2034 | 0.2622 | 0.2049 |
+| headroom_op | tail_vds_v | mixer tail: at least tail_vdsat_v + 0.05 V | 0.2349 | 0.2034 | 0.2623 | 0.2049 |
 | headroom_op | tail_vdsat_v |  | 0.1417 | 0.1357 | 0.07413 | 0.1109 |
 | headroom_op | rf_vds_v |  | 0.3268 | 0.4854 | 0.3004 | 0.8915 |
-| headroom_op | rf_vdsat_v |  | 0.2806 | 0.2447 | 0.1354 | 0.1942 |
-| headroom_op | quad_vds_v |  | 0.3678 | 0.2887 | 0.705 | 0.3885 |
-| headroom_op | quad_vdsat_v |  | 0.1684 | 0.1614 | 0.0809 | 0.1384 |
-| headroom_op | load_drop_v |  | 0.6884 | 0.6405 | 0.3507 | 0.4938 |
+| headroom_op | rf_vdsat_v |  | 0.2807 | 0.2448 | 0.1354 | 0.1942 |
+| headroom_op | quad_vds_v |  | 0.3677 | 0.2887 | 0.705 | 0.3885 |
+| headroom_op | quad_vdsat_v |  | 0.1684 | 0.1615 | 0.08092 | 0.1384 |
+| headroom_op | load_drop_v |  | 0.6885 | 0.6405 | 0.3507 | 0.4939 |
 | headroom_op | bleed_vsd_v | mixer bleed source: at least bleed_vdsat_v | 1.056 | 0.9292 | 1.056 | 0.8823 |
-| headroom_op | bleed_vdsat_v |  | 0.3956 | 0.4186 | 0.2139 | 0.3387 |
-| headroom_op | lo_tail1_vds_v | LO buffer first tail: at least lo_tail1_vdsat_v | 0.6023 | 0.7219 | 0.5486 | 1.107 |
+| headroom_op | bleed_vdsat_v |  | 0.3957 | 0.4186 | 0.2139 | 0.3387 |
+| headroom_op | lo_tail1_vds_v | LO buffer first tail: at least lo_tail1_vdsat_v | 0.6024 | 0.722 | 0.5486 | 1.107 |
 | headroom_op | lo_tail1_vdsat_v |  | 0.2475 | 0.2315 | 0.1658 | 0.1975 |
-| headroom_op | lo_tail2_vds_v | LO buffer second tail: at least lo_tail2_vdsat_v | 0.3988 | 0.557 | 0.3774 | 0.9597 |
+| headroom_op | lo_tail2_vds_v | LO buffer second tail: at least lo_tail2_vdsat_v | 0.3989 | 0.5572 | 0.3775 | 0.9598 |
 | headroom_op | lo_tail2_vdsat_v |  | 0.2476 | 0.2315 | 0.1658 | 0.1975 |
-| headroom_op | sink_vds_v | driver sink: at least sink_vdsat_v | 0.1723 | 0.2719 | 0.4696 | 0.7662 |
-| headroom_op | sink_vdsat_v |  | 0.1417 | 0.1357 | 0.07413 | 0.1109 |
-| headroom_op | ifout_v |  | 0.174 | 0.2733 | 0.4701 | 0.7648 |
-| headroom_op | core_vds_v | bias core ratioed NMOS: at least core_vdsat_v | 0.5883 | 0.7619 | 0.6199 | 1.282 |
+| headroom_op | sink_vds_v | driver sink: at least sink_vdsat_v | 0.2263 | 0.3253 | 0.5049 | 0.8114 |
+| headroom_op | sink_vdsat_v |  | 0.1417 | 0.1357 | 0.07412 | 0.1109 |
+| headroom_op | ifout_v |  | 0.2277 | 0.3263 | 0.5052 | 0.8098 |
+| headroom_op | core_vds_v | bias core ratioed NMOS: at least core_vdsat_v | 0.5884 | 0.7621 | 0.62 | 1.282 |
 | headroom_op | core_vdsat_v |  | 0.2993 | 0.279 | 0.1524 | 0.2139 |
-| headroom_op | mirror_vsd_v | bias core PMOS mirror: at least mirror_vdsat_v | 0.4131 | 0.4895 | 0.6233 | 1.013 |
+| headroom_op | mirror_vsd_v | bias core PMOS mirror: at least mirror_vdsat_v | 0.4132 | 0.4897 | 0.6234 | 1.013 |
 | headroom_op | mirror_vdsat_v |  | 0.3038 | 0.3226 | 0.1652 | 0.2554 |
-| headroom_op | vbn_leg_vsd_v | VBN leg PMOS mirror: at least vbn_leg_vdsat_v | 0.939 | 0.9772 | 0.9068 | 1.378 |
+| headroom_op | vbn_leg_vsd_v | VBN leg PMOS mirror: at least vbn_leg_vdsat_v | 0.9392 | 0.9774 | 0.9069 | 1.378 |
 | headroom_op | vbn_leg_vdsat_v |  | 0.3038 | 0.3226 | 0.1651 | 0.2554 |
-| headroom_op | vbp_sink_vds_v | VBP sink: at least vbp_sink_vdsat_v | 0.7681 | 0.9275 | 0.6995 | 1.394 |
+| headroom_op | vbp_sink_vds_v | VBP sink: at least vbp_sink_vdsat_v | 0.7683 | 0.9277 | 0.6996 | 1.394 |
 | headroom_op | vbp_sink_vdsat_v |  | 0.1963 | 0.1891 | 0.09793 | 0.1507 |
-| headroom_op | vbr_leg_vsd_v | VBR leg PMOS mirror: at least vbr_leg_vdsat_v | 0.7997 | 0.8506 | 0.7665 | 1.258 |
+| headroom_op | vbr_leg_vsd_v | VBR leg PMOS mirror: at least vbr_leg_vdsat_v | 0.7998 | 0.8508 | 0.7666 | 1.258 |
 | headroom_op | vbr_leg_vdsat_v |  | 0.3509 | 0.3689 | 0.2503 | 0.3117 |
-| chain | gain_db | at least -6 dB (conv_gain) | -4.896 | -2.051 | -0.5666 | 0.7876 |
-| chain | idd_ma | at most 4 mA (supply_current, which binds at tt only) | 4.314 (over, not binding) | 4.111 (over, not binding) | 3.337 | 2.681 |
+| chain | gain_db | at least -6 dB (conv_gain) | -3.971 | -1.856 | -0.5074 | 0.8026 |
+| chain | idd_ma | at most 4 mA (supply_current, which binds at tt only) | 3.99 | 3.785 | 3.14 | 2.479 |
 | chain | probe_dbv |  | -39.62 | -39.97 | -42.81 | -42.17 |
-| chain | if_dbv |  | -44.52 | -42.02 | -43.38 | -41.38 |
+| chain | if_dbv |  | -43.59 | -41.83 | -43.32 | -41.37 |
