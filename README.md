@@ -26,7 +26,7 @@ from 1.62 to 1.98 V over -40 to 105 C.
 | LOGND | ground | 0 V | Return of the LO termination only |
 | PROBE | input | 0 V DC | Substrate probe tap, high impedance |
 | LO | input | 0 dBm from 50 ohm | Terminated in 50 ohm on die, AC coupled |
-| IFOUT | output | 0.5 to 0.95 V DC | Single-ended IF into 10 pF in parallel with 100 kohm |
+| IFOUT | output | 0.57 to 0.66 V DC at the signoff corners and 0.23 V at the worst crossing (headroom_op, schematic) | Single-ended IF into 10 pF in parallel with 100 kohm |
 
 ## Results
 
