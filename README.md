@@ -40,28 +40,28 @@ passives, 105 C, 1.62 V), is the project's own crossing kept in CI. The model
 rows wait for the error and noise model.
 
 <!-- results table: written by doc/results_table.py -->
-From `signoff run signoff/submon.toml` on commit 7520cf1 with uncommitted changes, 2026-12-22 23:31 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
+From `signoff run signoff/submon.toml` on commit 9b5f263, 2026-12-23 00:41 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot_lv_rlow | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≥ -6 | dB | 0.5129 |  |  |  | extracted core | met |
-| conv_gain | ≥ -6 | dB | 0.5129 | -0.4011 | -0.9043 | -4.367 | extracted core | met |
-| ip1db | ≥ -22 | dBV | -14.94 | -18.68 | -18.41 | -15.65 | extracted core | met |
-| gain_1ghz | ≥ -4 and ≤ 4 | dB | -2.293 | -2.873 | -2.13 | -1.929 | extracted core | met |
-| lo_feedthrough | ≤ -40 | dBV | -82.95 | -89.57 | -75.86 | -80.58 | extracted core | met |
-| lo_feedthrough_mismatch | ≤ -40 | dBV | -63.38 |  |  |  | extracted core | met |
-| lo_feedthrough_stretch | ≤ -50 | dBV | -82.95 | -89.57 | -75.86 | -80.58 | extracted core | met (stretch) |
+| function_tt | ≥ -6 | dB | 0.556 |  |  |  | extracted core | met |
+| conv_gain | ≥ -6 | dB | 0.556 | -0.4052 | -0.8108 | -3.55 | extracted core | met |
+| ip1db | ≥ -22 | dBV | -14.95 | -18.69 | -18.39 | -15.25 | extracted core | met |
+| gain_1ghz | ≥ -4 and ≤ 4 | dB | -2.294 | -2.874 | -2.13 | -1.949 | extracted core | met |
+| lo_feedthrough | ≤ -40 | dBV | -85.03 | -91.79 | -77.72 | -81.79 | extracted core | met |
+| lo_feedthrough_mismatch | ≤ -40 | dBV | -64.95 |  |  |  | extracted core | met |
+| lo_feedthrough_stretch | ≤ -50 | dBV | -85.03 | -91.79 | -77.72 | -81.79 | extracted core | met (stretch) |
 | linear_range | ≥ 60 | dB |  |  |  |  | none | not run |
 | linear_range_stretch | ≥ 70 | dB |  |  |  |  | none | not run (stretch) |
 | model_agreement | ≤ 1 | dB |  |  |  |  | none | not run |
-| supply_current | ≤ 4 | mA | 2.981 |  |  |  | extracted core | met |
+| supply_current | ≤ 4 | mA | 2.78 |  |  |  | extracted core | met |
 | bias_startup | ≥ 0.95 and ≤ 1.05 |  | 1 | 1 | 1 | 1 | extracted core | met |
-| bias_reference_running | ≥ 10 and ≤ 40 | uA | 19.81 | 11.62 | 36.79 | 36.49 | extracted core | met |
+| bias_reference_running | ≥ 10 and ≤ 40 | uA | 19.81 | 11.63 | 36.8 | 36.5 | extracted core | met |
 | vbr_loop_stability | ≥ 45 | deg | 67.04 | 75.21 | 56.24 | 59.42 | schematic | met |
-| ifout_offset_sigma | ≤ 40 | mV | 18.12 |  |  |  | extracted core | met |
+| ifout_offset_sigma | ≤ 40 | mV | 17.71 |  |  |  | extracted core | met |
 | mixer_offset_sigma | ≤ 20 | mV | 3.942 |  |  |  | extracted core | met |
-| supply_current_corners | ≤ 5 | mA | 2.981 | 2.202 | 4.521 | 4.314 | extracted core | met |
-| conv_gain_ff_hot_lv | ≥ -6 | dB |  |  | -1.974 |  | extracted core | met |
+| supply_current_corners | ≤ 5 | mA | 2.78 | 2.087 | 4.15 | 3.987 | extracted core | met |
+| conv_gain_ff_hot_lv | ≥ -6 | dB |  |  | -1.764 |  | extracted core | met |
 <!-- end of results table -->
 
 Outside CI, `make mismatch` ran the LO feedthrough bench on 100 fixed-seed
