@@ -278,7 +278,9 @@ the block decks and signoff benches named.
      - medium
      - VBP unit W=8 L=1 and every copy rescaled (follower sources, mixer
        bleeds). The drain capacitance on RFP costs 0.2 dB at 1 GHz.
-     - headroom_op, infollow_ac, flat (gain_1ghz -1.20, -1.53 and -1.15 dB)
+     - headroom_op, infollow_ac, flat (gain_1ghz at tt, ss_cold and ff_hot:
+       -1.20, -1.53 and -1.15 dB on the schematic, -2.29, -2.87 and -2.13 dB
+       with the extracted core)
    * - C2
      - The mixer tail sat at 0.25 V against a Vdsat of 0.26 V at ff_hot, in
        triode (F2).
@@ -314,9 +316,11 @@ the block decks and signoff benches named.
      - The supply current at ff_hot was 4.17 mA, outside the results table,
        which printed the tt bound alone.
      - low
-     - A project row prints the supply current at every corner (see the
-       results table; the repairs raised Iref hot, and the halved driver
-       sink took 0.4 mA off again at ff_hot).
+     - A project row prints the supply current at every corner: 2.78,
+       2.09, 4.15 and 3.99 mA at tt, ss_cold, ff_hot and ss_hot_lv_rlow in
+       the whole run on the extracted core (commit 9b5f263). The repairs
+       raised Iref hot, and the halved driver sink took 0.37 mA off again at
+       ff_hot.
      - chain (rows supply_current and supply_current_corners)
 
 Headroom at the LO crossing
