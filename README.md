@@ -66,8 +66,8 @@ From `signoff run signoff/submon.toml` on commit 9b5f263, 2026-12-23 00:41 UTC. 
 
 Outside CI, `make mismatch` ran the LO feedthrough bench on 100 fixed-seed
 mismatch samples at tt with the extracted core (doc/mismatch.md, commit
-24ef1d1). The worst sample gave -57.4 dBV (seed 72) against -40 dBV, and the
-spread was 8.7 dB in sigma about a mean of -73.3 dBV. The crossing runs of
+6a8eab6). The worst sample gave -58.8 dBV (seed 72) against -40 dBV, and the
+spread was 8.7 dB in sigma about a mean of -74.7 dBV. The crossing runs of
 every block's shortest bench are recorded in doc/crossings.md (schematic).
 
 Rows not met or not built stand in `signoff/pending`, which the test command
