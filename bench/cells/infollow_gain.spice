@@ -18,11 +18,13 @@ xdut vdd gndl probe vbp rfp rfn infollow
 
 * MIXER RF PAIR
 * Drains sit at VDD - 1 V, where the quad holds them in the chain. The tail
-* carries 18 bias currents, as the 20-unit VBN tail does.
+* is the core's 20 VBN units, mirrored from a unit diode on poly.
 vdrain rf_drain 0 {vdd - 1.0}
+xbn vbn vbn gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+xrbn vdd vbn gndl sky130_fd_pr__res_high_po W=0.35 L=60
+xtail tail vbn gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=400 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 nrd=0.000725 nrs=0.000725 sa=0 sb=0 sd=0
 xrfp rf_drain rfp tail gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 xrfn rf_drain rfn tail gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-ftail tail gndl vsense 18
 
 * WIRE LOADS BETWEEN BLOCKS
 cw_rfp rfp gndl 30f

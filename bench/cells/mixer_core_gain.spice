@@ -6,7 +6,8 @@
 .param vrf_dc={vdd-0.76}
 
 vdd vdd 0 {vdd}
-vgndl gndl 0 0
+rgndl gndl gndl_wire 0.5
+lgndl gndl_wire 0 0.5n
 
 xdut vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
 
@@ -34,9 +35,9 @@ rrfp rfp_emf rfp 800
 rrfn rfn_emf rfn 800
 
 * OUTPUT LOADS
-* OUTP drives the output follower with its sink of 20 VBN units, OUTN its dummy.
+* OUTP drives the output follower with its sink of 10 VBN units, OUTN its dummy.
 xfollow vdd outp follow gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-xsink follow vbn gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=400 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78 nrd=0.000725 nrs=0.000725 sa=0 sb=0 sd=0 mult=1 m=1
+xsink follow vbn gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
 xseries follow ifout gndl sky130_fd_pr__res_high_po W=5.73 L=4 mult=1 m=1
 cload ifout 0 10p
 rload ifout 0 100k

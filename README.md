@@ -112,7 +112,7 @@ and `signoff sim ... --schematic` (schematic).
 | follower_gain, PROBE to RFP - RFN at 135 MHz (dB) | ≥ -2 | schematic | -1.52 | -1.66 | -1.48 |
 | follower_gain | ≥ -2 | extracted | -1.53 | -1.68 | -1.49 |
 | core_gain, RFP - RFN at 135 MHz to OUTP at 5 MHz (dB) | ≥ 1.5 | schematic | 3.19 | 3.16 | 2.37 |
-| core_gain | ≥ 1.5 | extracted | 3.29 | 3.17 | 2.50 |
+| core_gain | ≥ 1.5 | extracted | 3.30 | 3.17 | 2.51 |
 
 Extraction puts about 31 fF on each of RFP and RFN inside the follower cell
 and about 20 fF on each of XP and XN inside the core. Together they take about

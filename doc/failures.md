@@ -110,6 +110,12 @@ found on the schematic in ngspice.
   from a fixed 40 uA, so neither showed the crossings as they are. Fix: both
   take their line from the real bias, and out_driver_ac builds each mixer
   output from a copy of the core's load.
+- **Ideal elements in the drawn cells' decks.** The follower deck loaded the
+  RF pair with a controlled source as its tail, the core deck tied GNDL
+  straight to ground, and the core deck still loaded OUTP with the driver's
+  first 20-unit sink. Fix: a tail of 20 kit VBN units, the 0.5 ohm and
+  0.5 nH GNDL connection of the other benches, and the 10-unit sink. The
+  rows moved by 0.01 dB at most.
 - **Noise total of ngspice unreadable.** The integrated output noise that
   .noise prints came out as nan, from the ps2dn junction under the IP. Fix:
   the held-state noise deck integrates the output spectrum itself
