@@ -44,6 +44,14 @@ let quad_vds_v = v(xdut.outp) - v(xdut.xmix.xp)
 let quad_vdsat_v = @m.xdut.xmix.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let load_drop_v = v(vdd) - v(xdut.outp)
 
+* gate levels and thresholds of the stack
+let follower_vth_v = abs(@m.xdut.xin.xm1.msky130_fd_pr__pfet_01v8_lvt[vth])
+let rf_vgs_v = v(xdut.rfp) - v(xdut.xmix.tail)
+let rf_vth_v = @m.xdut.xmix.xm1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let lo_cross_v = v(xdut.lop) - v(gndl)
+let quad_vgs_v = v(xdut.lop) - v(xdut.xmix.xp)
+let quad_vth_v = @m.xdut.xmix.xm3.msky130_fd_pr__nfet_01v8_lvt[vth]
+
 * bleed source
 let bleed_vsd_v = v(vdd) - v(xdut.xmix.xp)
 let bleed_vdsat_v = @m.xdut.xmix.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -85,6 +93,12 @@ echo "rf_vdsat_v = $&rf_vdsat_v"
 echo "quad_vds_v = $&quad_vds_v"
 echo "quad_vdsat_v = $&quad_vdsat_v"
 echo "load_drop_v = $&load_drop_v"
+echo "follower_vth_v = $&follower_vth_v"
+echo "rf_vgs_v = $&rf_vgs_v"
+echo "rf_vth_v = $&rf_vth_v"
+echo "lo_cross_v = $&lo_cross_v"
+echo "quad_vgs_v = $&quad_vgs_v"
+echo "quad_vth_v = $&quad_vth_v"
 echo "bleed_vsd_v = $&bleed_vsd_v"
 echo "bleed_vdsat_v = $&bleed_vdsat_v"
 echo "lo_tail1_vds_v = $&lo_tail1_vds_v"
