@@ -9,12 +9,12 @@ WIDTH = 1200  # pixels; the height follows the cell's aspect ratio
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: png.py CELL")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: png.py CELL [PNG]")
     cell = sys.argv[1]
     root = Path(__file__).resolve().parent.parent
     gds = root / "build" / "layout" / f"{cell}.gds"
-    png = root / "doc" / f"{cell}_layout.png"
+    png = Path(sys.argv[2]).resolve() if len(sys.argv) == 3 else root / "doc" / f"{cell}_layout.png"
     if not gds.is_file():
         sys.exit(f"no {gds}: run make layout first")
 
@@ -44,7 +44,7 @@ def main():
     box = box.enlarged(margin, margin)
     height = max(1, round(WIDTH * box.height() / box.width()))
     view.save_image_with_options(str(png), WIDTH, height, 0, 1, 0, box, False)
-    print(f"wrote {png.relative_to(root)} ({png.stat().st_size // 1024} kB)")
+    print(f"wrote {os.path.relpath(png, root)} ({png.stat().st_size // 1024} kB)")
 
 
 if __name__ == "__main__":
