@@ -1,0 +1,189 @@
+# Substrate coupling monitor
+
+The monitor is hard IP in SKY130 that senses the substrate at one probe
+point of the die. It takes the substrate potential at PROBE against its own
+local ground (GNDL), mixes it with a 0 dBm LO that the tester applies 5 MHz
+above the RF tone, and drives the 5 MHz IF off the die on IFOUT, where its
+level is a linear measure of the substrate signal. A PMOS follower pair lifts the 0 V substrate node and the local
+ground into a Gilbert cell restacked for a 1.8 V supply, a limiting CML buffer
+switches the LO quad down from VDD, and an NMOS follower drives the pin. A
+beta-multiplier bias with start-up and a V/R leg feeds every block. The whole
+detector sits in one deep n-well (DNW) and runs from 1.62 to 1.98 V over -40
+to 105 C.
+
+## Pins
+
+The pins are those of the top-level subcircuit `submon`. The signoff
+testbenches reach them through the bench fixture, whose connections are
+given in the notes.
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | Also ties the DNW and the PMOS n-wells |
+| GNDL | ground | 0 V | Local ground, the p-well inside the DNW, and the gate of the reference follower. Benches reach ground through 0.5 ohm and 0.5 nH |
+| LOGND | ground | 0 V | Return of the LO termination only, so that the 6.3 mA peak LO current stays off GNDL. Benches reach ground through 0.5 ohm and 0.5 nH of their own |
+| PROBE | input | 0 V DC | Substrate tap outside the DNW, high impedance and not terminated. It is also the substrate side of the DNW junction. Benches drive it from 50 ohm |
+| LO | input | 0 dBm from 50 ohm | Terminated on die in 50 ohm of poly to LOGND (316 mV peak at the pin) and AC coupled by a MIM capacitor |
+| IFOUT | output | 0.60, 0.65 and 0.57 V DC at ss_cold, tt and ff_hot | Single-ended IF from the NMOS follower through 300 ohm of poly. The levels are from headroom_op on the schematic (see below) |
+
+## Operating conditions
+
+| Condition | Value | Notes |
+|---|---|---|
+| Supply (VDD) | 1.62 to 1.98 V, 1.80 V typical | |
+| Temperature | -40 to 105 C, 27 C typical | |
+| LO level | 0 dBm from 50 ohm | 316 mV peak at the LO pin |
+| LO frequency | RF plus 5 MHz | 140 MHz and 1.005 GHz for the two test tones |
+| RF band at PROBE | 135 MHz to 1 GHz | Test tones at 135 MHz and 1.000 GHz |
+| IF | 5 MHz | |
+| IFOUT load | 10 pF in parallel with 100 kohm | |
+
+The corners below are the sign-off corners. The fourth is our own, kept in
+CI because the constant-gm current is highest there against the least room.
+
+| Corner | Transistors | Resistors and capacitors | VDD | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.80 V | 27 C |
+| ss_cold | ss | high | 1.62 V | -40 C |
+| ff_hot | ff | low | 1.98 V | 105 C |
+| ss_hot_lv_rlow | ss | low | 1.62 V | 105 C |
+
+## Block diagram
+
+![Block diagram](plots/block_diagram.png)
+
+The diagram is drawn by `python3 doc/plots.py --only block_diagram`.
+
+- **infollow** holds two identical PMOS source followers, one with its gate on
+  PROBE and one on GNDL. Their outputs RFP and RFN carry v(PROBE) - v(GNDL)
+  as the mixer's differential input, and their common shift cancels.
+- **mixer_core** is the restacked Gilbert cell: an lvt NMOS RF pair on a wide
+  tail, PMOS bleed sources into the RF drains, the lvt LO quad, poly loads and
+  MIM capacitors for the IF pole. OUTP carries the IF.
+- **lo_buffer** terminates the LO in 50 ohm to LOGND and drives LOP and LON
+  from a two-stage limiting CML buffer whose second stage switches fully on
+  its loads.
+- **out_driver** is an NMOS follower on OUTP with 300 ohm of poly to IFOUT.
+  OUTN sees a capacitive dummy equal to the follower's input, so the core
+  stays balanced.
+- **bias** is a beta multiplier with start-up. It gives VBN and VBP, which
+  carry the constant-gm current through RC filters, and VBR, a V/R current
+  for the LO buffer tails.
+
+## Restacking the followers and mixer for 1.8 V
+
+The detector follows the scheme of *On-Die Monitoring of Substrate Coupling
+for Mixed-Signal Circuit Isolation* (section 3, Detector prototype and
+measurements). There a p-channel source follower ahead of a double-balanced
+mixer shifts the substrate's nominal 0 V up to the mixer's input level, and
+an n-channel follower drives the IF off the chip. At 1.62 V the follower
+shift, the RF pair, its tail, the LO quad and the load drop must all fit in
+one stack, so we restacked the cell as follows.
+
+- The RF pair's gates sit on the follower outputs, 1.04 to 1.13 V above
+  GNDL over the three corners. The followers are PMOS with their bodies at
+  VDD in an n-well inside the DNW ring, so no well-to-substrate capacitance
+  loads RFP or RFN. The price is body effect, which costs follower gain.
+- The tail is wide (20 VBN units, W=400 L=1), so its Vdsat stays at 0.06 to
+  0.14 V and little room is spent between GNDL and the RF pair's source.
+- The LO quad is switched down from VDD. The second LO stage switches fully
+  on its loads, so the LO crossing sits 0.23 to 0.25 V under VDD, and the quad's
+  sources settle one quad Vgs below it, above the RF pair's gate less its
+  threshold.
+- PMOS bleed sources feed 25% of the RF current into the RF drains, and the
+  loads are 3 kohm of poly, so the load drop is only 0.42 V at tt. More bleed
+  would cut the quad pairs off before the RF pair compresses.
+- The output is taken single-ended from OUTP through an NMOS follower, which
+  shifts the IF down to about 0.6 V, clear of the driver sink's Vdsat.
+
+### Headroom stack at ss_cold
+
+The gate levels bind at ss_cold (1.62 V, -40 C), where the supply is lowest
+and every threshold highest. The table follows it from the substrate at 0 V up to VDD, with the
+LO held at its crossing, where the RF drain has the least room. The figures
+are printed by the block deck headroom_op on the schematic netlists, from
+`make block DECK=headroom_op CORNER=ss_cold` on commit ca701e4. Vdsat is the
+model's figure for each device. The levels of XP and OUTP and every margin
+are arithmetic on the printed figures.
+
+| Node or device | Voltage at ss_cold (V) | Vdsat (V) | Margin against Vdsat (V) |
+|---|---|---|---|
+| PROBE, the substrate | 0 | | |
+| Probe follower, Vsg (the follower shift, RFP above GNDL) | 1.049 | | |
+| Mixer tail, Vds (TAIL above GNDL) | 0.239 | 0.061 | 0.177 |
+| RF pair, Vgs (RFP less TAIL) | 0.810 | | |
+| RF pair, Vds (XP less TAIL) | 0.364 | 0.109 | 0.255 |
+| XP, the RF drain (TAIL plus RF Vds) | 0.602 | | |
+| LO crossing, LOP = LON | 1.394 | | |
+| LO quad, Vgs at the crossing (LOP less XP) | 0.791 | | |
+| LO quad, Vds at the crossing (OUTP less XP) | 0.751 | 0.068 | 0.683 |
+| OUTP (XP plus quad Vds) | 1.354 | | |
+| Load drop (VDD less OUTP) | 0.265 | | |
+| Follower current source, Vsd (VDD less RFP) | 0.570 | 0.169 | 0.401 |
+
+The tail, RF pair, quad and load add up to 1.619 V, VDD less the 1 mV that
+GNDL's 0.5 ohm connection drops. On the follower side, the shift and the
+current source's Vsd add up to the same 1.619 V. The model gives the RF pair
+a threshold of 0.697 V, so its overdrive is 0.113 V, and the quad a
+threshold of 0.762 V.
+
+The same deck at the other two corners gives the figures below (schematic,
+commit ca701e4, `make block DECK=headroom_op CORNER=tt` and `CORNER=ff_hot`).
+
+| Figure (V) | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| Follower shift | 1.049 | 1.044 | 1.126 |
+| Follower threshold | 0.790 | 0.593 | 0.360 |
+| Tail Vds / Vdsat | 0.239 / 0.061 | 0.235 / 0.092 | 0.264 / 0.141 |
+| RF pair Vgs / threshold | 0.810 / 0.697 | 0.808 / 0.615 | 0.862 / 0.530 |
+| RF pair Vds / Vdsat | 0.364 / 0.109 | 0.583 / 0.164 | 0.740 / 0.250 |
+| LO crossing | 1.394 | 1.569 | 1.733 |
+| Quad Vgs / threshold | 0.791 / 0.762 | 0.750 / 0.662 | 0.728 / 0.539 |
+| Quad Vds / Vdsat | 0.751 / 0.068 | 0.557 / 0.106 | 0.255 / 0.170 |
+| Load drop | 0.265 | 0.422 | 0.718 |
+| Follower source Vsd / Vdsat | 0.570 / 0.169 | 0.755 / 0.273 | 0.852 / 0.436 |
+| IFOUT | 0.602 | 0.655 | 0.572 |
+
+The follower shift barely moves over the corners, although the follower's
+threshold moves by 0.43 V. The constant-gm current falls to 0.59 times its tt
+value at ss_cold and rises to 1.86 times at ff_hot (Iref 11.6, 19.8 and
+36.8 uA in the same runs), and the follower's overdrive takes up the change.
+The tail therefore keeps 0.12 V or more above its Vdsat at all three corners.
+The stack is tightest at the top at ff_hot. There the quad has only 0.085 V
+above its Vdsat at the crossing, and the load drop of 0.718 V exceeds the
+quad threshold of 0.539 V, so the conducting quad device leaves saturation
+at the LO crest. That case was accepted in the design review only where the
+compression row still holds.
+
+### Why a conventional Gilbert cell does not fit
+
+In a conventional Gilbert cell driven straight from the substrate, the NMOS
+RF pair's gates would sit at the substrate's 0 V, with the tail under the
+pair and the quad and loads above it. The run above fixes what such a cell
+needs under its gates at ss_cold (the RF pair's Vgs and the tail's Vdsat are
+from the run, the rest is arithmetic on them):
+
+- The RF pair needs 0.810 V of Vgs, so its sources would sit at -0.810 V.
+- The tail needs at least its Vdsat of 0.061 V, so its own source, and the
+  rail under it, would sit at -0.871 V or lower. The design review's tail rule
+  (Vdsat plus 0.05 V) puts it at -0.921 V.
+- The pair's p-well would have to follow that rail down, or its source
+  junctions would be forward biased. The source then sits the tail's Vds
+  above its body, as in the run, so the body effect and Vgs would be much the
+  same.
+
+Inside the DNW the lowest rail is GNDL at 0 V, which is also the level of the
+substrate, and the IP has no negative supply. From a rail at -0.871 V up to
+VDD the conventional stack would span 2.49 V at ss_cold, 0.87 V more than the
+1.62 V supply (2.70 V against 1.80 V at tt, and 2.98 V against 1.98 V at
+ff_hot). With its tail on GNDL instead, the pair's gates at 0 V would stand
+0.87 V below the lowest level at which the pair conducts with its tail in
+saturation.
+
+The PMOS follower supplies this missing level. Its 1.049 V shift at ss_cold
+sets the gates 0.177 V above the minimum of 0.871 V, and that excess
+is the tail's margin in the stack table. Above the gates, the RF pair stays
+saturated while XP is above its gate less its threshold (1.049 - 0.697 =
+0.352 V). Because the quad is switched down from VDD, XP sits at the LO
+crossing less the quad's Vgs (1.394 - 0.791 = 0.602 V), which leaves 0.251 V
+over that bound. The quad and loads then take what is left up to VDD.
