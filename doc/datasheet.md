@@ -78,7 +78,8 @@ measurements). There a p-channel source follower ahead of a double-balanced
 mixer shifts the substrate's nominal 0 V up to the mixer's input level, and
 an n-channel follower drives the IF off the chip. At 1.62 V the follower
 shift, the RF pair, its tail, the LO quad and the load drop must all fit in
-one stack, so we restacked the cell as follows.
+one stack, so we restacked the cell as follows. The levels quoted in this
+list come from the headroom_op runs named in the next section.
 
 - The RF pair's gates sit on the follower outputs, 1.04 to 1.13 V above
   GNDL over the three corners. The followers are PMOS with their bodies at
