@@ -4,259 +4,392 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 -360 0 0 {name=p2 lab=GNDL}
-C {devices/opin.sym} -300 -320 0 0 {name=p3 lab=VBN}
-C {devices/opin.sym} -300 -280 0 0 {name=p4 lab=VBP}
-C {devices/opin.sym} -300 -240 0 0 {name=p5 lab=VBR}
-T {CONSTANT-GM CORE} 0 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M3 L=2 W=32 nf=8 mult=1
+N -280 -230 -280 -700 {}
+N -280 -170 -280 -140 {}
+N -280 -140 -100 -140 {}
+N -100 -140 20 -140 {}
+N -280 -200 -190 -200 {}
+N 20 -590 20 -700 {}
+N 20 -560 110 -560 {}
+N -20 -560 -20 -640 {}
+N 20 240 -40 240 {}
+N -40 240 -40 300 {}
+N -40 300 -20 300 {}
+N 20 330 20 540 {}
+N 20 300 110 300 {}
+N 20 -530 20 -300 {}
+N 20 -300 20 -140 {}
+N 20 -140 20 0 {}
+N 20 0 20 240 {}
+N 20 240 20 270 {}
+N 420 -590 420 -700 {}
+N 420 -560 510 -560 {}
+N 380 -560 380 -500 {}
+N 380 -500 420 -500 {}
+N 380 -560 380 -640 {}
+N 20 0 380 0 {}
+N 420 -530 420 -500 {}
+N 420 -500 420 -400 {}
+N 420 -400 420 -300 {}
+N 420 -300 420 -30 {}
+N 420 0 510 0 {}
+N 420 -400 520 -400 {}
+N 420 30 420 60 {}
+N 420 60 420 100 {}
+N 420 100 420 170 {}
+N 420 230 420 540 {}
+N 420 100 300 100 {}
+N 820 -590 820 -700 {}
+N 820 -560 910 -560 {}
+N 780 -560 780 -640 {}
+N 820 240 760 240 {}
+N 760 240 760 300 {}
+N 760 300 780 300 {}
+N 820 330 820 540 {}
+N 820 300 910 300 {}
+N 820 -530 820 -300 {}
+N 820 -300 820 -160 {}
+N 820 -160 820 240 {}
+N 820 240 820 270 {}
+N 820 -160 1150 -160 {}
+N 1150 -160 1150 -130 {}
+N 1150 -70 1150 450 {}
+N 1150 450 1250 450 {}
+N 1250 450 5100 450 {}
+N 1250 510 1250 540 {}
+N 1520 -590 1520 -700 {}
+N 1520 -560 1610 -560 {}
+N 1480 -560 1480 -640 {}
+N 1520 240 1460 240 {}
+N 1460 240 1460 300 {}
+N 1460 300 1480 300 {}
+N 1520 330 1520 540 {}
+N 1520 300 1610 300 {}
+N 1520 -530 1520 -300 {}
+N 1520 -300 1520 100 {}
+N 1520 100 1520 240 {}
+N 1520 240 1520 270 {}
+N 1520 100 1400 100 {}
+N 1460 300 1460 370 {}
+N 1920 -590 1920 -700 {}
+N 1920 -560 2010 -560 {}
+N 1880 -560 1880 -500 {}
+N 1880 -500 1920 -500 {}
+N 1920 330 1920 540 {}
+N 1920 300 2010 300 {}
+N 1920 -530 1920 -500 {}
+N 1920 -500 1920 -300 {}
+N 1920 -300 1920 -160 {}
+N 1920 -160 1920 270 {}
+N 1920 -160 2250 -160 {}
+N 2250 -160 2250 -130 {}
+N 2250 -70 2250 60 {}
+N 2250 60 2250 410 {}
+N 2250 410 5100 410 {}
+N 2600 -30 2600 -700 {}
+N 2600 30 2600 60 {}
+N 2600 60 2250 60 {}
+N 2920 -590 2920 -700 {}
+N 2920 -560 3010 -560 {}
+N 2880 -560 2880 -640 {}
+N 2920 240 2860 240 {}
+N 2860 240 2860 300 {}
+N 2860 300 2880 300 {}
+N 2920 330 2920 540 {}
+N 2920 300 3010 300 {}
+N 2920 -530 2920 -300 {}
+N 2920 -300 2920 0 {}
+N 2920 0 2920 100 {}
+N 2920 100 2920 240 {}
+N 2920 240 2920 270 {}
+N 2920 100 3000 100 {}
+N 2920 0 3300 0 {}
+N 3340 0 3430 0 {}
+N 3740 0 3640 0 {}
+N 3340 30 3340 80 {}
+N 3340 80 3400 80 {}
+N 3400 80 3540 80 {}
+N 3540 80 3640 80 {}
+N 3640 80 3740 80 {}
+N 3740 80 3740 30 {}
+N 3540 80 3540 270 {}
+N 3540 330 3540 540 {}
+N 3540 300 3630 300 {}
+N 3340 -590 3340 -700 {}
+N 3340 -560 3250 -560 {}
+N 3740 -590 3740 -700 {}
+N 3740 -560 3830 -560 {}
+N 3700 -560 3700 -500 {}
+N 3700 -500 3740 -500 {}
+N 3380 -560 3700 -560 {}
+N 3340 -530 3340 -450 {}
+N 3340 -450 3340 -400 {}
+N 3340 -400 3340 -300 {}
+N 3340 -300 3340 -30 {}
+N 3740 -530 3740 -500 {}
+N 3740 -500 3740 -450 {}
+N 3740 -450 3740 -400 {}
+N 3740 -400 3740 -30 {}
+N 3340 -400 3420 -400 {}
+N 3740 -400 3640 -400 {}
+N 4120 -590 4120 -700 {}
+N 4120 -560 4210 -560 {}
+N 3340 -300 4000 -300 {}
+N 4000 -300 4040 -300 {}
+N 4040 -300 4040 -560 {}
+N 4040 -560 4080 -560 {}
+N 4000 -230 4000 -300 {}
+N 4000 -170 4000 -120 {}
+N 4000 -120 4120 -120 {}
+N 4120 -530 4120 -450 {}
+N 4120 -450 4120 -120 {}
+N 4120 -120 4120 -50 {}
+N 4120 -50 4120 0 {}
+N 4120 0 4120 170 {}
+N 4120 0 3780 0 {}
+N 4120 230 4120 540 {}
+N 4120 -50 4220 -50 {}
+N 4520 -590 4520 -700 {}
+N 4520 -560 4610 -560 {}
+N 4040 -560 4040 -620 {}
+N 4040 -620 4440 -620 {}
+N 4440 -620 4440 -560 {}
+N 4440 -560 4480 -560 {}
+N 4520 240 4460 240 {}
+N 4460 240 4460 300 {}
+N 4460 300 4480 300 {}
+N 4520 330 4520 540 {}
+N 4520 300 4610 300 {}
+N 4520 -530 4520 0 {}
+N 4520 0 4520 240 {}
+N 4520 240 4520 270 {}
+N 4520 0 5100 0 {}
+N -20 -640 380 -640 {}
+N 380 -640 780 -640 {}
+N 780 -640 1480 -640 {}
+N 1480 -640 2880 -640 {}
+N 1460 370 1880 370 {}
+N 1880 370 3500 370 {}
+N 1880 300 1880 370 {}
+N 3500 300 3500 370 {}
+N -560 -700 -280 -700 {}
+N -280 -700 20 -700 {}
+N 20 -700 420 -700 {}
+N 420 -700 820 -700 {}
+N 820 -700 1520 -700 {}
+N 1520 -700 1920 -700 {}
+N 1920 -700 2600 -700 {}
+N 2600 -700 2920 -700 {}
+N 2920 -700 3340 -700 {}
+N 3340 -700 3740 -700 {}
+N 3740 -700 4120 -700 {}
+N 4120 -700 4520 -700 {}
+N -560 540 20 540 {}
+N 20 540 420 540 {}
+N 420 540 820 540 {}
+N 820 540 1250 540 {}
+N 1250 540 1520 540 {}
+N 1520 540 1920 540 {}
+N 1920 540 2920 540 {}
+N 2920 540 3540 540 {}
+N 3540 540 4120 540 {}
+N 4120 540 4520 540 {}
+C {devices/iopin.sym} -560 -700 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} -560 540 0 1 {name=p2 lab=GNDL}
+C {devices/opin.sym} 5100 450 0 0 {name=p3 lab=VBN}
+C {devices/opin.sym} 5100 410 0 0 {name=p4 lab=VBP}
+C {devices/opin.sym} 5100 0 0 0 {name=p5 lab=VBR}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -560 0 0 {name=M3 L=2 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=PG}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=NCORE}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {wide lvt mirror, Vdsat near 0.2 V, stays saturated hot at 1.62 V} 130 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -250 0 0 {name=M4 L=2 W=32 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -560 0 0 {name=M4 L=2 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -280 0 1 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} -20 -250 0 0 {name=l6 lab=PG}
-C {devices/lab_pin.sym} 20 -220 0 1 {name=l7 lab=PG}
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=M1 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -80 0 1 {name=l9 lab=NCORE}
-C {devices/lab_pin.sym} -20 -50 0 0 {name=l10 lab=NCORE}
-C {devices/lab_pin.sym} 20 -20 0 1 {name=l11 lab=GNDL}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l12 lab=GNDL}
-T {core diode} 130 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=2 W=8 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=2 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l13 lab=PG}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l14 lab=NCORE}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l15 lab=VS}
-C {devices/lab_pin.sym} 20 100 0 1 {name=l16 lab=GNDL}
-T {four units, ratio 4 against M1} 130 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=R1 W=1.41 L=38 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 220 0 1 {name=l17 lab=VS}
-C {devices/lab_pin.sym} 0 280 0 1 {name=l18 lab=GNDL}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l19 lab=GNDL}
-T {Iref about 19 uA at tt} 130 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/res_high_po.sym} 420 200 0 0 {name=R1 W=1.41 L=38 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -200 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l20 lab=VDD}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l21 lab=VBPD}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l22 lab=NCORE}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l23 lab=GNDL}
-T {start-up, cut off once VBPD falls} 130 390 0 0 0.2 0.2 {}
-T {VBP LINE} 600 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=M6 L=2 W=16 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -560 0 0 {name=M6 L=2 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l24 lab=VDD}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l25 lab=PG}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l26 lab=GW}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l27 lab=VDD}
-T {half of Iref} 730 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=M7 L=4 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M7 L=4 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -280 0 1 {name=l28 lab=GW}
-C {devices/lab_pin.sym} 580 -250 0 0 {name=l29 lab=GW}
-C {devices/lab_pin.sym} 620 -220 0 1 {name=l30 lab=GNDL}
-C {devices/lab_pin.sym} 620 -250 0 1 {name=l31 lab=GNDL}
-T {moderate inversion, Vdsat near 0.12 V} 730 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M8 L=4 W=40 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1900 300 0 0 {name=M8 L=4 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l32 lab=VBPD}
-C {devices/lab_pin.sym} 580 -100 0 0 {name=l33 lab=GW}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l34 lab=GNDL}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l35 lab=GNDL}
-T {sinks Iref from the VBP unit} 730 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 50 0 0 {name=M9 L=1 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -560 0 0 {name=M9 L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 20 0 1 {name=l36 lab=VDD}
-C {devices/lab_pin.sym} 580 50 0 0 {name=l37 lab=VBPD}
-C {devices/lab_pin.sym} 620 80 0 1 {name=l38 lab=VBPD}
-C {devices/lab_pin.sym} 620 50 0 1 {name=l39 lab=VDD}
-T {VBP unit diode, W/L 8 for Vdsat near 0.26 V} 730 40 0 0 0.2 0.2 {}
-T {V/R LEG} 1200 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=M10 L=2 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -560 0 0 {name=M10 L=2 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -430 0 1 {name=l40 lab=VDD}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l41 lab=PG}
-C {devices/lab_pin.sym} 1220 -370 0 1 {name=l42 lab=VR}
-C {devices/lab_pin.sym} 1220 -400 0 1 {name=l43 lab=VDD}
-T {quarter of Iref} 1330 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -250 0 0 {name=M11 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2900 300 0 0 {name=M11 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -280 0 1 {name=l44 lab=VR}
-C {devices/lab_pin.sym} 1180 -250 0 0 {name=l45 lab=VR}
-C {devices/lab_pin.sym} 1220 -220 0 1 {name=l46 lab=GNDL}
-C {devices/lab_pin.sym} 1220 -250 0 1 {name=l47 lab=GNDL}
-T {Vov near 0.2 V offsets Vt drift} 1330 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M12 L=4 W=10 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3520 300 0 0 {name=M12 L=4 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=l48 lab=TL}
-C {devices/lab_pin.sym} 1180 -100 0 0 {name=l49 lab=GW}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=l50 lab=GNDL}
-C {devices/lab_pin.sym} 1220 -100 0 1 {name=l51 lab=GNDL}
-T {OTA tail, quarter of Iref} 1330 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 50 0 0 {name=M13 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3320 0 0 0 {name=M13 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 20 0 1 {name=l52 lab=DRV}
-C {devices/lab_pin.sym} 1180 50 0 0 {name=l53 lab=VR}
-C {devices/lab_pin.sym} 1220 80 0 1 {name=l54 lab=TL}
-C {devices/lab_pin.sym} 1220 50 0 1 {name=l55 lab=GNDL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=M14 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3760 0 0 1 {name=M14 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l56 lab=MIR}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l57 lab=VRES}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l58 lab=TL}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l59 lab=GNDL}
-T {lvt pair keeps TL above 0.15 V} 1330 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -400 0 0 {name=M15 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 -560 0 1 {name=M15 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -430 0 1 {name=l60 lab=VDD}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=l61 lab=MIR}
-C {devices/lab_pin.sym} 1820 -370 0 1 {name=l62 lab=DRV}
-C {devices/lab_pin.sym} 1820 -400 0 1 {name=l63 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -250 0 0 {name=M16 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3720 -560 0 0 {name=M16 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -280 0 1 {name=l64 lab=VDD}
-C {devices/lab_pin.sym} 1780 -250 0 0 {name=l65 lab=MIR}
-C {devices/lab_pin.sym} 1820 -220 0 1 {name=l66 lab=MIR}
-C {devices/lab_pin.sym} 1820 -250 0 1 {name=l67 lab=VDD}
-T {OTA load} 1930 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -100 0 0 {name=M17 L=2 W=16 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -560 0 0 {name=M17 L=2 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -130 0 1 {name=l68 lab=VDD}
-C {devices/lab_pin.sym} 1780 -100 0 0 {name=l69 lab=DRV}
-C {devices/lab_pin.sym} 1820 -70 0 1 {name=l70 lab=VRES}
-C {devices/lab_pin.sym} 1820 -100 0 1 {name=l71 lab=VDD}
-T {carries VR/R2} 1930 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 50 0 0 {name=M18 L=2 W=32 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 -560 0 0 {name=M18 L=2 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 20 0 1 {name=l72 lab=VDD}
-C {devices/lab_pin.sym} 1780 50 0 0 {name=l73 lab=DRV}
-C {devices/lab_pin.sym} 1820 80 0 1 {name=l74 lab=VBR}
-C {devices/lab_pin.sym} 1820 50 0 1 {name=l75 lab=VDD}
-T {twice M17 into the VBR unit} 1930 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=R2 W=1.41 L=160 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 170 0 1 {name=l76 lab=VRES}
-C {devices/lab_pin.sym} 1800 230 0 1 {name=l77 lab=GNDL}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l78 lab=GNDL}
-T {about 20 uA at tt} 1930 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 350 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 320 0 1 {name=l79 lab=DRV}
-C {devices/lab_pin.sym} 1800 380 0 1 {name=l80 lab=VRES}
-T {Miller, phase margin 58 deg or more} 1930 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=M19 L=1 W=8 nf=4 mult=1
+C {sky130_fd_pr/res_high_po.sym} 4120 200 0 0 {name=R2 W=1.41 L=160 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 300 0 0 {name=M19 L=1 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 470 0 1 {name=l81 lab=VBR}
-C {devices/lab_pin.sym} 1780 500 0 0 {name=l82 lab=VBR}
-C {devices/lab_pin.sym} 1820 530 0 1 {name=l83 lab=GNDL}
-C {devices/lab_pin.sym} 1820 500 0 1 {name=l84 lab=GNDL}
-T {VBR unit diode, W/L 8 keeps the LO tails saturated hot at 1.62 V} 1930 490 0 0 0.2 0.2 {}
-T {WIRE LOADS} 2400 -520 0 0 0.3 0.3 {}
-C {devices/capa.sym} 2400 -400 0 0 {name=Cw1 value=10f m=1}
-C {devices/lab_pin.sym} 2400 -430 0 1 {name=l85 lab=PG}
-C {devices/lab_pin.sym} 2400 -370 0 1 {name=l86 lab=GNDL}
-C {devices/capa.sym} 2520 -400 0 0 {name=Cw2 value=5f m=1}
-C {devices/lab_pin.sym} 2520 -430 0 1 {name=l87 lab=VS}
-C {devices/lab_pin.sym} 2520 -370 0 1 {name=l88 lab=GNDL}
-C {devices/capa.sym} 2640 -400 0 0 {name=Cw3 value=10f m=1}
-C {devices/lab_pin.sym} 2640 -430 0 1 {name=l89 lab=GW}
-C {devices/lab_pin.sym} 2640 -370 0 1 {name=l90 lab=GNDL}
-C {devices/capa.sym} 2760 -400 0 0 {name=Cw4 value=5f m=1}
-C {devices/lab_pin.sym} 2760 -430 0 1 {name=l91 lab=VR}
-C {devices/lab_pin.sym} 2760 -370 0 1 {name=l92 lab=GNDL}
-C {devices/capa.sym} 2400 -250 0 0 {name=Cw5 value=5f m=1}
-C {devices/lab_pin.sym} 2400 -280 0 1 {name=l93 lab=TL}
-C {devices/lab_pin.sym} 2400 -220 0 1 {name=l94 lab=GNDL}
-C {devices/capa.sym} 2520 -250 0 0 {name=Cw6 value=10f m=1}
-C {devices/lab_pin.sym} 2520 -280 0 1 {name=l95 lab=DRV}
-C {devices/lab_pin.sym} 2520 -220 0 1 {name=l96 lab=GNDL}
-C {devices/capa.sym} 2640 -250 0 0 {name=Cw7 value=5f m=1}
-C {devices/lab_pin.sym} 2640 -280 0 1 {name=l97 lab=MIR}
-C {devices/lab_pin.sym} 2640 -220 0 1 {name=l98 lab=GNDL}
-C {devices/capa.sym} 2760 -250 0 0 {name=Cw8 value=10f m=1}
-C {devices/lab_pin.sym} 2760 -280 0 1 {name=l99 lab=VRES}
-C {devices/lab_pin.sym} 2760 -220 0 1 {name=l100 lab=GNDL}
-T {VBN LINE} 0 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=M20 L=2 W=32 nf=8 mult=1
+C {devices/capa.sym} 520 -370 0 0 {name=Cw1 value=10f m=1}
+C {devices/capa.sym} 300 130 0 0 {name=Cw2 value=5f m=1}
+C {devices/capa.sym} 1400 130 0 0 {name=Cw3 value=10f m=1}
+C {devices/capa.sym} 3000 130 0 0 {name=Cw4 value=5f m=1}
+C {devices/capa.sym} 3640 110 0 0 {name=Cw5 value=5f m=1}
+C {devices/capa.sym} 3420 -370 0 0 {name=Cw6 value=10f m=1}
+C {devices/capa.sym} 3640 -370 0 0 {name=Cw7 value=5f m=1}
+C {devices/capa.sym} 4220 -20 0 0 {name=Cw8 value=10f m=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -560 0 0 {name=M20 L=2 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l201 lab=VDD}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l202 lab=PG}
-C {devices/lab_pin.sym} 20 730 0 1 {name=l203 lab=VBND}
-C {devices/lab_pin.sym} 20 700 0 1 {name=l204 lab=VDD}
-T {copy of M3, Iref into the VBN unit} 130 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=M21 L=1 W=20 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M21 L=1 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 820 0 1 {name=l205 lab=VBND}
-C {devices/lab_pin.sym} -20 850 0 0 {name=l206 lab=VBND}
-C {devices/lab_pin.sym} 20 880 0 1 {name=l207 lab=GNDL}
-C {devices/lab_pin.sym} 20 850 0 1 {name=l208 lab=GNDL}
-T {VBN unit diode, W/L 20 for Vdsat near 0.09 V} 130 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2760 -100 0 0 {name=Cw9 value=5f m=1}
-C {devices/lab_pin.sym} 2760 -130 0 1 {name=l209 lab=NCORE}
-C {devices/lab_pin.sym} 2760 -70 0 1 {name=l210 lab=GNDL}
-T {BIAS LINE FILTERS} 600 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 600 750 0 0 {name=RFN W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 720 0 1 {name=l211 lab=VBND}
-C {devices/lab_pin.sym} 600 780 0 1 {name=l212 lab=VBN}
-C {devices/lab_pin.sym} 580 750 0 0 {name=l213 lab=GNDL}
-T {200 k with CFN, 0.16 MHz, quiets VBN at every mirror} 730 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=CFN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 870 0 1 {name=l214 lab=VBN}
-C {devices/lab_pin.sym} 600 930 0 1 {name=l215 lab=GNDL}
-T {5 pF} 730 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 750 0 0 {name=RFP W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 720 0 1 {name=l216 lab=VBPD}
-C {devices/lab_pin.sym} 1200 780 0 1 {name=l217 lab=VBP}
-C {devices/lab_pin.sym} 1180 750 0 0 {name=l218 lab=GNDL}
-T {200 k with CFP, quiets VBP at the follower sources and bleeds} 1330 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CFP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 870 0 1 {name=l219 lab=VDD}
-C {devices/lab_pin.sym} 1200 930 0 1 {name=l220 lab=VBP}
-T {5 pF to VDD, the PMOS source reference} 1330 890 0 0 0.2 0.2 {}
+C {devices/capa.sym} -100 -110 0 0 {name=Cw9 value=5f m=1}
+C {sky130_fd_pr/res_high_po.sym} 1150 -100 0 0 {name=RFN W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 480 0 0 {name=CFN model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2250 -100 0 0 {name=RFP W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CFP model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -320 -200 0 0 {name=l1 sig_type=std_logic lab=VBPD}
+C {devices/lab_pin.sym} -190 -200 0 1 {name=l2 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} -100 -80 0 0 {name=l3 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 110 -560 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 110 300 0 1 {name=l5 sig_type=std_logic lab=GNDL}
+C {devices/lab_wire.sym} 20 -300 0 0 {name=l6 sig_type=std_logic lab=NCORE}
+C {devices/lab_pin.sym} 510 -560 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} 420 -300 0 0 {name=l8 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 510 0 0 1 {name=l9 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 520 -340 0 0 {name=l10 sig_type=std_logic lab=GNDL}
+C {devices/lab_wire.sym} 420 60 0 1 {name=l11 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 400 200 0 0 {name=l12 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 300 160 0 0 {name=l13 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 910 -560 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 910 300 0 1 {name=l15 sig_type=std_logic lab=GNDL}
+C {devices/lab_wire.sym} 820 -300 0 0 {name=l16 sig_type=std_logic lab=VBND}
+C {devices/lab_pin.sym} 1130 -100 0 0 {name=l17 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 1610 -560 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1610 300 0 1 {name=l19 sig_type=std_logic lab=GNDL}
+C {devices/lab_wire.sym} 1520 -300 0 0 {name=l20 sig_type=std_logic lab=GW}
+C {devices/lab_pin.sym} 1400 160 0 0 {name=l21 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 2010 -560 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2010 300 0 1 {name=l23 sig_type=std_logic lab=GNDL}
+C {devices/lab_wire.sym} 1920 -300 0 0 {name=l24 sig_type=std_logic lab=VBPD}
+C {devices/lab_pin.sym} 2230 -100 0 0 {name=l25 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 3010 -560 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3010 300 0 1 {name=l27 sig_type=std_logic lab=GNDL}
+C {devices/lab_wire.sym} 2920 -300 0 0 {name=l28 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 3000 160 0 0 {name=l29 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 3430 0 0 1 {name=l30 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 3640 0 0 0 {name=l31 sig_type=std_logic lab=GNDL}
+C {devices/lab_wire.sym} 3400 80 0 0 {name=l32 sig_type=std_logic lab=TL}
+C {devices/lab_pin.sym} 3630 300 0 1 {name=l33 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 3640 140 0 0 {name=l34 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 3250 -560 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3830 -560 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} 3340 -450 0 0 {name=l37 sig_type=std_logic lab=DRV}
+C {devices/lab_wire.sym} 3740 -450 0 0 {name=l38 sig_type=std_logic lab=MIR}
+C {devices/lab_pin.sym} 3420 -340 0 0 {name=l39 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 3640 -340 0 0 {name=l40 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 4210 -560 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} 4120 -450 0 0 {name=l42 sig_type=std_logic lab=VRES}
+C {devices/lab_pin.sym} 4100 200 0 0 {name=l43 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 4220 10 0 0 {name=l44 sig_type=std_logic lab=GNDL}
+C {devices/lab_pin.sym} 4610 -560 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4610 300 0 1 {name=l46 sig_type=std_logic lab=GNDL}
+T {start-up, cut off} -110 -212 0 0 0.2 0.2 {}
+T {once VBPD falls} -110 -190 0 0 0.2 0.2 {}
+T {wire estimate} -85 -87 0 0 0.2 0.2 {}
+T {CONSTANT-GM CORE} -300 -780 0 0 0.3 0.3 {}
+T {wide lvt mirror, Vdsat near 0.2 V,} 180 -572 0 0 0.2 0.2 {}
+T {stays saturated hot at 1.62 V} 180 -550 0 0 0.2 0.2 {}
+T {core diode} 180 288 0 0 0.2 0.2 {}
+T {four units, ratio 4 against M1} 580 -12 0 0 0.2 0.2 {}
+T {wire estimate} 535 -347 0 0 0.2 0.2 {}
+T {Iref about 19 uA at tt} 530 188 0 0 0.2 0.2 {}
+T {wire estimate} 315 153 0 0 0.2 0.2 {}
+T {VBN LINE} 800 -780 0 0 0.3 0.3 {}
+T {copy of M3, Iref into the VBN unit} 980 -572 0 0 0.2 0.2 {}
+T {VBN unit diode, W/L 20} 980 288 0 0 0.2 0.2 {}
+T {for Vdsat near 0.09 V} 980 310 0 0 0.2 0.2 {}
+T {200 k with CFN, 0.16 MHz,} 1260 -112 0 0 0.2 0.2 {}
+T {quiets VBN at every mirror} 1260 -90 0 0 0.2 0.2 {}
+T {5 pF} 1360 470 0 0 0.2 0.2 {}
+T {VBP LINE} 1500 -780 0 0 0.3 0.3 {}
+T {half of Iref} 1680 -572 0 0 0.2 0.2 {}
+T {moderate inversion,} 1680 288 0 0 0.2 0.2 {}
+T {Vdsat near 0.12 V} 1680 310 0 0 0.2 0.2 {}
+T {wire estimate} 1415 153 0 0 0.2 0.2 {}
+T {VBP unit diode, W/L 8} 2080 -572 0 0 0.2 0.2 {}
+T {for Vdsat near 0.26 V} 2080 -550 0 0 0.2 0.2 {}
+T {sinks Iref from the VBP unit} 2080 288 0 0 0.2 0.2 {}
+T {200 k with CFP, quiets VBP at} 2360 -112 0 0 0.2 0.2 {}
+T {the follower sources and bleeds} 2360 -90 0 0 0.2 0.2 {}
+T {5 pF to VDD,} 2720 -12 0 0 0.2 0.2 {}
+T {the PMOS source reference} 2720 10 0 0 0.2 0.2 {}
+T {V/R LEG} 2900 -780 0 0 0.3 0.3 {}
+T {quarter of Iref} 3080 -572 0 0 0.2 0.2 {}
+T {Vov near 0.2 V offsets Vt drift} 3080 288 0 0 0.2 0.2 {}
+T {wire estimate} 3015 153 0 0 0.2 0.2 {}
+T {OTA tail, quarter of Iref} 3730 288 0 0 0.2 0.2 {}
+T {lvt pair keeps TL above 0.15 V} 3360 110 0 0 0.2 0.2 {}
+T {wire estimate} 3655 133 0 0 0.2 0.2 {}
+T {OTA load} 3920 -572 0 0 0.2 0.2 {}
+T {wire estimate} 3435 -347 0 0 0.2 0.2 {}
+T {wire estimate} 3655 -347 0 0 0.2 0.2 {}
+T {carries VR/R2} 4280 -572 0 0 0.2 0.2 {}
+T {Miller, phase margin} 3800 -262 0 0 0.2 0.2 {}
+T {58 deg or more} 3800 -240 0 0 0.2 0.2 {}
+T {about 20 uA at tt} 4230 188 0 0 0.2 0.2 {}
+T {wire estimate} 4235 3 0 0 0.2 0.2 {}
+T {twice M17 into the VBR unit} 4680 -572 0 0 0.2 0.2 {}
+T {VBR unit diode, W/L 8 keeps the} 4680 288 0 0 0.2 0.2 {}
+T {LO tails saturated hot at 1.62 V} 4680 310 0 0 0.2 0.2 {}
