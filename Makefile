@@ -7,7 +7,7 @@ CROSSINGS := ss_hot_lv_rlow ff_hot_lv ss_cold_rlow ff_hot_rhigh
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists corners block sim test mismatch crossings crossing_chain layout clean
+.PHONY: all netlists corners block sim model plots test mismatch crossings crossing_chain layout clean
 
 all: netlists corners
 
@@ -106,6 +106,17 @@ block: build/corners/$(CORNER).spice
 # MAIN JOB AND TESTS
 sim: netlists
 	signoff sim signoff/submon.toml chain --corner tt
+
+# the error and noise model at one corner, on the extracted core
+model: netlists layout
+	signoff sim signoff/submon.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+# datasheet plots from a whole run (RUN, LABEL) and its model run at tt (NOISE)
+RUN ?= build/signoff/submon/spec
+NOISE ?= $(RUN)/model/tt/noise_estimate.csv
+LABEL ?= whole run
+plots:
+	$(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)" --noise $(NOISE)
 
 test: netlists layout
 	$(PYTHON) -m pytest -q tests

@@ -104,7 +104,9 @@ def command_cells(paths):
         with open(path, "rb") as handle:
             for bench in tomllib.load(handle).get("bench", []):
                 if "command" in bench:
-                    benches[bench["name"]] = set(bench.get("cell", "").replace(",", " ").split())
+                    cell = bench.get("cell", "")
+                    names = cell if isinstance(cell, list) else cell.replace(",", " ").split()
+                    benches[bench["name"]] = set(names)
     return benches
 
 

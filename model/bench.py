@@ -1,0 +1,324 @@
+"""Model bench: block runs at one corner, fits, the linear range and the gain error."""
+
+import argparse
+import json
+import math
+import os
+import sys
+
+import numpy as np
+
+from bench import measure
+from model import equations as eq
+from model import noise
+from model.spice import ModelError, Run, echoed, prepare, read_table
+
+F_RF = 135e6
+F_LO = 140e6
+F_IF = F_LO - F_RF
+HARMONICS = (1, 3, 5, 7)
+BAND = (4.5e6, 5.5e6)
+WIDE = (0.5e6, 50e6)
+RF_STEP = 0.02  # V, either side of zero for the switching sweep
+LOFT_PERIODS = 4
+SMALL_SIGNAL_DBV = -60.0
+# the stepped run: one IF period to settle, then STEPS periods rising by STEP_DB
+STEPS = 9
+STEP_DB = 3.0
+FIT_DEPTH_DB = 2.0  # the compression fit runs to the first step past this
+FIRST_PEAK = 0.02  # V, differential RF at the pair gates
+
+
+# LO AND IDLE LEVELS
+
+def lo_levels(folder, periods=2, points=256):
+    """LO at the quad gates over its last period, and the idle levels of the chain."""
+    table = read_table(os.path.join(folder, "lo.dat"), ["time", "lop", "lon", "rfp", "rfn", "v(ifout)"])
+    time = table["time"]
+    period = 1 / F_LO
+    stop = time[-1]
+    if stop < (periods + 2) * period:
+        raise ModelError("the LO run is too short to settle")
+    grid = [stop - (k + 1) * period + np.arange(points) * period / points
+            for k in range(periods)]
+    waves = [np.interp(g, time, table["lop"] - table["lon"]) for g in grid]
+    if np.abs(waves[0] - waves[1]).max() > 5e-3:
+        raise ModelError("the LO at the quad gates has not settled to one period")
+    last = time >= stop - period
+    lop = table["lop"][last]
+    lon = table["lon"][last]
+    return {
+        "lo_wave": waves[0],
+        "lo_high": float(max(lop.max(), lon.max())),
+        "lo_low": float(min(lop.min(), lon.min())),
+        "lo_mean": float(np.mean((lop + lon) / 2)),
+        "lo_peak": float((waves[0].max() - waves[0].min()) / 2),
+        "lo_fundamental": eq.fundamental(waves[0]),
+        "rf_cm": float(np.mean((table["rfp"][last] + table["rfn"][last]) / 2)),
+        "lo_at_ifout": measure.tone(time, table["v(ifout)"], F_LO, stop - LOFT_PERIODS * period,
+                                    stop),
+    }
+
+
+# FOLLOWER
+
+def follower(folder):
+    ac = read_table(os.path.join(folder, "follower_ac.dat"), ["frequency", "gain_re", "gain_im"])
+    span = (ac["frequency"] >= 1e6) & (ac["frequency"] <= 1.5e9)
+    response = ac["gain_re"][span] + 1j * ac["gain_im"][span]
+    gain, pole, miss = eq.fit_one_pole(ac["frequency"][span], response)
+    dc = read_table(os.path.join(folder, "follower_dc.dat"), ["v(probe)", "rf"])
+    c1, c3 = eq.fit_cubic(dc["v(probe)"], dc["rf"], 0.0, 0.3)
+    return {"follower_dc_gain": abs(gain), "follower_pole": pole, "follower_fit_db": miss,
+            "follower_gain": float(abs(eq.one_pole(F_RF, gain, pole))),
+            "follower_c1": c1, "follower_c3": c3}
+
+
+# MIXER CORE AND DRIVER
+
+def mixer(folder, log):
+    """Rest level, load, IF pole and driver from the mixer core with the driver on OUTP."""
+    outp_rest = echoed(log, "outp_rest")
+
+    # RF to OUTP and IFOUT, LOP high
+    ac = read_table(os.path.join(folder, "mixer_ac.dat"),
+                    ["frequency", "outp_re", "outp_im", "ifout_re", "ifout_im"])
+    span = ac["frequency"] <= 100e6
+    frequency = ac["frequency"][span]
+    at_outp = ac["outp_re"][span] + 1j * ac["outp_im"][span]
+    at_ifout = ac["ifout_re"][span] + 1j * ac["ifout_im"][span]
+    load_gain, if_pole, load_miss = eq.fit_one_pole(frequency, at_outp)
+    driver_gain, driver_pole, driver_miss = eq.fit_one_pole(frequency, at_ifout / at_outp)
+
+    # LO to IFOUT at the crossing
+    lo = read_table(os.path.join(folder, "mixer_lo.dat"),
+                    ["frequency", "lo_ifout_re", "lo_ifout_im", "lo_gate_re", "lo_gate_im"], rows=1)
+    transfer = complex(lo["lo_ifout_re"][0], lo["lo_ifout_im"][0]) / \
+        complex(lo["lo_gate_re"][0], lo["lo_gate_im"][0])
+
+    return {"outp_rest": outp_rest, "load_gain": abs(load_gain), "if_pole": if_pole,
+            "load_fit_db": load_miss,
+            "if_pole_factor": float(abs(eq.one_pole(F_IF, 1.0, if_pole))),
+            "driver_dc_gain": abs(driver_gain), "driver_pole": driver_pole,
+            "driver_fit_db": driver_miss,
+            "driver_gain": float(abs(eq.one_pole(F_IF, driver_gain, driver_pole))),
+            "lo_transfer": abs(transfer)}
+
+
+def lo_admittance_levels():
+    return np.round(np.arange(-0.6, 0.6001, 0.04), 3)
+
+
+def admittance_lines():
+    lines = []
+    for index, level in enumerate(lo_admittance_levels()):
+        lines += [f"alter vlo dc = {level:g}", f"ac lin 1 {F_IF:g} {F_IF:g}",
+                  "let y_re = real(-i(vfixp))", "let y_im = imag(-i(vfixp))",
+                  f"wrdata admittance.{index:02d}.dat y_re y_im"]
+    return "\n".join(lines)
+
+
+def pair(folder, levels):
+    """Transconductance, compression and switching from the current into the held OUTP."""
+    sweeps = {name: read_table(os.path.join(folder, f"pair_{name}.dat"), [column, "iout"], rows=5)
+              for name, column in (("vd_a", "v(vd)"), ("vd_b", "v(vd)"),
+                                   ("vlo_p", "v(vlo)"), ("vlo_n", "v(vlo)"))}
+    vd = sweeps["vd_a"]["v(vd)"]
+    vlo = sweeps["vlo_p"]["v(vlo)"]
+    if np.any(sweeps["vd_b"]["v(vd)"] != vd) or np.any(sweeps["vlo_n"]["v(vlo)"] != vlo):
+        raise ModelError("the paired sweeps differ")
+
+    # transconductance of the commutated current at the LO peaks
+    slope = eq.central_slope(vd, (sweeps["vd_a"]["iout"] - sweeps["vd_b"]["iout"]) / 2)
+
+    # steered share against the LO
+    small_signal = (sweeps["vlo_p"]["iout"] - sweeps["vlo_n"]["iout"]) / (2 * RF_STEP)
+    peak = levels["lo_peak"]
+    if peak > vlo.max() or -peak < vlo.min():
+        raise ModelError(f"LO peak {peak:.3f} V lies outside the LO sweep")
+    full = (np.interp(peak, vlo, small_signal) - np.interp(-peak, vlo, small_signal)) / 2
+    inside = np.abs(vlo) <= peak
+    knee, cubic, switch_offset, switch_residual = eq.fit_switching(vlo[inside],
+                                                                   small_signal[inside] / full)
+    if switch_residual > 0.05:
+        raise ModelError(f"switching fit misses by {switch_residual:.3f}")
+    steering = eq.switching_function(levels["lo_wave"], knee, cubic, switch_offset)
+
+    # transconductance at RF, LOP high
+    ac = read_table(os.path.join(folder, "pair_ac.dat"), ["frequency", "gm_re", "gm_im"])
+    gm_low, gm_pole, gm_miss = eq.fit_one_pole(ac["frequency"], ac["gm_re"] + 1j * ac["gm_im"])
+
+    # output admittance over the LO period
+    admittance_levels = lo_admittance_levels()
+    values = []
+    for index in range(len(admittance_levels)):
+        table = read_table(os.path.join(folder, f"admittance.{index:02d}.dat"),
+                           ["frequency", "y_re", "y_im"], rows=1)
+        if abs(table["frequency"][0] - F_IF) > 1:
+            raise ModelError(f"admittance.{index:02d}.dat is not at the IF")
+        values.append(complex(table["y_re"][0], table["y_im"][0]))
+    admittance = eq.mean_admittance(admittance_levels, values, levels["lo_wave"])
+
+    return {"pair_gm": abs(slope), "pair_pole": gm_pole, "pair_fit_db": gm_miss,
+            "pair_rf_factor": float(abs(eq.one_pole(F_RF, 1.0, gm_pole))),
+            "output_impedance": abs(1 / admittance),
+            "load_kohm_avg": 1 / admittance.real / 1e3,
+            "if_pole_avg": F_IF * admittance.real / admittance.imag,
+            "switch_knee": knee, "switch_cubic": cubic, "switch_offset": switch_offset,
+            "switching_gain": eq.switching_gain(steering)}
+
+
+def steps(folder):
+    """Compression of the mixer core and driver from the stepped run, IFOUT over the RF."""
+    table = read_table(os.path.join(folder, "steps.dat"), ["time", "rf", "v(ifout)"])
+    time = table["time"]
+    peaks, gains = [], []
+    for step in range(1, STEPS + 1):
+        start = step * measure.IF_WINDOW
+        stop = start + measure.IF_WINDOW
+        rf = measure.tone(time, table["rf"], F_RF, start, stop)
+        peaks.append(rf)
+        gains.append(measure.tone(time, table["v(ifout)"], F_IF, start, stop) / rf)
+    relative = np.array(gains) / gains[0]
+    beyond = np.nonzero(relative < 10 ** (-FIT_DEPTH_DB / 20))[0]
+    if len(beyond):
+        used = slice(0, beyond[0] + 1)
+    elif relative[-1] < 10 ** (-1 / 20):
+        used = slice(0, len(relative))
+    else:
+        raise ModelError(f"the core compressed {-eq.db(relative[-1]):.2f} dB over the steps, "
+                         "less than the 1 dB the linear range needs")
+    limit, sharpness, miss = eq.fit_compression(np.array(peaks)[used], relative[used])
+    if miss > 0.2:
+        raise ModelError(f"compression fit misses by {miss:.2f} dB")
+    return {"core_limit": limit, "core_sharpness": sharpness, "core_fit_db": miss,
+            "core_step_gain": gains[0], "steps_top_v": float(peaks[-1])}
+
+
+# BENCH
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} not set")
+    found = {name: os.environ[name] for name in names}
+    for name in names[:3]:
+        found[name] = os.path.abspath(found[name])
+    return found
+
+
+def simulate(folder, env):
+    """Every block run at this corner; the chain runs beside the others."""
+    vdd = float(env["SIGNOFF_VDD"])
+    prepare(folder)
+    common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+              "ROOT": os.getcwd(), "F_LO": F_LO, "F_RF": F_RF}
+
+    chain_run = Run(folder, "chain", common)
+    Run(folder, "lo", common).wait()
+    levels = lo_levels(folder)
+
+    steps_run = Run(folder, "steps", {**common, "RF_CM": f"{levels['rf_cm']:.4f}",
+                                      "WINDOW": measure.IF_WINDOW, "FIRST_PEAK": FIRST_PEAK,
+                                      "STEP_DB": STEP_DB,
+                                      "STOP": f"{(STEPS + 1) * measure.IF_WINDOW:g}"})
+    drops = {"LO_MEAN_DROP": f"{vdd - levels['lo_mean']:.4f}"}
+    Run(folder, "follower", {**common, **drops}).wait()
+    drive = {"RF_CM": f"{levels['rf_cm']:.4f}", "LO_MEAN_OFFSET": f"{levels['lo_mean'] - vdd:.4f}",
+             "LO_SWING": f"{levels['lo_peak']:.4f}", "RF_STEP": RF_STEP}
+    rest = echoed(Run(folder, "mixer", {**common, **drive}).wait(), "outp_rest")
+    Run(folder, "pair", {**common, **drive, "OUT_REST": f"{rest:.4f}",
+                         "ADMITTANCE_RUNS": admittance_lines()}).wait()
+    held = noise.held_drops(max(vdd - levels["lo_high"], 0.0), vdd - levels["lo_low"])
+    shape_frequencies = noise.sideband_frequencies(F_LO, F_IF, HARMONICS)
+    Run(folder, "noise", {**common, "NOISE_RUNS": noise.control_lines(
+        BAND, WIDE, shape_frequencies, held)}).wait()
+    chain_run.wait()
+    steps_run.wait()
+
+
+def evaluate(folder, netlist):
+    """Fits and figures from the files of a finished run folder."""
+    levels = lo_levels(folder)
+    with open(os.path.join(folder, "mixer.log")) as handle:
+        parameters = {**follower(folder), **mixer(folder, handle.read())}
+    parameters.update(pair(folder, levels))
+    parameters.update(steps(folder))
+    estimate = noise.estimate(folder, netlist, F_LO, F_IF, HARMONICS)
+    chain = measure.chain(folder, 400e-9, 1, F_RF, F_LO)
+
+    gain = eq.conversion_gain(parameters)
+    model_at_chain = eq.db(eq.if_amplitude(eq.peak_of(chain["probe_dbv"]), parameters)
+                           / eq.peak_of(chain["probe_dbv"]))
+    ip1db = eq.compression_point(parameters, SMALL_SIGNAL_DBV)
+    bottom, top, span = eq.linear_range(parameters, estimate["noise_rms"])
+
+    figures = {
+        "linear_range_db": span,
+        "gain_error_db": abs(model_at_chain - chain["gain_db"]),
+        "model_gain_db": model_at_chain,
+        "chain_gain_db": chain["gain_db"],
+        "chain_probe_dbv": chain["probe_dbv"],
+        "range_bottom_dbv": bottom,
+        "range_top_dbv": top,
+        "ip1db_dbv": ip1db,
+        "noise_uv": estimate["noise_rms"] * 1e6,
+        "held_noise_uv": estimate["held_rms"] * 1e6,
+        "folded_noise_uv": estimate["folded_rms"] * 1e6,
+        "direct_noise_uv": estimate["direct_rms"] * 1e6,
+        "input_density_nv": eq.input_density(estimate["density_at_if"], gain) * 1e9,
+        "filter_noise_uv": estimate["filter_rms"] * 1e6,
+        "poly_noise_uv": estimate["poly_rms"] * 1e6,
+        "follower_gain_db": eq.db(parameters["follower_gain"]),
+        "follower_pole_mhz": parameters["follower_pole"] / 1e6,
+        "pair_gm_ms": parameters["pair_gm"] * 1e3,
+        "pair_rf_factor_db": eq.db(parameters["pair_rf_factor"]),
+        "load_kohm": parameters["load_kohm_avg"],
+        "output_if_pole_mhz": parameters["if_pole_avg"] / 1e6,
+        "core_limit_v": parameters["core_limit"],
+        "core_gain_db": eq.db(eq.core_gain(parameters)),
+        "core_step_gain_db": eq.db(parameters["core_step_gain"]),
+        "switching_gain": parameters["switching_gain"],
+        "if_pole_mhz": parameters["if_pole"] / 1e6,
+        "driver_gain_db": eq.db(parameters["driver_gain"]),
+        "driver_pole_mhz": parameters["driver_pole"] / 1e6,
+        "loft_dbv": eq.dbv(levels["lo_at_ifout"]),
+        "loft_quad_dbv": eq.lo_feedthrough(parameters["lo_transfer"], levels["lo_fundamental"]),
+        "lo_peak_v": levels["lo_peak"],
+    }
+    return parameters, figures, estimate
+
+
+def run(args):
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    if not args.evaluate_only:
+        simulate(folder, env)
+    parameters, figures, estimate = evaluate(folder, env["SIGNOFF_NETLIST"])
+
+    for rank, (name, share) in enumerate(estimate["top"], 1):
+        print(f"contributor {rank}: {name} {100 * share:.1f}%")
+    with open(os.path.join(folder, "model.json"), "w") as handle:
+        json.dump({"parameters": parameters, "figures": figures,
+                   "contributors": estimate["top"]}, handle, indent=1)
+    noise.write_csv(os.path.join(folder, "noise_estimate.csv"), estimate["wide"])
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} is not finite")
+        print(f"{name} = {value:.4f}")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("--evaluate-only", action="store_true",
+                        help="read the files of a finished run in SIGNOFF_DIR again, run nothing")
+    run(parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (ModelError, eq.FitError, measure.MeasureError, noise.NoiseError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,60 @@
+* model run: follower pair gain, pole and DC transfer into the mixer gates
+.include @HEADER@
+.include @NETLIST@
+
+* BLOCKS, JUNCTIONS AND WIRE LOADS
+xbias vdd gndl vbn vbp vbr bias
+xin vdd gndl probe vbp rfp rfn infollow
+xmix vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
+xout vdd gndl outp outn vbn ifout out_driver
+xdpw gndl vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
+xdps probe vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=40000 perim=800
+cw_rfp rfp gndl 30f
+cw_rfn rfn gndl 30f
+cw_lop lop gndl 25f
+cw_lon lon gndl 25f
+cw_outp outp gndl 15f
+cw_outn outn gndl 15f
+cw_vbn vbn gndl 100f
+cw_vbp vbp vdd 100f
+cw_vbr vbr gndl 100f
+cw_ifout ifout gndl 20f
+.nodeset v(xbias.ncore)=0.95 v(xbias.pg)={vdd-0.9}
+
+* FIXTURE
+vdd vdd 0 {vdd}
+rgndl gndl 0 0.5
+vprobe probe_emf 0 dc 0 ac 1
+rprobe probe_emf probe 50
+cload ifout 0 10p
+rload ifout 0 100k
+
+* LO HELD AT THE CROSSING
+* Both gates sit at the buffer's mean level behind its output resistance, as
+* they do half way through each LO edge.
+vlop vdd lop_held @LO_MEAN_DROP@
+rlop lop_held lop 470
+vlon vdd lon_held @LO_MEAN_DROP@
+rlon lon_held lon 470
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+op
+let rf_cm = (v(rfp) + v(rfn)) / 2
+let rf_diff = v(rfp) - v(rfn)
+echo "rf_cm = $&rf_cm"
+echo "rf_diff = $&rf_diff"
+
+ac dec 20 1meg 3g
+let gain = (v(rfp) - v(rfn)) / v(probe)
+let gain_re = real(gain)
+let gain_im = imag(gain)
+wrdata follower_ac.dat gain_re gain_im
+
+dc vprobe -0.5 0.5 0.01
+let rf = v(rfp) - v(rfn)
+wrdata follower_dc.dat v(probe) rf
+.endc
+.end

@@ -166,3 +166,40 @@ These were met while drawing the mixer core, on the GDS from
   padded out.
 - **Via stack near a MIM edge.** A via stack sat closer than 1.34 um to a MIM
   plate edge (capm.11). Fix: the stack was moved.
+
+## Error and noise model
+
+These were met while building the model bench (`python3 -m model.bench`),
+each in a run at the corner named, on the extracted core.
+
+- **tanh fitted to the output transfer.** The first cut fitted
+  slope times knee times tanh(vd / knee) to the commutated OUTP voltage at the
+  LO peaks. The transfer is nearly linear up to a sharp clip, so the fit put
+  the small-signal slope at 2.83 against the 2.46 of the data, and the model's
+  gain sat 1.23 dB above the chain's at tt. Fix: the transconductance is the
+  central slope of the commutated current, and the compression comes from a
+  soft clip fitted on its own.
+- **Output transfer with OUTP free.** A DC sweep lets OUTP follow the RF at DC,
+  so at ff_hot the conducting quad left saturation and the transfer folded
+  back past 0.38 V. The model then compressed 3.4 dB early. With OUTP held it
+  compressed 8.8 dB late, because the swing at the outputs and the quad's
+  slow switching at ff_hot are dynamic. Fix: the compression of the core and
+  driver is fitted to a short stepped transient (nine IF periods, 3 dB steps),
+  and the DC runs hold OUTP and OUTN at their rest level.
+- **Load taken in one held state.** With the load and IF pole from the held
+  state, the model's gain sat 0.79 dB above the chain at ff_hot. Half way
+  through each LO edge both devices of a quad pair conduct and tie OUTP to
+  OUTN, and at ff_hot the output admittance rises from 414 to 868 uS there.
+  Fix: the output impedance is the inverse of the admittance averaged over the
+  LO period (458 uS at ff_hot), which closed the gap to 0.01 dB.
+- **Single-point noise runs.** A `noise ... lin 1 f f` run left the totals plot
+  current after `setplot previous`, so the file held no spectra. Fix: one
+  linear sweep in 5 MHz steps passes through every sideband of the first seven
+  LO harmonics.
+- **Noise of the driver folded.** The shape of a source's noise at OUTP means
+  nothing for the driver and IFOUT load, which sit after OUTP, and their
+  folded factors came out in the hundreds. Fix: sources at or after the
+  outputs count at the mean of the held states and are not folded.
+- **Two-dimensional DC sweep.** Sweeping the RF and the LO together over 2091
+  points took 215 s on the extracted core. Fix: four one-dimensional sweeps
+  give the transconductance and the steering.
