@@ -7,7 +7,7 @@ CROSSINGS := ss_hot_lv_rlow ff_hot_lv ss_cold_rlow ff_hot_rhigh
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists corners block sim model plots test mismatch crossings crossing_chain layout clean
+.PHONY: all netlists corners block sim model schematic_run plots test mismatch crossings crossing_chain layout clean
 
 all: netlists corners
 
@@ -110,6 +110,13 @@ sim: netlists
 # the error and noise model at one corner, on the extracted core
 model: netlists layout
 	signoff sim signoff/submon.toml model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+# every row on the schematic netlists alone, for the datasheet's side-by-side table
+SCHEMATIC_CONFIG := build/submon_schematic.toml
+schematic_run: netlists
+	@mkdir -p build
+	$(PYTHON) doc/schematic_config.py signoff/submon.toml $(SCHEMATIC_CONFIG)
+	signoff run $(SCHEMATIC_CONFIG) --only spec
 
 # datasheet plots from a whole run (RUN, LABEL) and its model run at tt (NOISE)
 RUN ?= build/signoff/submon/spec

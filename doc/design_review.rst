@@ -448,10 +448,10 @@ current at tt held. It showed the faults below.
        the hot crossings, against the 60 dB row and the 70 dB stretch.
      - low
      - Accepted. The tail's room at ff_hot (F2) needs the low overdrive. The
-       linear range is judged by the model, which reads the held-state noise
-       deck.
-     - noise_held block deck; rows linear_range and linear_range_stretch
-       with the model
+       linear range is judged by the model, whose noise deck holds the quad
+       in three states on the extracted core.
+     - noise_held block deck; the model bench; rows linear_range and
+       linear_range_stretch
    * - V4
      - The lo_buffer_tran block deck fed VBR from a fixed 40 uA, where the
        real VBR leg gives 52 to 53 uA with low-R passives, so its swing and
@@ -460,3 +460,50 @@ current at tt held. It showed the faults below.
      - The deck takes VBR from the real bias. The widening of the VBR unit
        rests on headroom_op, which runs the whole IP with the real bias.
      - lo_buffer_tran and headroom_op in the crossing runs
+
+What the error model showed
+---------------------------
+
+Building the model bench (``python3 -m model.bench``, one run at each of
+the four corners on the extracted core) brought out three points about the
+circuit. They are findings of our own runs, not of a review, and each is
+covered by a row of the whole run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Id
+     - Finding
+     - Action
+     - Covered by
+   * - M1
+     - Half way through each LO edge both devices of a quad pair conduct and
+       tie OUTP to OUTN. At ff_hot, where the quad switches slowly against a
+       threshold of 0.54 V, the output admittance at 5 MHz rises from its
+       held value to about twice that at the crossing, and its average over
+       the LO period costs about 0.8 dB of conversion gain. A model that took
+       the load from a held state read 0.79 dB high there.
+     - None in the circuit, because the gain row keeps its margin at ff_hot.
+       The model averages the admittance over the LO period.
+     - model_agreement at every corner; conv_gain
+   * - M2
+     - The core's compression is dynamic. A DC transfer with OUTP free
+       folds back past 0.38 V at ff_hot as the quad leaves saturation, and
+       with OUTP held it overstates the compression point by about 9 dB. The
+       stepped transient of the core and driver agrees with the p1db row to
+       0.6 dB at three corners and 1.2 dB at ff_hot.
+     - The model takes its compression from the stepped run. The ff_hot
+       difference is listed in the datasheet.
+     - linear_range; ip1db
+   * - M3
+     - The tail current source is the largest noise contributor at every
+       corner (33 to 43% of the output noise power at the four corners). Its
+       noise is common to both outputs, so the quad passes it at 5 MHz
+       without mixing and the single-ended output takes it whole. The
+       estimate with the folded terms is within 0.5 dB of the held-state
+       mean, because the followers' flicker noise folds back at about half
+       weight while the RF pair's white noise folds back whole.
+     - Accepted, as in V3. The linear range keeps about 11 dB of margin at
+       the worst corner.
+     - linear_range; the model bench's noise figures

@@ -9,6 +9,8 @@ import tomllib
 
 BEGIN = "<!-- results table: written by doc/results_table.py -->"
 END = "<!-- end of results table -->"
+SHEET_BEGIN = "<!-- corner table: written by doc/results_table.py -->"
+SHEET_END = "<!-- end of corner table -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
@@ -149,6 +151,33 @@ def table(rows, values, corners=CORNERS, drawn=(), commands=None):
     return lines
 
 
+def side_by_side(rows, extracted, schematic, corners=CORNERS, drawn=(), commands=None):
+    """A line a row and corner: extracted and schematic figures and the margin of the first."""
+    lines = ["| Row | Limit | Corner | Extracted core | Schematic | Margin | Status |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        found = extracted.get(row["name"], {})
+        reference = schematic.get(row["name"], {})
+        netlist = netlist_label(row, found, drawn, commands)
+        for corner in corners:
+            if corner not in found and corner not in reference:
+                continue
+            cells = []
+            for values in (found, reference):
+                cells.append(f"{worst(row, values[corner]):.4g}" if corner in values else "")
+            judged = found if corner in found else reference
+            value = worst(row, judged[corner])
+            status = "met" if margin(row, value) >= 0 else "missed"
+            if row.get("stretch"):
+                status += " (stretch)"
+            if netlist != "extracted core" and corner in found:
+                cells[0] += f" ({netlist})"
+            unit = found.get("_unit", reference.get("_unit", row.get("unit", "")))
+            lines.append(f"| {row['name']} | {limit_text(row)} {unit} | {corner} | {cells[0]} | "
+                         f"{cells[1]} | {margin(row, value):.3g} | {status} |")
+    return lines
+
+
 def provenance(values_path, config):
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(values_path), datetime.timezone.utc)
     try:
@@ -164,26 +193,43 @@ def provenance(values_path, config):
             "(ramps, mismatch samples).")
 
 
-def splice(readme, block):
-    if readme.count(BEGIN) != 1 or readme.count(END) != 1:
-        raise TableError("README must hold the table markers once each")
-    head, rest = readme.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + BEGIN + "\n" + block + "\n" + END + tail
+def splice(readme, block, begin=BEGIN, end=END):
+    if readme.count(begin) != 1 or readme.count(end) != 1:
+        raise TableError("the file must hold the table markers once each")
+    head, rest = readme.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + block + "\n" + end + tail
 
 
 def main(argv):
-    config = argv[1] if len(argv) > 1 else "signoff/submon.toml"
+    """results_table.py [CONFIG] writes the README table; with --datasheet SCHEMATIC_VALUES
+    it writes the side-by-side table of doc/datasheet.md instead."""
+    arguments = list(argv[1:])
+    schematic_path = None
+    if "--datasheet" in arguments:
+        at = arguments.index("--datasheet")
+        if at + 1 >= len(arguments):
+            raise TableError("--datasheet needs the schematic run's values.csv")
+        schematic_path = arguments[at + 1]
+        del arguments[at:at + 2]
+    config = arguments[0] if arguments else "signoff/submon.toml"
     name = os.path.splitext(os.path.basename(config))[0]
     values_path = os.path.join("build", "signoff", name, "spec", "values.csv")
     paths = [os.path.join(os.path.dirname(config), f"{name}.limits.toml"), config]
-    lines = table(rows_of(paths), read_values(values_path), corners_of(paths),
-                  drawn_cells(paths), command_cells(paths))
+    extracted = read_values(values_path)
+    if schematic_path is None:
+        lines = table(rows_of(paths), extracted, corners_of(paths), drawn_cells(paths),
+                      command_cells(paths))
+        target, begin, end = "README.md", BEGIN, END
+    else:
+        lines = side_by_side(rows_of(paths), extracted, read_values(schematic_path),
+                             corners_of(paths), drawn_cells(paths), command_cells(paths))
+        target, begin, end = os.path.join("doc", "datasheet.md"), SHEET_BEGIN, SHEET_END
     block = provenance(values_path, config) + "\n\n" + "\n".join(lines)
-    with open("README.md") as handle:
-        readme = handle.read()
-    with open("README.md", "w") as handle:
-        handle.write(splice(readme, block))
+    with open(target) as handle:
+        text = handle.read()
+    with open(target, "w") as handle:
+        handle.write(splice(text, block, begin, end))
 
 
 if __name__ == "__main__":

@@ -181,17 +181,12 @@ def steps(folder):
         gains.append(measure.tone(time, table["v(ifout)"], F_IF, start, stop) / rf)
     relative = np.array(gains) / gains[0]
     beyond = np.nonzero(relative < 10 ** (-FIT_DEPTH_DB / 20))[0]
-    if len(beyond):
-        used = slice(0, beyond[0] + 1)
-    elif relative[-1] < 10 ** (-1 / 20):
-        used = slice(0, len(relative))
-    else:
-        raise ModelError(f"the core compressed {-eq.db(relative[-1]):.2f} dB over the steps, "
-                         "less than the 1 dB the linear range needs")
-    limit, sharpness, miss = eq.fit_compression(np.array(peaks)[used], relative[used])
+    used = slice(0, beyond[0] + 1) if len(beyond) else slice(0, len(relative))
+    limit, sharpness, expansion, miss = eq.fit_compression(np.array(peaks)[used], relative[used])
     if miss > 0.2:
         raise ModelError(f"compression fit misses by {miss:.2f} dB")
-    return {"core_limit": limit, "core_sharpness": sharpness, "core_fit_db": miss,
+    return {"core_limit": limit, "core_sharpness": sharpness, "core_expansion": expansion,
+            "core_fit_db": miss,
             "core_step_gain": gains[0], "steps_top_v": float(peaks[-1])}
 
 
@@ -251,8 +246,8 @@ def evaluate(folder, netlist):
     gain = eq.conversion_gain(parameters)
     model_at_chain = eq.db(eq.if_amplitude(eq.peak_of(chain["probe_dbv"]), parameters)
                            / eq.peak_of(chain["probe_dbv"]))
-    ip1db = eq.compression_point(parameters, SMALL_SIGNAL_DBV)
-    bottom, top, span = eq.linear_range(parameters, estimate["noise_rms"])
+    ip1db, ip1db_capped = eq.compression_point(parameters, SMALL_SIGNAL_DBV)
+    bottom, top, span, top_capped = eq.linear_range(parameters, estimate["noise_rms"])
 
     figures = {
         "linear_range_db": span,
@@ -263,6 +258,7 @@ def evaluate(folder, netlist):
         "range_bottom_dbv": bottom,
         "range_top_dbv": top,
         "ip1db_dbv": ip1db,
+        "top_at_last_step": float(top_capped or ip1db_capped),
         "noise_uv": estimate["noise_rms"] * 1e6,
         "held_noise_uv": estimate["held_rms"] * 1e6,
         "folded_noise_uv": estimate["folded_rms"] * 1e6,

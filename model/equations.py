@@ -101,34 +101,41 @@ def cubic_compression(c1, c3, amplitude):
 
 # MIXER CORE COMPRESSION
 
-def soft_clip(v, limit, sharpness):
-    """Unit-slope soft clip: v / (1 + |v / limit|^p)^(1/p); a large p is a hard clip."""
+def soft_clip(v, limit, sharpness, expansion=0.0):
+    """Unit-slope soft clip with an optional cubic rise.
+
+    v (1 + e v^2) / (1 + |v / limit|^p)^(1/p); a large p is a hard clip, and e
+    follows a core whose gain first rises with level.
+    """
     v = np.asarray(v, float)
-    return v / (1 + np.abs(v / limit) ** sharpness) ** (1 / sharpness)
+    return v * (1 + expansion * v ** 2) / (1 + np.abs(v / limit) ** sharpness) ** (1 / sharpness)
 
 
-def core_compression(rf_peak, limit, sharpness):
+def core_compression(rf_peak, limit, sharpness, expansion=0.0):
     """IF out over its small-signal value for a differential RF sine of the given peak."""
-    return first_harmonic(lambda v: soft_clip(v, limit, sharpness), rf_peak) / rf_peak
+    return first_harmonic(lambda v: soft_clip(v, limit, sharpness, expansion), rf_peak) / rf_peak
 
 
 def fit_compression(rf_peaks, relative_gains):
-    """limit (V) and sharpness of core_compression fitted to stepped gains over the first."""
+    """limit (V), sharpness and expansion (1/V^2) of core_compression fitted to stepped
+    gains over the first, and the fit's worst miss in dB."""
     rf_peaks = np.asarray(rf_peaks, float)
     relative_gains = np.asarray(relative_gains, float)
     if len(rf_peaks) < 4 or len(rf_peaks) != len(relative_gains):
         raise FitError("too few RF steps for the compression fit")
 
-    def curve(peaks, limit, sharpness):
-        return np.array([core_compression(a, limit, sharpness) for a in peaks])
+    def curve(peaks, limit, sharpness, expansion):
+        return np.array([core_compression(a, limit, sharpness, expansion) for a in peaks])
 
     try:
-        (limit, sharpness), _ = curve_fit(curve, rf_peaks, relative_gains, p0=(0.3, 3.0),
-                                          bounds=((0.01, 0.5), (5.0, 50.0)), maxfev=20000)
+        (limit, sharpness, expansion), _ = curve_fit(
+            curve, rf_peaks, relative_gains, p0=(0.3, 3.0, 0.0),
+            bounds=((0.01, 0.5, 0.0), (5.0, 50.0, 50.0)), maxfev=20000)
     except (RuntimeError, ValueError) as error:
         raise FitError(f"compression fit failed ({error})") from error
-    residual = np.abs(20 * np.log10(curve(rf_peaks, limit, sharpness) / relative_gains)).max()
-    return float(limit), float(sharpness), float(residual)
+    fitted = curve(rf_peaks, limit, sharpness, expansion)
+    residual = np.abs(20 * np.log10(fitted / relative_gains)).max()
+    return float(limit), float(sharpness), float(expansion), float(residual)
 
 
 def central_slope(x, y):
@@ -233,7 +240,7 @@ def if_amplitude(probe_peak, parameters):
     if rf > 1.05 * p["steps_top_v"]:
         raise FitError(f"RF of {rf:.3f} V lies beyond the stepped run's {p['steps_top_v']:.3f} V")
     return (core_gain(p) * p["driver_gain"] * rf
-            * core_compression(rf, p["core_limit"], p["core_sharpness"]))
+            * core_compression(rf, p["core_limit"], p["core_sharpness"], p["core_expansion"]))
 
 
 def conversion_gain(parameters):
@@ -254,20 +261,25 @@ def gain_curve(parameters, levels_dbv):
 
 
 def compression_point(parameters, start_dbv, step_db=0.1, stop_dbv=10.0):
-    """Lowest probe level above start_dbv where the gain has moved 1 dB from its value there.
+    """Lowest probe level above start_dbv where the gain has moved 1 dB from its value there,
+    and whether the walk stopped short of it at the top of the stepped run instead.
 
     The walk stops at the first step that moves 1 dB either way, so the
-    equations are never taken far past the point.
+    equations are never taken far past the point. Where the RF at the gates
+    would pass the largest step of the stepped run first, the walk stops
+    there, which bounds the point from below.
     """
     reference = gain_db(parameters, start_dbv)
     previous_level, previous_moved = start_dbv, 0.0
     level = start_dbv
     while level < stop_dbv:
         level += step_db
+        if rf_amplitude(peak_of(level), parameters) > parameters["steps_top_v"]:
+            return float(previous_level), True
         moved = abs(gain_db(parameters, level) - reference)
         if moved >= 1.0:
             share = (1.0 - previous_moved) / (moved - previous_moved)
-            return float(previous_level + share * (level - previous_level))
+            return float(previous_level + share * (level - previous_level)), False
         previous_level, previous_moved = level, moved
     raise FitError(f"gain never moved 1 dB from {start_dbv:.1f} up to {stop_dbv:.1f} dBV")
 
@@ -278,14 +290,15 @@ def noise_floor(parameters, noise_rms):
 
 
 def linear_range(parameters, noise_rms):
-    """Bottom and top (dBV) of the linear range and the range in dB.
+    """Bottom and top (dBV) of the linear range, the range in dB, and whether the top
+    stopped at the largest step of the stepped run.
 
     The bottom is the probe level whose IF equals the output noise; the top is
     where the gain first moves 1 dB from its value at the bottom.
     """
     bottom = noise_floor(parameters, noise_rms)
-    top = compression_point(parameters, bottom)
-    return bottom, top, top - bottom
+    top, capped = compression_point(parameters, bottom)
+    return bottom, top, top - bottom, capped
 
 
 # LO FEEDTHROUGH

@@ -82,6 +82,7 @@ def test_soft_clip_is_odd_and_limits():
     assert eq.soft_clip(1e-4, 0.2, 3.0) == pytest.approx(1e-4, rel=1e-6)
     assert eq.soft_clip(-0.1, 0.2, 3.0) == pytest.approx(-eq.soft_clip(0.1, 0.2, 3.0))
     assert eq.soft_clip(100.0, 0.2, 3.0) == pytest.approx(0.2, rel=1e-3)
+    assert eq.soft_clip(0.1, 1e3, 3.0, 2.0) == pytest.approx(0.1 * 1.02)
 
 
 def test_first_harmonic_known_answers():
@@ -101,10 +102,20 @@ def test_core_compression_of_a_hard_limiter():
 def test_compression_fit_recovers_limit_and_sharpness():
     peaks = 0.02 * 10 ** (np.arange(9) * 3 / 20)
     gains = [eq.core_compression(a, 0.22, 2.5) for a in peaks]
-    limit, sharpness, miss = eq.fit_compression(peaks, gains)
+    limit, sharpness, expansion, miss = eq.fit_compression(peaks, gains)
     assert limit == pytest.approx(0.22, rel=1e-3)
     assert sharpness == pytest.approx(2.5, rel=1e-3)
+    assert expansion == pytest.approx(0.0, abs=1e-3)
     assert miss < 1e-3
+
+
+def test_compression_fit_follows_a_rising_gain():
+    peaks = 0.02 * 10 ** (np.arange(9) * 3 / 20)
+    gains = [eq.core_compression(a, 0.5, 4.0, 3.0) for a in peaks]
+    assert max(gains) > 1.05
+    limit, sharpness, expansion, miss = eq.fit_compression(peaks, gains)
+    assert expansion == pytest.approx(3.0, rel=0.02)
+    assert miss < 0.01
 
 
 def test_central_slope():
@@ -150,7 +161,8 @@ def test_mean_admittance_over_the_lo_period():
 PARAMETERS = {"follower_gain": 0.8, "follower_c1": 0.8, "follower_c3": 0.0,
               "pair_gm": 1e-3, "pair_rf_factor": 1.0, "switching_gain": 2 / math.pi,
               "output_impedance": 3000.0, "driver_gain": 0.9,
-              "core_limit": 0.2, "core_sharpness": 50.0, "steps_top_v": 1.0}
+              "core_limit": 0.2, "core_sharpness": 50.0, "core_expansion": 0.0,
+              "steps_top_v": 1.0}
 
 
 def test_conversion_gain_is_the_product_of_the_stages():
@@ -166,14 +178,24 @@ def test_compression_point_of_a_hard_limit():
     while eq.core_compression(rf, 0.2, 50.0) > 10 ** (-1 / 20):
         rf += 1e-4
     expected = eq.dbv(rf / 0.8)
-    assert eq.compression_point(PARAMETERS, -60.0, step_db=0.01) == pytest.approx(expected, abs=0.02)
+    level, capped = eq.compression_point(PARAMETERS, -60.0, step_db=0.01)
+    assert level == pytest.approx(expected, abs=0.02)
+    assert not capped
+
+
+def test_compression_point_stops_at_the_largest_step():
+    limited = dict(PARAMETERS, steps_top_v=0.1)
+    level, capped = eq.compression_point(limited, -60.0, step_db=0.01)
+    assert capped
+    assert level == pytest.approx(eq.dbv(0.1 / 0.8), abs=0.02)
 
 
 def test_linear_range_ends():
     gain = eq.conversion_gain(PARAMETERS)
-    bottom, top, span = eq.linear_range(PARAMETERS, 30e-6)
+    bottom, top, span, capped = eq.linear_range(PARAMETERS, 30e-6)
     assert bottom == pytest.approx(20 * math.log10(30e-6 / gain))
-    assert top == pytest.approx(eq.compression_point(PARAMETERS, bottom))
+    assert top == pytest.approx(eq.compression_point(PARAMETERS, bottom)[0])
+    assert not capped
     assert span == pytest.approx(top - bottom)
 
 
@@ -373,16 +395,41 @@ def test_failed_ngspice_run_fails(tmp_path, monkeypatch):
         spice.run(str(folder), "broken", {})
 
 
-def test_stepped_run_without_compression_fails(tmp_path):
+def write_steps(folder, gain_of):
     time = np.linspace(0, (bench.STEPS + 1) * 200e-9, (bench.STEPS + 1) * 2000 + 1)
     step = np.floor(time / 200e-9)
     amplitude = bench.FIRST_PEAK * 10 ** (bench.STEP_DB * step / 20)
     rf = amplitude * np.sin(2 * math.pi * bench.F_RF * time)
-    ifout = 0.6 + 1.2 * amplitude * np.cos(2 * math.pi * bench.F_IF * time)
-    with open(tmp_path / "steps.dat", "w") as handle:
+    ifout = 0.6 + gain_of(amplitude) * amplitude * np.cos(2 * math.pi * bench.F_IF * time)
+    with open(os.path.join(folder, "steps.dat"), "w") as handle:
         handle.write(" time rf v(ifout)\n")
         for row in zip(time, rf, ifout):
             handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+def test_stepped_run_recovers_the_compression(tmp_path):
+    write_steps(str(tmp_path), lambda a: 1.2 * np.array([eq.core_compression(x, 0.2, 3.0)
+                                                         for x in np.atleast_1d(a)]))
+    found = bench.steps(str(tmp_path))
+    assert found["core_limit"] == pytest.approx(0.2, rel=0.02)
+    assert found["core_step_gain"] == pytest.approx(1.2 * eq.core_compression(0.02 * 10 ** 0.15,
+                                                                              0.2, 3.0), rel=1e-3)
+
+
+def test_stepped_run_without_compression_stops_the_range_at_its_top(tmp_path):
+    write_steps(str(tmp_path), lambda a: 1.2)
+    found = bench.steps(str(tmp_path))
+    parameters = dict(PARAMETERS, core_limit=found["core_limit"],
+                      core_sharpness=found["core_sharpness"],
+                      core_expansion=found["core_expansion"], steps_top_v=found["steps_top_v"])
+    level, capped = eq.compression_point(parameters, -60.0)
+    assert capped
+    assert found["steps_top_v"] == pytest.approx(bench.FIRST_PEAK * 10 ** (bench.STEPS * 0.15),
+                                                 rel=1e-3)
+
+
+def test_stepped_run_with_a_missing_column_fails(tmp_path):
+    (tmp_path / "steps.dat").write_text(" time rf\n 0 0\n 1e-9 0\n")
     with pytest.raises(spice.ModelError):
         bench.steps(str(tmp_path))
 

@@ -116,3 +116,13 @@ def test_splice_needs_markers():
     assert results_table.splice(text, "new") == f"intro\n{results_table.BEGIN}\nnew\n{results_table.END}\nrest\n"
     with pytest.raises(results_table.TableError):
         results_table.splice("no markers", "new")
+
+
+def test_side_by_side_lists_both_netlists_and_the_margin():
+    rows = [{"name": "gain", "figure": "chain.gain_db", "min": -6.0, "unit": "dB"}]
+    extracted = {"gain": {"tt": [0.5], "ss_cold": [-7.0], "_netlist": {"schematic"}, "_unit": "dB"}}
+    schematic = {"gain": {"tt": [0.7], "_netlist": {"schematic"}, "_unit": "dB"}}
+    lines = results_table.side_by_side(rows, extracted, schematic, ("tt", "ss_cold"),
+                                       drawn=("mixer_core",))
+    assert lines[2] == "| gain | ≥ -6 dB | tt | 0.5 | 0.7 | 6.5 | met |"
+    assert lines[3] == "| gain | ≥ -6 dB | ss_cold | -7 |  | -1 | missed |"

@@ -1,0 +1,92 @@
+"""Model tables of doc/datasheet.md, written from the model bench's files of a whole run."""
+
+import json
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from doc import results_table  # noqa: E402
+
+BEGIN = "<!-- model table: written by doc/model_table.py -->"
+END = "<!-- end of model table -->"
+
+# figure of model.json, label, format
+FIGURES = (
+    ("follower_gain_db", "Follower gain at 135 MHz (dB)", ".2f"),
+    ("follower_pole_mhz", "Follower pole (MHz)", ".0f"),
+    ("pair_gm_ms", "RF pair transconductance, commutated (mS)", ".3f"),
+    ("switching_gain", "Switching gain (2/pi = 0.637 ideal)", ".4f"),
+    ("load_kohm", "Output load over the LO period (kohm)", ".3f"),
+    ("output_if_pole_mhz", "Output pole over the LO period (MHz)", ".1f"),
+    ("core_gain_db", "Core gain, RF at the gates to OUTP (dB)", ".2f"),
+    ("driver_gain_db", "Driver gain at 5 MHz (dB)", ".2f"),
+    ("core_limit_v", "Core and driver clip level, RF peak (V)", ".3f"),
+    ("model_gain_db", "Model conversion gain (dB)", ".3f"),
+    ("chain_gain_db", "Transistor chain gain, own run (dB)", ".3f"),
+    ("gain_error_db", "Gain error (dB), limit 1", ".3f"),
+    ("ip1db_dbv", "Model input 1 dB compression (dBV)", ".2f"),
+    ("noise_uv", "Output noise in 4.5 to 5.5 MHz, estimate (uV rms)", ".1f"),
+    ("held_noise_uv", "Output noise, mean of the held states (uV rms)", ".1f"),
+    ("folded_noise_uv", "of which folded from the LO harmonics (uV rms)", ".1f"),
+    ("direct_noise_uv", "of which at 5 MHz directly (uV rms)", ".1f"),
+    ("input_density_nv", "Input-referred density at PROBE (nV/rtHz)", ".1f"),
+    ("range_bottom_dbv", "Linear range, bottom (dBV)", ".2f"),
+    ("range_top_dbv", "Linear range, top (dBV)", ".2f"),
+    ("linear_range_db", "Linear range (dB), limit 60, stretch 70", ".2f"),
+    ("loft_dbv", "LO at IFOUT, LO path run (dBV)", ".1f"),
+    ("loft_quad_dbv", "LO at IFOUT, quad imbalance alone (dBV)", ".1f"),
+)
+
+
+def load(run, corners):
+    found = {}
+    for corner in corners:
+        path = os.path.join(run, "model", corner, "model.json")
+        if not os.path.isfile(path):
+            raise results_table.TableError(f"missing {path}")
+        with open(path) as handle:
+            found[corner] = json.load(handle)
+        missing = [name for name, _, _ in FIGURES if name not in found[corner]["figures"]]
+        if missing:
+            raise results_table.TableError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def tables(found, corners):
+    lines = ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for name, label, style in FIGURES:
+        cells = [format(found[c]["figures"][name], style) for c in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    lines += ["", "| Corner | Largest | Second | Third |", "|---|---|---|---|"]
+    for corner in corners:
+        ranked = found[corner]["contributors"]
+        if len(ranked) < 3:
+            raise results_table.TableError(f"{corner}: fewer than three contributors")
+        cells = [f"{label} ({100 * share:.1f}%)" for label, share in ranked[:3]]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def main(argv):
+    config = argv[1] if len(argv) > 1 else "signoff/submon.toml"
+    name = os.path.splitext(os.path.basename(config))[0]
+    run = os.path.join("build", "signoff", name, "spec")
+    paths = [os.path.join(os.path.dirname(config), f"{name}.limits.toml"), config]
+    corners = results_table.corners_of(paths)
+    lines = tables(load(run, corners), corners)
+    stamp = results_table.provenance(os.path.join(run, "values.csv"), config)
+    stamp = stamp.split(". Worst")[0] + "; model bench, extracted core."
+    target = os.path.join("doc", "datasheet.md")
+    with open(target) as handle:
+        text = handle.read()
+    with open(target, "w") as handle:
+        handle.write(results_table.splice(text, stamp + "\n\n" + "\n".join(lines), BEGIN, END))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except results_table.TableError as error:
+        print(f"model_table: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -37,7 +37,9 @@ buffer and the output driver from their xschem schematics; the Netlist column
 calls that the extracted core. The V/R loop bench simulates the bias alone,
 from its schematic. The fourth corner, ss_hot_lv_rlow (ss transistors, low-R
 passives, 105 C, 1.62 V), is the project's own crossing kept in CI. The model
-rows wait for the error and noise model.
+rows come from the model bench, whose block runs use the same extracted
+core. doc/datasheet.md sets the extracted and schematic figures side by side
+and gives the model's figures and the noise estimate at each corner.
 
 <!-- results table: written by doc/results_table.py -->
 From `signoff run signoff/submon.toml` on commit 9b5f263, 2026-12-23 00:41 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
@@ -69,6 +71,16 @@ mismatch samples at tt with the extracted core (doc/mismatch.md, commit
 6a8eab6). The worst sample gave -58.8 dBV (seed 72) against -40 dBV, and the
 spread was 8.7 dB in sigma about a mean of -74.7 dBV. The crossing runs of
 every block's shortest bench are recorded in doc/crossings.md (schematic).
+
+Three faults are planted by signoff in a copy of the project
+(tests/faults/), each a slip that a designer could make. The bias start-up
+injector with its source on VBR must fail bias_startup. The LO buffer's
+second-stage loads drawn ten times too wide (W=28.5 for W=2.85) must fail the
+model's linear_range: the LO swing at the quad falls tenfold, and at ff_hot
+the conversion gain drops by 34 dB while the output noise falls only from
+35.6 to 28.0 uV, so the linear range falls to 46.9 dB (model bench with the
+patch applied, extracted core).
+The layout slip of the mixer core is caught by LVS in its own configuration.
 
 Rows not met or not built stand in `signoff/pending`, which the test command
 prints.
@@ -136,11 +148,21 @@ make crossings  # each block's shortest bench and the chain at the four crossing
 make crossing_chain CASE=ff_hot_lv  # the chain bench alone at one corner header, outside signoff
 ```
 
+```
+make model CORNER=ff_hot  # the error and noise model bench at one corner, on the extracted core
+make schematic_run        # every row with all blocks on their schematics, for the datasheet
+make plots RUN=build/signoff/submon/spec LABEL="whole run, commit abc1234"  # datasheet plots
+```
+
 After a full `signoff run`, `python3 doc/results_table.py` writes the table
-above from `build/signoff/submon/spec/values.csv`. Block decks under
-`bench/blocks` run one at a time with `make block DECK=bias_op CORNER=ss_cold`.
-The held-state noise estimate is the block deck noise_held, and
-`NGVARS=bias_bypass` reruns it with VBN and VBP bypassed.
+above from `build/signoff/submon/spec/values.csv`, and
+`python3 doc/results_table.py --datasheet build/signoff/submon_schematic/spec/values.csv`
+and `python3 doc/model_table.py` write the datasheet's tables. The plots need
+matplotlib and, for the drawn cells, KLayout's Python module under
+`$PYTHON_EXE`. Block decks under `bench/blocks` run one at a time with
+`make block DECK=bias_op CORNER=ss_cold`. The block deck noise_held runs the
+held-state .noise on the schematic, and `NGVARS=bias_bypass` reruns it with
+VBN and VBP bypassed.
 
 ## Layout of the repository
 
@@ -150,6 +172,7 @@ The held-state noise estimate is the block deck noise_held, and
 | layout/ | Magic scripts of the drawn cells and the PNG script |
 | spice/ | The top level `submon.spice` |
 | bench/ | One ngspice deck per signoff bench, the bench fixture, the tone and loop-gain measurements, and block decks |
+| model/ | The error and noise model: its equations, the noise estimate, the model bench and its block decks |
 | signoff/ | The locked limits, the configuration and `pending` |
 | tests/ | Own tests, with tests/faults/ for planted faults |
-| doc/ | Design review table, failure notes, changes to the plan |
+| doc/ | Datasheet with its plots and table generators, design review table, failure notes, changes to the plan |

@@ -188,3 +188,175 @@ saturated while XP is above its gate less its threshold (1.049 - 0.697 =
 0.352 V). Because the quad is switched down from VDD, XP sits at the LO
 crossing less the quad's Vgs (1.394 - 0.791 = 0.602 V), which leaves 0.251 V
 over that bound. The quad and loads then take what is left up to VDD.
+
+## Results by row and corner
+
+Every row of the specification and the project's own rows are listed below
+at each corner where they run. The extracted column comes from one whole
+`signoff run signoff/submon.toml`, in which every chain bench includes the
+whole top level with the follower pair and the mixer core simulated from
+their extracted layouts (capacitance only) and the bias, the LO buffer and
+the output driver from their schematics. The schematic column comes from
+`make schematic_run` on the same commit, which runs every row with all five
+blocks on their schematics and the estimated wire loads. The margin is the
+extracted figure's distance inside its limit. The V/R loop bench simulates
+the bias alone, so both of its columns are schematic. A row with samples
+shows its statistic or its worst sample, as the row asks.
+
+<!-- corner table: written by doc/results_table.py -->
+<!-- end of corner table -->
+
+The crossing runs in `doc/crossings.md` take each block's shortest bench and
+the chain at the four crossings of the supply and temperature ranges with
+the passives against the transistors (schematic). Every headroom rule and
+the gain row hold there. The worst chain gain is -3.97 dB at ss_hot_lv_rlow,
+which is why that crossing is kept in CI as a fourth corner.
+
+## Gain and compression
+
+![Gain against probe level](plots/p1db_gain.png)
+
+The plot shows the conversion gain from PROBE to IFOUT in each 200 ns IF
+window of the p1db bench, as the probe level rises 1 dB a window, with the
+input 1 dB compression point of each corner marked. The small-signal gain
+falls by 4.1 dB from tt to ss_hot_lv_rlow, 1.5 dB of it in the follower pair
+(model figures below). Compression comes from the mixer core and the
+driver. In the model the followers' own compression at the 1 dB point is
+0.15 dB or less.
+
+![IF at IFOUT](plots/if_waveform.png)
+
+The chain bench at tt puts -40 dBV at 135 MHz on PROBE with the LO at
+140 MHz. The IF at IFOUT is a clean 5 MHz sine on the driver's DC level. The
+LO and RF residues ride on it at a level set by the IF pole and the 10 pF
+load.
+
+## LO feedthrough
+
+The LO at IFOUT with the probe idle is listed by corner in the table above.
+The error model's LO path run, which is the whole IP with the probe idle,
+gives the same figure. An AC run of the core at the LO crossing puts the
+quad's own imbalance 14 to 23 dB lower, and the schematic, which has no
+layout asymmetry, gives the same level within 0.5 dB. Most of the nominal
+feedthrough therefore takes another path, such as the LO buffer's supply
+and ground currents. We have not separated those paths. With mismatch, the worst of the 10 fixed-seed
+samples of the lo_feedthrough_mismatch row is in the table, and the worst of
+100 samples from `make mismatch` is -58.8 dBV (seed 72, commit 6a8eab6,
+extracted core; the netlists of every block are unchanged since).
+
+![LO feedthrough over mismatch](plots/loft_mismatch.png)
+
+## Supply current and offset
+
+The supply current with the LO running is the supply_current row at tt and
+the project's supply_current_corners row at every corner. The output offset
+before trim is the sigma over 20 fixed-seed mismatch samples at tt of the
+IFOUT DC level (ifout_offset_sigma) and of OUTP - OUTN (mixer_offset_sigma),
+with the LO running and the probe idle. At four sigma the IFOUT offset fits
+the 0.22 V of room under IFOUT at ff_hot.
+
+## Error and noise model
+
+The model in `model/` is a chain of block equations whose parameters are
+fitted at each corner to block runs on the same netlists as the chain,
+extracted where drawn. The bench `python3 -m model.bench` runs them through
+signoff (`make model CORNER=tt` runs one corner). It exits non-zero when a
+run, a file or a fit fails.
+
+- **Follower.** A one-pole fit to the AC gain from PROBE to RFP - RFN with the
+  mixer core as load gives the gain at 135 MHz. A cubic fit to the DC
+  transfer gives its own compression.
+- **RF pair.** The transconductance is the slope at zero of the commutated
+  current into OUTP at the two LO peaks, with OUTP and OUTN held at their
+  rest level as the IF capacitors hold them at RF. An AC run gives its pole.
+- **Switching.** The share of the RF current steered to OUTP against the LO
+  voltage is fitted as tanh(u + c u^3). Driven by one period of the LO at the
+  quad gates from the LO path run, its fundamental gives the switching gain,
+  2/pi for an ideal square.
+- **Load and IF pole.** The admittance that one output sees at 5 MHz is
+  computed across the LO swing and averaged over the LO period. Half way
+  through each LO edge both devices of a quad pair conduct and tie OUTP to
+  OUTN, so at ff_hot the average is 10% above the held state's.
+- **Driver.** A one-pole fit to IFOUT over OUTP gives the gain at 5 MHz.
+- **Compression.** The core and driver are driven at the pair gates with the
+  RF stepped up 3 dB every IF period. A soft clip
+  v / (1 + |v / V|^p)^(1/p), fitted to the gain against RF amplitude out to
+  2 dB of compression, carries their compression.
+- **LO feedthrough.** The LO at IFOUT is taken from the LO path run, and the
+  quad's share from an AC run at the LO crossing.
+
+The small-signal conversion gain is then
+
+    G = A_f(135 MHz) * g_m * k_sw * |Z_out(5 MHz)| * A_d(5 MHz)
+
+and the large-signal IF follows from the RF at the gates through the soft
+clip. The model's gain is compared with a short whole-chain transient of its
+own at the same corner and probe level (gain_error_db, at most 1 dB).
+
+### Noise estimate
+
+ngspice has no periodic noise analysis, so the output noise is an estimate
+from .noise with the quad held. The noise deck holds the quad gates at the
+two levels that the LO buffer drives, read from the LO path run at that
+corner (VDD and about VDD - 0.47 V), through 470 ohm of source resistance,
+with the real followers, core, driver, bias and IFOUT load around them.
+Three states are run: LOP high, LON high, and both gates at their mean. For
+each device, with P_A, P_B and P_M its output noise power in 4.5 to 5.5 MHz
+in those states:
+
+- The part that passes the balanced quad, P_M, reaches the IF directly.
+- The rest of the held-state mean, (P_A + P_B)/2 - P_M, is commutated by the
+  quad. It arrives folded from the sidebands of the odd LO harmonics,
+
+      P_fold = ((P_A + P_B)/2 - P_M) * sum over n odd of (2/(n pi))^2 * (r(n f_LO - f_IF) + r(n f_LO + f_IF))
+
+  where r is the device's noise density squared at that frequency over its
+  value at 5 MHz, both taken as current into OUTP. The reference is a 1 Gohm
+  resistor on OUTP, whose white current sees the same OUTP impedance. The
+  sum runs over n = 1, 3, 5 and 7, and the 5% of weight beyond is taken at
+  the seventh harmonic's value. A white source has r = 1 and folds back
+  exactly its held-state noise, because the weights add up to 1.
+- Sources at or after the outputs (the loads, the driver and the IFOUT load)
+  are not commutated and count at the held states' mean.
+
+The check that the poly resistors and the bias-line filters make noise is
+part of the bench, which stops if either adds nothing. The .noise runs use
+the default sparse solver.
+
+![Output noise estimate](plots/noise_estimate.png)
+
+The plot shows the held-state mean and the estimate at IFOUT against
+frequency at tt. Near 5 MHz the followers' flicker noise falls away at the
+sidebands of the LO, so the followers fold back about half of their
+held-state noise, while the RF pair and its bleeds fold back nearly all of
+theirs. The tail's noise is common to both outputs, passes the quad
+directly at 5 MHz, and reaches the single-ended output without mixing. It
+is the largest contributor at every corner.
+
+### Model figures by corner
+
+<!-- model table: written by doc/model_table.py -->
+<!-- end of model table -->
+
+The model's compression point sits within 0.6 dB of the p1db row's figure
+at tt, ss_cold and ss_hot_lv_rlow, and 1.2 dB above it at ff_hot. We have
+not traced the ff_hot difference, so the linear range there would be 1.2 dB
+shorter with the transistors' compression point. The linear range runs from the probe level whose IF equals the output noise in
+1 MHz up to that point, and the model's gain stays within 1 dB across it.
+
+## Drawn cells
+
+![Drawn cells](plots/drawn_cells.png)
+
+The follower pair and the mixer core are drawn in Magic from the kit's
+device generators (`make layout`), each in its own deep n-well with an
+n-well ring to VDD and the p-well tapped to GNDL only. They pass DRC and LVS
+in signoff/infollow.toml and signoff/mixer_core.toml, and every chain bench
+simulates them from their extraction.
+
+## Plots and tables
+
+The plots are made by `make plots` from the whole run named in their titles
+(doc/plots.py, with the noise estimate from the model bench's tt folder of
+the same run). The tables between markers are written by
+doc/results_table.py and doc/model_table.py from the same run.
