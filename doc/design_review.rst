@@ -498,7 +498,7 @@ covered by a row of the whole run.
      - linear_range; ip1db
    * - M3
      - The tail current source is the largest noise contributor at every
-       corner (33 to 43% of the output noise power at the four corners). Its
+       corner (34 to 44% of the output noise power at the four corners). Its
        noise is common to both outputs, so the quad passes it at 5 MHz
        without mixing and the single-ended output takes it whole. The
        estimate with the folded terms is within 0.5 dB of the held-state

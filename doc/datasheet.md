@@ -204,6 +204,64 @@ the bias alone, so both of its columns are schematic. A row with samples
 shows its statistic or its worst sample, as the row asks.
 
 <!-- corner table: written by doc/results_table.py -->
+From `signoff run signoff/submon.toml` on commit 4cb268d, 2026-12-23 04:25 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
+
+| Row | Limit | Corner | Extracted core | Schematic | Margin | Status |
+|---|---|---|---|---|---|---|
+| function_tt | ≥ -6 dB | tt | 0.556 | 0.4503 | 6.56 | met |
+| conv_gain | ≥ -6 dB | tt | 0.556 | 0.4503 | 6.56 | met |
+| conv_gain | ≥ -6 dB | ss_cold | -0.4052 | -0.3687 | 5.59 | met |
+| conv_gain | ≥ -6 dB | ff_hot | -0.8108 | -0.8458 | 5.19 | met |
+| conv_gain | ≥ -6 dB | ss_hot_lv_rlow | -3.55 | -3.971 | 2.45 | met |
+| ip1db | ≥ -22 dBV | tt | -14.95 | -14.89 | 7.05 | met |
+| ip1db | ≥ -22 dBV | ss_cold | -18.69 | -18.51 | 3.31 | met |
+| ip1db | ≥ -22 dBV | ff_hot | -18.39 | -17.97 | 3.61 | met |
+| ip1db | ≥ -22 dBV | ss_hot_lv_rlow | -15.25 | -15.35 | 6.75 | met |
+| gain_1ghz | ≥ -4 and ≤ 4 dB | tt | -2.294 | -1.144 | 1.71 | met |
+| gain_1ghz | ≥ -4 and ≤ 4 dB | ss_cold | -2.874 | -1.45 | 1.13 | met |
+| gain_1ghz | ≥ -4 and ≤ 4 dB | ff_hot | -2.13 | -1.068 | 1.87 | met |
+| gain_1ghz | ≥ -4 and ≤ 4 dB | ss_hot_lv_rlow | -1.949 | -1.05 | 2.05 | met |
+| lo_feedthrough | ≤ -40 dBV | tt | -85.03 | -84.55 | 45 | met |
+| lo_feedthrough | ≤ -40 dBV | ss_cold | -91.79 | -91.62 | 51.8 | met |
+| lo_feedthrough | ≤ -40 dBV | ff_hot | -77.72 | -77.34 | 37.7 | met |
+| lo_feedthrough | ≤ -40 dBV | ss_hot_lv_rlow | -81.79 | -81.49 | 41.8 | met |
+| lo_feedthrough_mismatch | ≤ -40 dBV | tt | -64.95 | -61.88 | 24.9 | met |
+| lo_feedthrough_stretch | ≤ -50 dBV | tt | -85.03 | -84.55 | 35 | met (stretch) |
+| lo_feedthrough_stretch | ≤ -50 dBV | ss_cold | -91.79 | -91.62 | 41.8 | met (stretch) |
+| lo_feedthrough_stretch | ≤ -50 dBV | ff_hot | -77.72 | -77.34 | 27.7 | met (stretch) |
+| lo_feedthrough_stretch | ≤ -50 dBV | ss_hot_lv_rlow | -81.79 | -81.49 | 31.8 | met (stretch) |
+| linear_range | ≥ 60 dB | tt | 75.61 | 75.59 | 15.6 | met |
+| linear_range | ≥ 60 dB | ss_cold | 72.96 | 73.12 | 13 | met |
+| linear_range | ≥ 60 dB | ff_hot | 70.96 | 71.16 | 11 | met |
+| linear_range | ≥ 60 dB | ss_hot_lv_rlow | 71.76 | 71.16 | 11.8 | met |
+| linear_range_stretch | ≥ 70 dB | tt | 75.61 | 75.59 | 5.61 | met (stretch) |
+| linear_range_stretch | ≥ 70 dB | ss_cold | 72.96 | 73.12 | 2.96 | met (stretch) |
+| linear_range_stretch | ≥ 70 dB | ff_hot | 70.96 | 71.16 | 0.961 | met (stretch) |
+| linear_range_stretch | ≥ 70 dB | ss_hot_lv_rlow | 71.76 | 71.16 | 1.76 | met (stretch) |
+| model_agreement | ≤ 1 dB | tt | 0.0545 | 0.0379 | 0.946 | met |
+| model_agreement | ≤ 1 dB | ss_cold | 0.0802 | 0.0647 | 0.92 | met |
+| model_agreement | ≤ 1 dB | ff_hot | 0.0121 | 0.0128 | 0.988 | met |
+| model_agreement | ≤ 1 dB | ss_hot_lv_rlow | 0.0032 | 0.0187 | 0.997 | met |
+| supply_current | ≤ 4 mA | tt | 2.78 | 2.777 | 1.22 | met |
+| bias_startup | ≥ 0.95 and ≤ 1.05  | tt | 1 | 1 | 0.05 | met |
+| bias_startup | ≥ 0.95 and ≤ 1.05  | ss_cold | 1 | 1 | 0.05 | met |
+| bias_startup | ≥ 0.95 and ≤ 1.05  | ff_hot | 1 | 1 | 0.05 | met |
+| bias_startup | ≥ 0.95 and ≤ 1.05  | ss_hot_lv_rlow | 1 | 1 | 0.05 | met |
+| bias_reference_running | ≥ 10 and ≤ 40 uA | tt | 19.81 | 19.81 | 9.81 | met |
+| bias_reference_running | ≥ 10 and ≤ 40 uA | ss_cold | 11.63 | 11.63 | 1.63 | met |
+| bias_reference_running | ≥ 10 and ≤ 40 uA | ff_hot | 36.8 | 36.8 | 3.2 | met |
+| bias_reference_running | ≥ 10 and ≤ 40 uA | ss_hot_lv_rlow | 36.5 | 36.5 | 3.5 | met |
+| vbr_loop_stability | ≥ 45 deg | tt | 67.04 (schematic) | 67.04 | 22 | met |
+| vbr_loop_stability | ≥ 45 deg | ss_cold | 75.21 (schematic) | 75.21 | 30.2 | met |
+| vbr_loop_stability | ≥ 45 deg | ff_hot | 56.24 (schematic) | 56.24 | 11.2 | met |
+| vbr_loop_stability | ≥ 45 deg | ss_hot_lv_rlow | 59.42 (schematic) | 59.42 | 14.4 | met |
+| ifout_offset_sigma | ≤ 40 mV | tt | 17.71 | 17.38 | 22.3 | met |
+| mixer_offset_sigma | ≤ 20 mV | tt | 3.942 | 3.807 | 16.1 | met |
+| supply_current_corners | ≤ 5 mA | tt | 2.78 | 2.777 | 2.22 | met |
+| supply_current_corners | ≤ 5 mA | ss_cold | 2.087 | 2.094 | 2.91 | met |
+| supply_current_corners | ≤ 5 mA | ff_hot | 4.15 | 4.129 | 0.85 | met |
+| supply_current_corners | ≤ 5 mA | ss_hot_lv_rlow | 3.987 | 3.99 | 1.01 | met |
+| conv_gain_ff_hot_lv | ≥ -6 dB | ff_hot | -1.764 | -1.856 | 4.24 | met |
 <!-- end of corner table -->
 
 The crossing runs in `doc/crossings.md` take each block's shortest bench and
@@ -222,14 +280,15 @@ input 1 dB compression point of each corner marked. The small-signal gain
 falls by 4.1 dB from tt to ss_hot_lv_rlow, 1.5 dB of it in the follower pair
 (model figures below). Compression comes from the mixer core and the
 driver. In the model the followers' own compression at the 1 dB point is
-0.15 dB or less.
+0.15 dB or less. At 1 GHz the gain is 1.9 to 2.9 dB below its 135 MHz value
+(gain_1ghz), and 0.9 to 1.4 dB of that comes from the drawn wiring on RFP,
+RFN, XP and XN, as the schematic column shows.
 
 ![IF at IFOUT](plots/if_waveform.png)
 
 The chain bench at tt puts -40 dBV at 135 MHz on PROBE with the LO at
-140 MHz. The IF at IFOUT is a clean 5 MHz sine on the driver's DC level. The
-LO and RF residues ride on it at a level set by the IF pole and the 10 pF
-load.
+140 MHz. The IF at IFOUT is a 5 MHz sine of about 15 mV peak on the
+driver's DC level of 0.65 V, with small LO and RF residues on it.
 
 ## LO feedthrough
 
@@ -239,10 +298,12 @@ gives the same figure. An AC run of the core at the LO crossing puts the
 quad's own imbalance 14 to 23 dB lower, and the schematic, which has no
 layout asymmetry, gives the same level within 0.5 dB. Most of the nominal
 feedthrough therefore takes another path, such as the LO buffer's supply
-and ground currents. We have not separated those paths. With mismatch, the worst of the 10 fixed-seed
-samples of the lo_feedthrough_mismatch row is in the table, and the worst of
-100 samples from `make mismatch` is -58.8 dBV (seed 72, commit 6a8eab6,
-extracted core; the netlists of every block are unchanged since).
+and ground currents. We have not separated those paths.
+
+With mismatch, the worst of the 10 fixed-seed samples of the
+lo_feedthrough_mismatch row is in the table, and the worst of 100 samples
+from `make mismatch` is -58.8 dBV (seed 72, commit 6a8eab6, extracted core;
+the netlists of every block are unchanged since).
 
 ![LO feedthrough over mismatch](plots/loft_mismatch.png)
 
@@ -279,9 +340,13 @@ run, a file or a fit fails.
   OUTN, so at ff_hot the average is 10% above the held state's.
 - **Driver.** A one-pole fit to IFOUT over OUTP gives the gain at 5 MHz.
 - **Compression.** The core and driver are driven at the pair gates with the
-  RF stepped up 3 dB every IF period. A soft clip
-  v / (1 + |v / V|^p)^(1/p), fitted to the gain against RF amplitude out to
-  2 dB of compression, carries their compression.
+  RF stepped up 3 dB every IF period, from 28 mV to 0.45 V peak. A soft clip
+  v (1 + e v^2) / (1 + |v / V|^p)^(1/p), fitted to the gain against RF
+  amplitude out to 2 dB of compression, carries their compression, and e
+  follows a gain that first rises with level. Where the RF at the gates
+  would pass the largest step before the gain has moved 1 dB, the linear
+  range stops there, which understates it. The bench prints top_at_last_step,
+  which is 0 at every corner of the run below.
 - **LO feedthrough.** The LO at IFOUT is taken from the LO path run, and the
   quad's share from an AC run at the LO crossing.
 
@@ -335,7 +400,46 @@ is the largest contributor at every corner.
 
 ### Model figures by corner
 
+The contributors are named by cell, device model, gate net and the two
+channel nets, so the parallel fingers of one device count together. The
+extracted core's devices keep their nets but not their schematic names
+(mixer_core nfet_01v8 g=vbnf gndl/tail is the mixer's tail).
+
 <!-- model table: written by doc/model_table.py -->
+From `signoff run signoff/submon.toml` on commit 4cb268d, 2026-12-23 04:25 UTC; model bench, extracted core.
+
+| Figure | tt | ss_cold | ff_hot | ss_hot_lv_rlow |
+|---|---|---|---|---|
+| Follower gain at 135 MHz (dB) | -1.62 | -1.77 | -1.61 | -3.08 |
+| Follower pole (MHz) | 1599 | 1349 | 1961 | 1876 |
+| RF pair transconductance, commutated (mS) | 0.817 | 0.682 | 0.935 | 0.773 |
+| Switching gain (2/pi = 0.637 ideal) | 0.6356 | 0.6363 | 0.6308 | 0.6293 |
+| Output load over the LO period (kohm) | 2.954 | 3.303 | 2.184 | 2.419 |
+| Output pole over the LO period (MHz) | 19.3 | 15.5 | 29.2 | 26.7 |
+| Core gain, RF at the gates to OUTP (dB) | 3.43 | 2.69 | 2.07 | 1.26 |
+| Driver gain at 5 MHz (dB) | -1.31 | -1.41 | -1.26 | -1.73 |
+| Core and driver clip level, RF peak (V) | 0.222 | 0.149 | 0.231 | 0.271 |
+| Model conversion gain (dB) | 0.502 | -0.485 | -0.799 | -3.553 |
+| Transistor chain gain, own run (dB) | 0.556 | -0.405 | -0.811 | -3.549 |
+| Gain error (dB), limit 1 | 0.054 | 0.080 | 0.012 | 0.003 |
+| Model input 1 dB compression (dBV) | -14.96 | -18.51 | -17.21 | -14.70 |
+| Output noise in 4.5 to 5.5 MHz, estimate (uV rms) | 31.4 | 25.2 | 35.6 | 31.6 |
+| Output noise, mean of the held states (uV rms) | 30.9 | 24.7 | 35.3 | 30.5 |
+| of which folded from the LO harmonics (uV rms) | 19.4 | 16.2 | 19.7 | 16.1 |
+| of which at 5 MHz directly (uV rms) | 24.6 | 19.3 | 29.7 | 27.2 |
+| Input-referred density at PROBE (nV/rtHz) | 29.6 | 26.7 | 39.0 | 47.6 |
+| Linear range, bottom (dBV) | -90.57 | -91.47 | -88.17 | -86.45 |
+| Linear range, top (dBV) | -14.96 | -18.51 | -17.21 | -14.70 |
+| Linear range (dB), limit 60, stretch 70 | 75.61 | 72.96 | 70.96 | 71.76 |
+| LO at IFOUT, LO path run (dBV) | -85.1 | -91.8 | -77.7 | -82.0 |
+| LO at IFOUT, quad imbalance alone (dBV) | -103.5 | -106.0 | -100.7 | -101.3 |
+
+| Corner | Largest | Second | Third |
+|---|---|---|---|
+| tt | mixer_core nfet_01v8 g=vbnf gndl/tail (37.1%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (7.2%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (7.2%) |
+| ss_cold | mixer_core nfet_01v8 g=vbnf gndl/tail (33.9%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (8.1%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (8.1%) |
+| ff_hot | mixer_core nfet_01v8 g=vbnf gndl/tail (44.2%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (5.7%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (5.7%) |
+| ss_hot_lv_rlow | mixer_core nfet_01v8 g=vbnf gndl/tail (42.9%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (5.8%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (5.8%) |
 <!-- end of model table -->
 
 The model's compression point sits within 0.6 dB of the p1db row's figure
