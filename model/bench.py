@@ -20,6 +20,10 @@ HARMONICS = (1, 3, 5, 7)
 BAND = (4.5e6, 5.5e6)
 WIDE = (0.5e6, 50e6)
 RF_STEP = 0.02  # V, either side of zero for the switching sweep
+# The follower's one-pole fit spans the 135 MHz band only. Fitted out to
+# 1.5 GHz, where the response is no longer one pole, it missed the gain at
+# 135 MHz by 0.08 dB.
+FOLLOWER_SPAN = (1e6, 500e6)
 LOFT_PERIODS = 4
 SMALL_SIGNAL_DBV = -60.0
 # the stepped run: one IF period to settle, then STEPS periods rising by STEP_DB
@@ -64,7 +68,7 @@ def lo_levels(folder, periods=2, points=256):
 
 def follower(folder):
     ac = read_table(os.path.join(folder, "follower_ac.dat"), ["frequency", "gain_re", "gain_im"])
-    span = (ac["frequency"] >= 1e6) & (ac["frequency"] <= 1.5e9)
+    span = (ac["frequency"] >= FOLLOWER_SPAN[0]) & (ac["frequency"] <= FOLLOWER_SPAN[1])
     response = ac["gain_re"][span] + 1j * ac["gain_im"][span]
     gain, pole, miss = eq.fit_one_pole(ac["frequency"][span], response)
     dc = read_table(os.path.join(folder, "follower_dc.dat"), ["v(probe)", "rf"])

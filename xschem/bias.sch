@@ -387,7 +387,7 @@ T {wire estimate} 3435 -347 0 0 0.2 0.2 {}
 T {wire estimate} 3655 -347 0 0 0.2 0.2 {}
 T {carries VR/R2} 4280 -572 0 0 0.2 0.2 {}
 T {Miller, phase margin} 3800 -262 0 0 0.2 0.2 {}
-T {58 deg or more} 3800 -240 0 0 0.2 0.2 {}
+T {56 deg or more} 3800 -240 0 0 0.2 0.2 {}
 T {about 20 uA at tt} 4230 188 0 0 0.2 0.2 {}
 T {wire estimate} 4235 3 0 0 0.2 0.2 {}
 T {twice M17 into the VBR unit} 4680 -572 0 0 0.2 0.2 {}

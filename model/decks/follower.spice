@@ -33,9 +33,9 @@ rload ifout 0 100k
 * Both gates sit at the buffer's mean level behind its output resistance, as
 * they do half way through each LO edge.
 vlop vdd lop_held @LO_MEAN_DROP@
-rlop lop_held lop 470
+xrlop lop_held lop gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
 vlon vdd lon_held @LO_MEAN_DROP@
-rlon lon_held lon 470
+xrlon lon_held lon gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
 
 .control
 set wr_singlescale

@@ -37,10 +37,12 @@ rload ifout 0 100k
 rref outp gndl 1g
 
 * HELD LO LEVELS
+* Each gate is driven through a copy of the buffer's second-stage load (RL2),
+* its output resistance on the side whose output device is off.
 vlop vdd lop_held 0
-rlop lop_held lop 470
+xrlop lop_held lop gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
 vlon vdd lon_held 0
-rlon lon_held lon 470
+xrlon lon_held lon gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
 
 .control
 set wr_singlescale

@@ -44,8 +44,8 @@ vlo vlo 0 dc 0 ac 0
 vlocm locm vdd @LO_MEAN_OFFSET@
 elop lop_held locm vlo 0 0.5
 elon lon_held locm vlo 0 -0.5
-rlop lop_held lop 470
-rlon lon_held lon 470
+xrlop lop_held lop gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
+xrlon lon_held lon gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
 
 .control
 set wr_singlescale

@@ -203,3 +203,12 @@ each in a run at the corner named, on the extracted core.
 - **Two-dimensional DC sweep.** Sweeping the RF and the LO together over 2091
   points took 215 s on the extracted core. Fix: four one-dimensional sweeps
   give the transconductance and the steering.
+- **Follower fit over too wide a span.** The one-pole fit to the follower's
+  AC gain ran from 1 MHz to 1.5 GHz, missed by 0.7 dB near its top and put
+  the gain at 135 MHz 0.08 dB under the AC data at tt. Fix: the fit spans 1 to
+  500 MHz, where it misses by 0.13 dB and matches the 135 MHz gain to
+  0.002 dB.
+- **Held LO levels behind an ideal resistor.** The model's decks held the quad
+  gates behind a fixed 470 ohm, the buffer's second-stage load at tt only.
+  Fix: a copy of that load (res_high_po W=2.85 L=2.87) stands in, so it
+  follows the passives' corner and temperature.
