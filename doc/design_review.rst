@@ -492,7 +492,7 @@ covered by a row of the whole run.
        folds back past 0.38 V at ff_hot as the quad leaves saturation, and
        with OUTP held it overstates the compression point by about 9 dB. The
        stepped transient of the core and driver agrees with the p1db row to
-       0.6 dB at three corners and 1.2 dB at ff_hot.
+       0.5 dB at three corners and 1.1 dB at ff_hot.
      - The model takes its compression from the stepped run. The ff_hot
        difference is listed in the datasheet.
      - linear_range; ip1db

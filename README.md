@@ -42,7 +42,7 @@ core. doc/datasheet.md sets the extracted and schematic figures side by side
 and gives the model's figures and the noise estimate at each corner.
 
 <!-- results table: written by doc/results_table.py -->
-From `signoff run signoff/submon.toml` on commit 4cb268d, 2026-12-23 04:25 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
+From `signoff run signoff/submon.toml` on commit 40c4df5, 2026-12-23 05:37 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot_lv_rlow | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -53,9 +53,9 @@ From `signoff run signoff/submon.toml` on commit 4cb268d, 2026-12-23 04:25 UTC. 
 | lo_feedthrough | ≤ -40 | dBV | -85.03 | -91.79 | -77.72 | -81.79 | extracted core | met |
 | lo_feedthrough_mismatch | ≤ -40 | dBV | -64.95 |  |  |  | extracted core | met |
 | lo_feedthrough_stretch | ≤ -50 | dBV | -85.03 | -91.79 | -77.72 | -81.79 | extracted core | met (stretch) |
-| linear_range | ≥ 60 | dB | 75.61 | 72.96 | 70.96 | 71.76 | extracted core | met |
-| linear_range_stretch | ≥ 70 | dB | 75.61 | 72.96 | 70.96 | 71.76 | extracted core | met (stretch) |
-| model_agreement | ≤ 1 | dB | 0.0545 | 0.0802 | 0.0121 | 0.0032 | extracted core | met |
+| linear_range | ≥ 60 | dB | 75.61 | 72.96 | 70.96 | 71.77 | extracted core | met |
+| linear_range_stretch | ≥ 70 | dB | 75.61 | 72.96 | 70.96 | 71.77 | extracted core | met (stretch) |
+| model_agreement | ≤ 1 | dB | 0.0235 | 0.0067 | 0.0716 | 0.0676 | extracted core | met |
 | supply_current | ≤ 4 | mA | 2.78 |  |  |  | extracted core | met |
 | bias_startup | ≥ 0.95 and ≤ 1.05 |  | 1 | 1 | 1 | 1 | extracted core | met |
 | bias_reference_running | ≥ 10 and ≤ 40 | uA | 19.81 | 11.63 | 36.8 | 36.5 | extracted core | met |

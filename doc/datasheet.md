@@ -204,7 +204,7 @@ the bias alone, so both of its columns are schematic. A row with samples
 shows its statistic or its worst sample, as the row asks.
 
 <!-- corner table: written by doc/results_table.py -->
-From `signoff run signoff/submon.toml` on commit 4cb268d, 2026-12-23 04:25 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
+From `signoff run signoff/submon.toml` on commit 40c4df5, 2026-12-23 05:37 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
 
 | Row | Limit | Corner | Extracted core | Schematic | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -233,15 +233,15 @@ From `signoff run signoff/submon.toml` on commit 4cb268d, 2026-12-23 04:25 UTC. 
 | linear_range | ≥ 60 dB | tt | 75.61 | 75.59 | 15.6 | met |
 | linear_range | ≥ 60 dB | ss_cold | 72.96 | 73.12 | 13 | met |
 | linear_range | ≥ 60 dB | ff_hot | 70.96 | 71.16 | 11 | met |
-| linear_range | ≥ 60 dB | ss_hot_lv_rlow | 71.76 | 71.16 | 11.8 | met |
+| linear_range | ≥ 60 dB | ss_hot_lv_rlow | 71.77 | 71.16 | 11.8 | met |
 | linear_range_stretch | ≥ 70 dB | tt | 75.61 | 75.59 | 5.61 | met (stretch) |
 | linear_range_stretch | ≥ 70 dB | ss_cold | 72.96 | 73.12 | 2.96 | met (stretch) |
-| linear_range_stretch | ≥ 70 dB | ff_hot | 70.96 | 71.16 | 0.961 | met (stretch) |
-| linear_range_stretch | ≥ 70 dB | ss_hot_lv_rlow | 71.76 | 71.16 | 1.76 | met (stretch) |
-| model_agreement | ≤ 1 dB | tt | 0.0545 | 0.0379 | 0.946 | met |
-| model_agreement | ≤ 1 dB | ss_cold | 0.0802 | 0.0647 | 0.92 | met |
-| model_agreement | ≤ 1 dB | ff_hot | 0.0121 | 0.0128 | 0.988 | met |
-| model_agreement | ≤ 1 dB | ss_hot_lv_rlow | 0.0032 | 0.0187 | 0.997 | met |
+| linear_range_stretch | ≥ 70 dB | ff_hot | 70.96 | 71.16 | 0.962 | met (stretch) |
+| linear_range_stretch | ≥ 70 dB | ss_hot_lv_rlow | 71.77 | 71.16 | 1.77 | met (stretch) |
+| model_agreement | ≤ 1 dB | tt | 0.0235 | 0.0198 | 0.977 | met |
+| model_agreement | ≤ 1 dB | ss_cold | 0.0067 | 0.0023 | 0.993 | met |
+| model_agreement | ≤ 1 dB | ff_hot | 0.0716 | 0.0549 | 0.928 | met |
+| model_agreement | ≤ 1 dB | ss_hot_lv_rlow | 0.0676 | 0.0706 | 0.932 | met |
 | supply_current | ≤ 4 mA | tt | 2.78 | 2.777 | 1.22 | met |
 | bias_startup | ≥ 0.95 and ≤ 1.05  | tt | 1 | 1 | 0.05 | met |
 | bias_startup | ≥ 0.95 and ≤ 1.05  | ss_cold | 1 | 1 | 0.05 | met |
@@ -340,7 +340,9 @@ run, a file or a fit fails.
   OUTN, so at ff_hot the average is 10% above the held state's.
 - **Driver.** A one-pole fit to IFOUT over OUTP gives the gain at 5 MHz.
 - **Compression.** The core and driver are driven at the pair gates with the
-  RF stepped up 3 dB every IF period, from 28 mV to 0.45 V peak. A soft clip
+  RF stepped up 3 dB every IF period, from 28 mV to 0.45 V peak. The gates
+  are driven from ideal sources, so the followers' output impedance is not
+  part of this run. A soft clip
   v (1 + e v^2) / (1 + |v / V|^p)^(1/p), fitted to the gain against RF
   amplitude out to 2 dB of compression, carries their compression, and e
   follows a gain that first rises with level. Where the RF at the gates
@@ -363,8 +365,8 @@ own at the same corner and probe level (gain_error_db, at most 1 dB).
 ngspice has no periodic noise analysis, so the output noise is an estimate
 from .noise with the quad held. The noise deck holds the quad gates at the
 two levels that the LO buffer drives, read from the LO path run at that
-corner (VDD and about VDD - 0.47 V), through 470 ohm of source resistance,
-with the real followers, core, driver, bias and IFOUT load around them.
+corner (VDD and about VDD - 0.47 V), each through a copy of the buffer's
+second-stage load (470 ohm at tt), with the real followers, core, driver, bias and IFOUT load around them.
 Three states are run: LOP high, LON high, and both gates at their mean. For
 each device, with P_A, P_B and P_M its output noise power in 4.5 to 5.5 MHz
 in those states:
@@ -406,12 +408,12 @@ extracted core's devices keep their nets but not their schematic names
 (mixer_core nfet_01v8 g=vbnf gndl/tail is the mixer's tail).
 
 <!-- model table: written by doc/model_table.py -->
-From `signoff run signoff/submon.toml` on commit 4cb268d, 2026-12-23 04:25 UTC; model bench, extracted core.
+From `signoff run signoff/submon.toml` on commit 40c4df5, 2026-12-23 05:37 UTC; model bench, extracted core.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot_lv_rlow |
 |---|---|---|---|---|
-| Follower gain at 135 MHz (dB) | -1.62 | -1.77 | -1.61 | -3.08 |
-| Follower pole (MHz) | 1599 | 1349 | 1961 | 1876 |
+| Follower gain at 135 MHz (dB) | -1.54 | -1.68 | -1.55 | -3.01 |
+| Follower pole (MHz) | 1567 | 1322 | 1929 | 1838 |
 | RF pair transconductance, commutated (mS) | 0.817 | 0.682 | 0.935 | 0.773 |
 | Switching gain (2/pi = 0.637 ideal) | 0.6356 | 0.6363 | 0.6308 | 0.6293 |
 | Output load over the LO period (kohm) | 2.954 | 3.303 | 2.184 | 2.419 |
@@ -419,20 +421,20 @@ From `signoff run signoff/submon.toml` on commit 4cb268d, 2026-12-23 04:25 UTC; 
 | Core gain, RF at the gates to OUTP (dB) | 3.43 | 2.69 | 2.07 | 1.26 |
 | Driver gain at 5 MHz (dB) | -1.31 | -1.41 | -1.26 | -1.73 |
 | Core and driver clip level, RF peak (V) | 0.222 | 0.149 | 0.231 | 0.271 |
-| Model conversion gain (dB) | 0.502 | -0.485 | -0.799 | -3.553 |
+| Model conversion gain (dB) | 0.580 | -0.399 | -0.739 | -3.482 |
 | Transistor chain gain, own run (dB) | 0.556 | -0.405 | -0.811 | -3.549 |
-| Gain error (dB), limit 1 | 0.054 | 0.080 | 0.012 | 0.003 |
-| Model input 1 dB compression (dBV) | -14.96 | -18.51 | -17.21 | -14.70 |
+| Gain error (dB), limit 1 | 0.023 | 0.007 | 0.072 | 0.068 |
+| Model input 1 dB compression (dBV) | -15.04 | -18.60 | -17.27 | -14.76 |
 | Output noise in 4.5 to 5.5 MHz, estimate (uV rms) | 31.4 | 25.2 | 35.6 | 31.6 |
 | Output noise, mean of the held states (uV rms) | 30.9 | 24.7 | 35.3 | 30.5 |
 | of which folded from the LO harmonics (uV rms) | 19.4 | 16.2 | 19.7 | 16.1 |
 | of which at 5 MHz directly (uV rms) | 24.6 | 19.3 | 29.7 | 27.2 |
-| Input-referred density at PROBE (nV/rtHz) | 29.6 | 26.7 | 39.0 | 47.6 |
-| Linear range, bottom (dBV) | -90.57 | -91.47 | -88.17 | -86.45 |
-| Linear range, top (dBV) | -14.96 | -18.51 | -17.21 | -14.70 |
-| Linear range (dB), limit 60, stretch 70 | 75.61 | 72.96 | 70.96 | 71.76 |
+| Input-referred density at PROBE (nV/rtHz) | 29.3 | 26.4 | 38.8 | 47.2 |
+| Linear range, bottom (dBV) | -90.65 | -91.56 | -88.23 | -86.53 |
+| Linear range, top (dBV) | -15.04 | -18.60 | -17.27 | -14.76 |
+| Linear range (dB), limit 60, stretch 70 | 75.61 | 72.96 | 70.96 | 71.77 |
 | LO at IFOUT, LO path run (dBV) | -85.1 | -91.8 | -77.7 | -82.0 |
-| LO at IFOUT, quad imbalance alone (dBV) | -103.5 | -106.0 | -100.7 | -101.3 |
+| LO at IFOUT, quad imbalance alone (dBV) | -103.5 | -106.0 | -100.7 | -101.2 |
 
 | Corner | Largest | Second | Third |
 |---|---|---|---|
@@ -442,9 +444,9 @@ From `signoff run signoff/submon.toml` on commit 4cb268d, 2026-12-23 04:25 UTC; 
 | ss_hot_lv_rlow | mixer_core nfet_01v8 g=vbnf gndl/tail (42.9%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (5.8%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (5.8%) |
 <!-- end of model table -->
 
-The model's compression point sits within 0.6 dB of the p1db row's figure
-at tt, ss_cold and ss_hot_lv_rlow, and 1.2 dB above it at ff_hot. We have
-not traced the ff_hot difference, so the linear range there would be 1.2 dB
+The model's compression point sits within 0.5 dB of the p1db row's figure
+at tt, ss_cold and ss_hot_lv_rlow, and 1.1 dB above it at ff_hot. We have
+not traced the ff_hot difference, so the linear range there would be 1.1 dB
 shorter with the transistors' compression point. The linear range runs from the probe level whose IF equals the output noise in
 1 MHz up to that point, and the model's gain stays within 1 dB across it.
 
