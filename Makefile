@@ -104,7 +104,7 @@ block: build/corners/$(CORNER).spice
 	@grep -E '^[a-z_0-9]+ += +[^ ]+$$' $(RUN_DIR)/run.log || { echo "$(DECK) printed no figures"; exit 1; }
 
 # MAIN JOB AND TESTS
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/submon.toml chain --corner tt
 
 # the error and noise model at one corner, on the extracted core
@@ -122,7 +122,7 @@ schematic_run: netlists
 RUN ?= build/signoff/submon/spec
 NOISE ?= $(RUN)/model/tt/noise_estimate.csv
 LABEL ?= whole run
-plots:
+plots: layout
 	$(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)" --noise $(NOISE)
 
 test: netlists layout

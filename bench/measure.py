@@ -169,6 +169,39 @@ def offset(folder, settle, periods=14, f_lo=140e6):
     return {"ifout_dc_mv": ifout * 1e3, "mix_diff_mv": difference * 1e3}
 
 
+RIPPLE_PK = 0.01  # the bench supply's ripple, peak volts
+
+
+def ripple(folder, settle, count=1, f_ripple=5e6, periods=14, f_lo=140e6):
+    """Supply ripple at IFOUT alone and in IFOUT - IFOUTN, against the bench supply's ripple.
+
+    The matched run gives both rejections and their difference; the run with
+    IFOUTN in 11 pF gives the differential rejection with mismatched loads,
+    and the run with IFOUTN tied to 0 V its supply current.
+    """
+    figures = {}
+    start, stop = settle, settle + count * IF_WINDOW
+    for case in ("matched", "loads"):
+        wave = read_wrdata(os.path.join(folder, f"ripple_{case}.dat"))
+        missing = {"v(ifout)", "v(ifoutn)"} - set(wave)
+        if missing:
+            raise MeasureError(f"ripple_{case}.dat has no {', '.join(sorted(missing))}")
+        time = wave["time"]
+        single = tone(time, wave["v(ifout)"], f_ripple, start, stop)
+        difference = tone(time, wave["v(ifout)"] - wave["v(ifoutn)"], f_ripple, start, stop)
+        figures[f"ifout_{case}_db"] = db(single / RIPPLE_PK)
+        figures[f"diff_{case}_db"] = db(difference / RIPPLE_PK)
+    figures["diff_gain_db"] = figures["ifout_matched_db"] - figures["diff_matched_db"]
+    figures["diff_gain_loads_db"] = figures["ifout_loads_db"] - figures["diff_loads_db"]
+
+    wave = read_wrdata(os.path.join(folder, "ripple_tied.dat"))
+    if "idd" not in wave:
+        raise MeasureError("ripple_tied.dat has no idd")
+    stop = wave["time"][-1]
+    figures["idd_tied_ma"] = mean(wave["time"], wave["idd"], stop - periods / f_lo, stop) * 1e3
+    return figures
+
+
 def mixer_gain(folder, settle, count=1, f_rf=135e6, f_lo=140e6):
     """Mixer core alone: differential RF at its gates to the IF at OUTP."""
     wave = read_wrdata(os.path.join(folder, "mixer_gain.dat"))
@@ -183,7 +216,7 @@ def mixer_gain(folder, settle, count=1, f_rf=135e6, f_lo=140e6):
 
 
 BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft, "offset": offset,
-           "mixer_gain": mixer_gain}
+           "ripple": ripple, "mixer_gain": mixer_gain}
 
 
 def main(argv):

@@ -38,19 +38,36 @@ def above(other, margin=0.0):
     return lambda figures: (figures[other] + margin, None)
 
 
+def below(other, margin=0.0):
+    return lambda figures: (None, figures[other] - margin)
+
+
 def saturation(deck, vds, vdsat, device):
     return (deck, vds, f"{device}: at least {vdsat}", above(vdsat), True)
 
 
+# The IF peak at IFOUT near P1dB, about 0.15 V, sets the room that IFOUT and
+# the quad need above their own limits.
+IF_PEAK_V = 0.15
+
 RULES = [
     ("bias_op", "iref_ua", "10 to 40 uA, the band of the bias_reference_running row",
      within(10, 40), True),
+    ("bias_op", "iref_ua_1v80", "10 to 40 uA at 1.80 V", within(10, 40), True),
+    ("bias_op", "iref_ua_1v98", "10 to 40 uA at 1.98 V", within(10, 40), True),
     saturation("infollow_ac", "vsd_src_v", "vdsat_src_v", "follower current source"),
     ("out_driver_ac", "swing_ok_v", "sink Vds (IFOUT) less its Vdsat: at least 0",
      at_least(0), True),
     ("headroom_op", "tail_vds_v", "mixer tail: at least tail_vdsat_v + 0.05 V",
      above("tail_vdsat_v", 0.05), True),
     saturation("headroom_op", "src_vsd_v", "src_vdsat_v", "follower current source"),
+    ("headroom_op", "rf_vds_v", "RF pair at the LO crossing: at least rf_vdsat_v + 0.1 V",
+     above("rf_vdsat_v", 0.1), True),
+    ("headroom_op", "load_drop_v",
+     "quad at the LO crest: load drop at most quad_vth_v less the IF peak (triode allowed "
+     "where p1db holds)", below("quad_vth_v", IF_PEAK_V), False),
+    ("headroom_op", "ifout_v", "IFOUT: at least sink_vdsat_v plus the IF peak at P1dB",
+     above("sink_vdsat_v", IF_PEAK_V), True),
     saturation("headroom_op", "bleed_vsd_v", "bleed_vdsat_v", "mixer bleed source"),
     saturation("headroom_op", "lo_tail1_vds_v", "lo_tail1_vdsat_v", "LO buffer first tail"),
     saturation("headroom_op", "lo_tail2_vds_v", "lo_tail2_vdsat_v", "LO buffer second tail"),

@@ -238,15 +238,16 @@ def pyplot():
 
 
 def plot_p1db(options):
-    plt = pyplot()
     settle, count = bench_post("p1db")
     files = corner_files(options.run, "p1db")
     netlists = sorted({netlist_of(path.parent) for path in files.values()})
     bound = limit("ip1db", "min")
+    curves = {corner: compression_curve(path, settle, count) for corner, path in files.items()}
+
+    plt = pyplot()
 
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner, path in files.items():
-        levels, gains, ip1db, gain_at = compression_curve(path, settle, count)
+    for corner, (levels, gains, ip1db, gain_at) in curves.items():
         line, = axes.plot(levels, gains, marker=".", markersize=4,
                           label=f"{corner}, input P1dB {ip1db:.1f} dBV")
         axes.plot(ip1db, gain_at, "o", markersize=8, markerfacecolor="none", color=line.get_color())
@@ -263,7 +264,6 @@ def plot_p1db(options):
 
 
 def plot_if_waveform(options):
-    plt = pyplot()
     settle, count = bench_post("chain")
     path = bench_folder(options.run, "chain") / "tt" / "chain.dat"
     wave = read_wave(path, ("v(probe)", "v(ifout)"))
@@ -277,6 +277,7 @@ def plot_if_waveform(options):
     except measure.MeasureError as error:
         raise PlotError(f"{path}: {error}") from error
 
+    plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
                                          gridspec_kw={"height_ratios": [3, 2]})
     nanoseconds = time[inside] * 1e9
@@ -298,7 +299,6 @@ def plot_if_waveform(options):
 
 
 def plot_loft_mismatch(options):
-    plt = pyplot()
     samples = mismatch_samples(options.mismatch)
     commit = mismatch_commit(options.mismatch)
     netlist = mismatch_netlist(options.mismatch)
@@ -306,6 +306,7 @@ def plot_loft_mismatch(options):
     ordered = sorted(samples, key=lambda sample: sample["value"])
     worst = ordered[-1]
 
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
     rank = np.arange(1, len(ordered) + 1)
     axes.plot(rank, [sample["value"] for sample in ordered], ".", markersize=5)
@@ -325,11 +326,12 @@ def plot_loft_mismatch(options):
 
 
 def plot_noise_estimate(options):
-    plt = pyplot()
-    from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter
     if options.noise is None:
         raise PlotError("noise_estimate needs --noise FILE")
     noise = read_noise(options.noise)
+
+    plt = pyplot()
+    from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter
 
     figure, axes = plt.subplots(figsize=SIZE)
     axes.loglog(noise["frequency_hz"], noise["held_nv"], label="LO held, average of both states")
@@ -365,9 +367,10 @@ def render_cell(cell, folder):
 
 
 def plot_drawn_cells(options):
-    plt = pyplot()
     with tempfile.TemporaryDirectory() as folder:
-        images = {cell: plt.imread(render_cell(cell, folder)) for cell in DRAWN}
+        pictures = {cell: render_cell(cell, folder) for cell in DRAWN}
+        plt = pyplot()
+        images = {cell: plt.imread(path) for cell, path in pictures.items()}
 
     figure, panels = plt.subplots(1, 2, figsize=SIZE, gridspec_kw={"width_ratios": [1, 1.6]})
     for axes, (cell, image) in zip(panels, images.items()):

@@ -1,13 +1,13 @@
 * Substrate coupling monitor top level
 
-.subckt submon VDD GNDL LOGND PROBE LO IFOUT
+.subckt submon VDD GNDL LOGND PROBE LO IFOUT IFOUTN
 
 * BLOCKS
 xbias VDD GNDL VBN VBP VBR bias
 xin VDD GNDL PROBE VBP RFP RFN infollow
 xmix VDD GNDL RFP RFN LOP LON VBN VBP OUTP OUTN mixer_core
 xlo VDD GNDL LOGND LO VBR LOP LON lo_buffer
-xout VDD GNDL OUTP OUTN VBN IFOUT out_driver
+xout VDD GNDL OUTP OUTN VBN IFOUT IFOUTN out_driver
 
 * DEEP N-WELL JUNCTIONS
 * DNW of about 200 um by 200 um, p-well inside about half of it
@@ -25,6 +25,7 @@ cw_vbn VBN GNDL 100f
 cw_vbp VBP VDD 100f
 cw_vbr VBR GNDL 100f
 cw_ifout IFOUT GNDL 20f
+cw_ifoutn IFOUTN GNDL 20f
 cw_lo LO LOGND 30f
 
 .ends submon

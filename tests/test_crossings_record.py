@@ -124,3 +124,31 @@ def test_failing_and_missing_cases_stay_in_the_record(tmp_path, monkeypatch):
     assert "| case_bad | chain | gain_db | -7 | at least -6 |" in text
     assert "**NOT RUN**" in text
     assert "4.3 (over, not binding)" in text
+
+
+# RULES OF THE HEADROOM TABLE
+
+@pytest.mark.parametrize("vds,vdsat,expected", [(0.33, 0.28, crossings.FAILS),
+                                                (0.40, 0.28, crossings.MET),
+                                                (0.28, 0.40, crossings.FAILS)])
+def test_rf_pair_needs_vdsat_plus_100_mv(vds, vdsat, expected):
+    assert status("headroom_op", "rf_vds_v", {"rf_vds_v": vds, "rf_vdsat_v": vdsat}) == expected
+
+
+@pytest.mark.parametrize("ifout,vdsat,expected", [(0.228, 0.1417, crossings.FAILS),
+                                                  (0.30, 0.1417, crossings.MET),
+                                                  (0.1417, 0.30, crossings.FAILS)])
+def test_ifout_needs_the_sink_and_the_if_peak(ifout, vdsat, expected):
+    figures = {"ifout_v": ifout, "sink_vdsat_v": vdsat}
+    assert status("headroom_op", "ifout_v", figures) == expected
+
+
+@pytest.mark.parametrize("drop,expected", [(0.69, crossings.NOT_BINDING), (0.25, crossings.MET)])
+def test_quad_crest_is_recorded_not_binding(drop, expected):
+    figures = {"load_drop_v": drop, "quad_vth_v": 0.45}
+    assert status("headroom_op", "load_drop_v", figures) == expected
+
+
+@pytest.mark.parametrize("iref,expected", [(40.96, crossings.FAILS), (38.0, crossings.MET)])
+def test_reference_current_band_at_high_supply(iref, expected):
+    assert status("bias_op", "iref_ua_1v98", {"iref_ua_1v98": iref}) == expected

@@ -29,5 +29,8 @@ T {VBN} -65 35 0 0 0.15 0.15 {}
 B 5 87.5 -42.5 92.5 -37.5 {name=IFOUT dir=out}
 L 4 70 -40 90 -40 {}
 T {IFOUT} 65 -45 0 1 0.15 0.15 {}
+B 5 87.5 -22.5 92.5 -17.5 {name=IFOUTN dir=out}
+L 4 70 -20 90 -20 {}
+T {IFOUTN} 65 -25 0 1 0.15 0.15 {}
 T {@symname} 0 -5 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -75 0 0 0.2 0.2 {hcenter=true}

@@ -17,7 +17,9 @@ rlo lo lognd 50
 rprobe probe 0 50
 cload ifout 0 10p
 rload ifout 0 100k
-xdut vdd gndl lognd probe lo ifout submon
+cloadn ifoutn 0 10p
+rloadn ifoutn 0 100k
+xdut vdd gndl lognd probe lo ifout ifoutn submon
 
 * SOURCE RESISTOR VALUE
 vrcopy 0 rcopy -0.2

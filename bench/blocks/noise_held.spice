@@ -14,7 +14,7 @@
 xbias VDD GNDL VBN VBP VBR bias
 xin VDD GNDL PROBE VBP RFP RFN infollow
 xmix VDD GNDL RFP RFN LOP LON VBN VBP OUTP OUTN mixer_core
-xout VDD GNDL OUTP OUTN VBN IFOUT out_driver
+xout VDD GNDL OUTP OUTN VBN IFOUT IFOUTN out_driver
 xdpw GNDL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
 xdps PROBE VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=40000 perim=800
 cw_rfp RFP GNDL 30f
@@ -27,6 +27,7 @@ cw_vbn VBN GNDL 100f
 cw_vbp VBP VDD 100f
 cw_vbr VBR GNDL 100f
 cw_ifout IFOUT GNDL 20f
+cw_ifoutn IFOUTN GNDL 20f
 
 * FIXTURE
 vdd vdd 0 {vdd}
@@ -35,6 +36,8 @@ vprobe probe_emf 0 dc 0 ac 1
 rprobe probe_emf probe 50
 cload ifout 0 10p
 rload ifout 0 100k
+cloadn ifoutn 0 10p
+rloadn ifoutn 0 100k
 
 * HELD LO LEVELS
 * Each source sets its gate's drop below VDD (0 V high, 0.45 V low) behind

@@ -31,11 +31,13 @@ xsinkn outn_load vbn gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=150 nf=30 ad=21.75 
 cmixn outn_load gndl 3p
 vinn outn_load outn 0
 
-xdut vdd gndl outp outn vbn ifout out_driver
+xdut vdd gndl outp outn vbn ifout ifoutn out_driver
 
 * TESTER LOAD
 cload ifout 0 10p
 rload ifout 0 100k
+cloadn ifoutn 0 10p
+rloadn ifoutn 0 100k
 
 .control
 

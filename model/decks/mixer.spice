@@ -5,7 +5,7 @@
 * BLOCKS, JUNCTIONS AND WIRE LOADS
 xbias vdd gndl vbn vbp vbr bias
 xmix vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
-xout vdd gndl outp outn vbn ifout out_driver
+xout vdd gndl outp outn vbn ifout ifoutn out_driver
 xdpw gndl vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
 cw_rfp rfp gndl 30f
 cw_rfn rfn gndl 30f
@@ -17,6 +17,7 @@ cw_vbn vbn gndl 100f
 cw_vbp vbp vdd 100f
 cw_vbr vbr gndl 100f
 cw_ifout ifout gndl 20f
+cw_ifoutn ifoutn gndl 20f
 .nodeset v(xbias.ncore)=0.95 v(xbias.pg)={vdd-0.9}
 
 * FIXTURE
@@ -24,6 +25,8 @@ vdd vdd 0 {vdd}
 rgndl gndl 0 0.5
 cload ifout 0 10p
 rload ifout 0 100k
+cloadn ifoutn 0 10p
+rloadn ifoutn 0 100k
 
 * RF AND LO DRIVE
 * The differential RF and LO voltages are the sweep sources vd and vlo, split

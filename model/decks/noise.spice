@@ -8,7 +8,7 @@
 xbias vdd gndl vbn vbp vbr bias
 xin vdd gndl probe vbp rfp rfn infollow
 xmix vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
-xout vdd gndl outp outn vbn ifout out_driver
+xout vdd gndl outp outn vbn ifout ifoutn out_driver
 xdpw gndl vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
 xdps probe vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=40000 perim=800
 cw_rfp rfp gndl 30f
@@ -21,6 +21,7 @@ cw_vbn vbn gndl 100f
 cw_vbp vbp vdd 100f
 cw_vbr vbr gndl 100f
 cw_ifout ifout gndl 20f
+cw_ifoutn ifoutn gndl 20f
 .nodeset v(xbias.ncore)=0.95 v(xbias.pg)={vdd-0.9}
 
 * FIXTURE
@@ -30,6 +31,8 @@ vprobe probe_emf 0 dc 0 ac 1
 rprobe probe_emf probe 50
 cload ifout 0 10p
 rload ifout 0 100k
+cloadn ifoutn 0 10p
+rloadn ifoutn 0 100k
 
 * REFERENCE CURRENT NOISE ON OUTP
 * Its white 4kT/R current sees the same OUTP impedance as the quad's current,

@@ -6,7 +6,7 @@
 xbias vdd gndl vbn vbp vbr bias
 xmix vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
 xlo vdd gndl lognd lo vbr lop lon lo_buffer
-xout vdd gndl outp outn vbn ifout out_driver
+xout vdd gndl outp outn vbn ifout ifoutn out_driver
 xdpw gndl vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
 cw_rfp rfp gndl 30f
 cw_rfn rfn gndl 30f
@@ -18,6 +18,7 @@ cw_vbn vbn gndl 100f
 cw_vbp vbp vdd 100f
 cw_vbr vbr gndl 100f
 cw_ifout ifout gndl 20f
+cw_ifoutn ifoutn gndl 20f
 cw_lo lo lognd 30f
 .nodeset v(xbias.ncore)=0.95 v(xbias.pg)={vdd-0.9}
 
@@ -27,10 +28,12 @@ rgndl gndl gndl_wire 0.5
 lgndl gndl_wire 0 0.5n
 rlognd lognd lognd_wire 0.5
 llognd lognd_wire 0 0.5n
-vlo lo_emf lognd sin(0 0.632 @F_LO@)
+vlo lo_emf 0 sin(0 0.632 @F_LO@)
 rlo lo_emf lo 50
 cload ifout 0 10p
 rload ifout 0 100k
+cloadn ifoutn 0 10p
+rloadn ifoutn 0 100k
 
 * RF STEPS
 * The differential RF at the pair gates rises by step_db at the start of

@@ -1,0 +1,21 @@
+* One copy of the IP for the start-up benches: its own supply node, ground
+* connections, LO and probe generators returned to the bench ground, and the
+* IFOUT and IFOUTN loads. lo_pk is the LO generator's peak EMF (0 holds it
+* idle behind its 50 ohm).
+
+.subckt startup_copy supply lo_pk=0 flo=140e6
+rvdd supply vdd_wire 0.5
+lvdd vdd_wire vdd 0.5n
+rgndl gndl gndl_wire 0.5
+lgndl gndl_wire 0 0.5n
+rlognd lognd lognd_wire 0.5
+llognd lognd_wire 0 0.5n
+vlo lo_emf 0 sin(0 {lo_pk} {flo})
+rlo lo_emf lo 50
+rprobe probe 0 50
+cload ifout 0 10p
+rload ifout 0 100k
+cloadn ifoutn 0 10p
+rloadn ifoutn 0 100k
+xdut vdd gndl lognd probe lo ifout ifoutn submon
+.ends startup_copy
