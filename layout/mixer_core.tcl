@@ -105,8 +105,12 @@ rect metal1 [expr {$tail_left - 1.0}] 2.6 [expr {$tail_left + 80 * $tail_pitch +
 
 # RF PAIR
 # Dummy, M1, M2, M2, M1, dummy: single-finger halves in common centroid.
+# Both gate lines leave below the pair, away from the LON line above it. RFP
+# drops on metal1 under the RFN line to its own line further down.
 set rf_pitch 1.68
 set rf_roles {dummy a b b a dummy}
+set rfn_line [expr {$rf_y - 3.4}]
+set rfp_line [expr {$rf_y - 6.4}]
 set rf_x {}
 for {set i 0} {$i < 6} {incr i} {
     set x [expr {$center + ($i - 2.5) * $rf_pitch}]
@@ -120,16 +124,15 @@ for {set i 0} {$i < 6} {incr i} {
     }
     device [expr {$role eq "a" ? "M1" : "M2"}]_$i $x $rf_y sky130::sky130_fd_pr__nfet_01v8_lvt w 4 l 0.25 nf 1 guard 1
     via1 [expr {$x - 0.27}] [expr {$rf_y - 1.2}]
+    rect metal1 [expr {$x - 0.145}] [expr {$rf_y + 2.16}] [expr {$x + 0.145}] [expr {$rf_y + 2.48}]
     if {$role eq "a"} {
         via1 [expr {$x + 0.27}] $rf_y
-        via1 $x [expr {$rf_y + 2.325}]
-        rect metal2 [expr {$x - 0.16}] [expr {$rf_y + 2.325}] [expr {$x + 0.16}] [expr {$rf_y + 3.55}]
-        rect metal1 [expr {$x - 0.145}] [expr {$rf_y - 2.48}] [expr {$x + 0.145}] [expr {$rf_y - 2.16}]
+        rect metal1 [expr {$x - 0.145}] [expr {$rfp_line - 0.16}] [expr {$x + 0.145}] [expr {$rf_y - 2.16}]
+        via1 $x $rfp_line
     } else {
         via1 [expr {$x + 0.27}] [expr {$rf_y + 1.2}]
         via1 $x [expr {$rf_y - 2.325}]
-        rect metal2 [expr {$x - 0.16}] [expr {$rf_y - 3.55}] [expr {$x + 0.16}] [expr {$rf_y - 2.325}]
-        rect metal1 [expr {$x - 0.145}] [expr {$rf_y + 2.16}] [expr {$x + 0.145}] [expr {$rf_y + 2.48}]
+        rect metal2 [expr {$x - 0.16}] [expr {$rfn_line - 0.1}] [expr {$x + 0.16}] [expr {$rf_y - 2.325}]
     }
 }
 set rf_first [lindex $rf_x 1]
@@ -139,16 +142,27 @@ foreach offset {-1.2 0 1.2} {
 }
 
 # RF gate lines
-rect metal2 4.5 [expr {$rf_y + 3.25}] [expr {$rf_last + 0.16}] [expr {$rf_y + 3.55}]
-rect metal2 4.5 [expr {$rf_y - 3.55}] [expr {[lindex $rf_x 3] + 0.16}] [expr {$rf_y - 3.25}]
+rect metal2 4.5 [expr {$rfp_line - 0.1}] [expr {$rf_last + 0.16}] [expr {$rfp_line + 0.1}]
+rect metal2 4.5 [expr {$rfn_line - 0.1}] [expr {[lindex $rf_x 3] + 0.16}] [expr {$rfn_line + 0.1}]
+
+# GNDL shield between the RF and LO lines, from the GNDL spine
+set shield_y [expr {$quad_y - 5.5}]
+rect metal2 2.7 [expr {$shield_y - 0.15}] 50.0 [expr {$shield_y + 0.15}]
+via2 3.1 $shield_y
 
 # LO QUAD
 # Sixteen single-finger quarters in common centroid, so that LOP and LON each
-# drive four quarters of equal gate area and XP and XN each take four drains.
+# drive eight quarters of equal gate area and XP and XN each feed eight.
+# The tracks are XP, OUTP, OUTN and XN from the bottom, so that the two halves
+# of the cell mirror about the row's axis. Every other quarter is flipped, so
+# that facing columns of neighbours are two sources of one X net or two
+# outputs, and no X column faces an output column.
 set quad_pitch 1.58
 set quad_roles {dummy 3 4 6 5 5 6 4 3 3 4 6 5 5 6 4 3 dummy}
-set quad_source {3 -0.75 4 -0.75 5 -0.25 6 -0.25}
-set quad_drain {3 0.75 4 0.25 5 0.25 6 0.75}
+set quad_track {xp -0.82 outp -0.27 outn 0.27 xn 0.82}
+set quad_source {3 xp 4 xp 5 xn 6 xn}
+set quad_drain {3 outp 4 outn 5 outn 6 outp}
+set lo_line 2.6
 set quad_x {}
 for {set i 0} {$i < 18} {incr i} {
     set x [expr {$center + ($i - 8.5) * $quad_pitch}]
@@ -161,27 +175,28 @@ for {set i 0} {$i < 18} {incr i} {
         continue
     }
     device M${role}_$i $x $quad_y sky130::sky130_fd_pr__nfet_01v8_lvt w 2 l 0.15 nf 1 guard 1
-    via1 [expr {$x - 0.22}] [expr {$quad_y + [dict get $quad_source $role]}]
-    via1 [expr {$x + 0.22}] [expr {$quad_y + [dict get $quad_drain $role]}]
+    set source_side [expr {$i % 2 == 1 ? 1 : -1}]
+    via1 [expr {$x + $source_side * 0.22}] [expr {$quad_y + [dict get $quad_track [dict get $quad_source $role]]}]
+    via1 [expr {$x - $source_side * 0.22}] [expr {$quad_y + [dict get $quad_track [dict get $quad_drain $role]]}]
     if {$role == 3 || $role == 5} {
-        via1 $x [expr {$quad_y + 1.325}]
-        rect metal2 [expr {$x - 0.16}] [expr {$quad_y + 1.325}] [expr {$x + 0.16}] [expr {$quad_y + 2.75}]
+        rect metal1 [expr {$x - 0.145}] [expr {$quad_y + 1.16}] [expr {$x + 0.145}] [expr {$quad_y + $lo_line + 0.16}]
+        via1 $x [expr {$quad_y + $lo_line}]
         rect metal1 [expr {$x - 0.145}] [expr {$quad_y - 1.48}] [expr {$x + 0.145}] [expr {$quad_y - 1.16}]
     } else {
-        via1 $x [expr {$quad_y - 1.325}]
-        rect metal2 [expr {$x - 0.16}] [expr {$quad_y - 2.75}] [expr {$x + 0.16}] [expr {$quad_y - 1.325}]
+        rect metal1 [expr {$x - 0.145}] [expr {$quad_y - $lo_line - 0.16}] [expr {$x + 0.145}] [expr {$quad_y - 1.16}]
+        via1 $x [expr {$quad_y - $lo_line}]
         rect metal1 [expr {$x - 0.145}] [expr {$quad_y + 1.16}] [expr {$x + 0.145}] [expr {$quad_y + 1.48}]
     }
 }
 set quad_first [lindex $quad_x 1]
 set quad_last [lindex $quad_x 16]
-foreach offset {-0.75 -0.25 0.25 0.75} {
+foreach {net offset} $quad_track {
     rect metal2 [expr {$quad_first - 0.45}] [expr {$quad_y + $offset - 0.15}] [expr {$quad_last + 0.45}] [expr {$quad_y + $offset + 0.15}]
 }
 
 # LO gate lines
-rect metal2 4.5 [expr {$quad_y + 2.45}] [expr {[lindex $quad_x 16] + 0.16}] [expr {$quad_y + 2.75}]
-rect metal2 4.5 [expr {$quad_y - 2.75}] [expr {[lindex $quad_x 15] + 0.16}] [expr {$quad_y - 2.45}]
+rect metal2 4.5 [expr {$quad_y + $lo_line - 0.15}] [expr {[lindex $quad_x 16] + 0.16}] [expr {$quad_y + $lo_line + 0.15}]
+rect metal2 4.5 [expr {$quad_y - $lo_line - 0.15}] [expr {[lindex $quad_x 15] + 0.16}] [expr {$quad_y - $lo_line + 0.15}]
 
 # BLEEDS
 set bleed_pitch 1.29
@@ -215,23 +230,28 @@ foreach name {Mb1 Mb2} side {-1 1} {
 rect metal3 [expr {$center - 0.2}] [expr {$tail_y + 1.2}] [expr {$center + 0.2}] [expr {$rf_y - 1.2}]
 via2 $center [expr {$tail_y + 1.2}]
 via2 $center [expr {$rf_y - 1.2}]
-foreach side {-1 1} quad_offset {-0.75 -0.25} rf_offset {0 1.2} {
+foreach side {-1 1} net {xp xn} rf_offset {0 1.2} {
     set x [expr {$center + $side * $rf_pitch}]
     rect metal3 [expr {$x - 0.2}] [expr {$rf_y + $rf_offset}] [expr {$x + 0.2}] [expr {$bleed_y - 0.8}]
     via2 $x [expr {$rf_y + $rf_offset}]
-    via2 $x [expr {$quad_y + $quad_offset}]
+    set track [expr {$quad_y + [dict get $quad_track $net]}]
+    via2 $x $track
+    # widened to close the notch between this pad and the next source via
+    rect metal2 [expr {$x - 0.7}] [expr {$track - 0.19}] [expr {$x + 0.7}] [expr {$track + 0.19}]
     via2 $x [expr {$bleed_y - 0.8}]
 }
 
 # LOADS AND IF CAPACITORS
-foreach name {Rlp Rln} side {-1 1} quad_offset {0.75 0.25} cap {Cip Cin} {
+foreach name {Rlp Rln} side {-1 1} net {outp outn} cap {Cip Cin} {
     set x [expr {$center + $side * $load_offset}]
     device $name $x $load_y sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 12 guard 1
     rect metal1 [expr {$x - 0.655}] [expr {$load_y + 7.5}] [expr {$x + 0.655}] 53.5
     via1 $x [expr {$load_y - 7.0}]
     via2 $x [expr {$load_y - 7.0}]
-    via2 $x [expr {$quad_y + $quad_offset}]
-    rect metal3 [expr {$x - 0.2}] [expr {$quad_y + $quad_offset}] [expr {$x + 0.2}] 55.7
+    # Each output riser starts below the XP track, so that it crosses all four
+    # tracks as the X risers do and the X-to-output couplings stay equal.
+    via2 $x [expr {$quad_y + [dict get $quad_track $net]}]
+    rect metal3 [expr {$x - 0.2}] [expr {$quad_y - 1.07}] [expr {$x + 0.2}] 55.7
     via3 $x 55.5
     rect metal4 [expr {$x - 0.2}] 55.5 [expr {$x + 0.2}] 59.5
     device $cap [expr {$center + $side * 21.0}] 76.2 sky130::sky130_fd_pr__cap_mim_m3_1 w 36 l 36 wmax 36 lmax 36
@@ -299,10 +319,10 @@ rect metal4 129.8 111.5 130.2 114.9
 # PORTS
 pin VDD metal1 5.0 53.3 7.0 53.9
 pin GNDL metal1 5.0 2.8 7.0 3.6
-pin RFP metal2 4.5 [expr {$rf_y + 3.25}] 5.5 [expr {$rf_y + 3.55}]
-pin RFN metal2 4.5 [expr {$rf_y - 3.55}] 5.5 [expr {$rf_y - 3.25}]
-pin LOP metal2 4.5 [expr {$quad_y + 2.45}] 5.5 [expr {$quad_y + 2.75}]
-pin LON metal2 4.5 [expr {$quad_y - 2.75}] 5.5 [expr {$quad_y - 2.45}]
+pin RFP metal2 4.5 [expr {$rfp_line - 0.1}] 5.5 [expr {$rfp_line + 0.1}]
+pin RFN metal2 4.5 [expr {$rfn_line - 0.1}] 5.5 [expr {$rfn_line + 0.1}]
+pin LOP metal2 4.5 [expr {$quad_y + $lo_line - 0.15}] 5.5 [expr {$quad_y + $lo_line + 0.15}]
+pin LON metal2 4.5 [expr {$quad_y - $lo_line - 0.15}] 5.5 [expr {$quad_y - $lo_line + 0.15}]
 pin VBN metal1 [expr {$vbn_x - 0.125}] [expr {$rfn_y - 14.0}] [expr {$vbn_x + 0.125}] [expr {$rfn_y - 13.0}]
 pin VBP metal1 [expr {$vbn_x - 0.125}] [expr {$rfp_y - 14.0}] [expr {$vbn_x + 0.125}] [expr {$rfp_y - 13.0}]
 pin OUTP metal3 [expr {$center - $load_offset - 0.2}] 45.0 [expr {$center - $load_offset + 0.2}] 46.0
