@@ -102,8 +102,9 @@ def chain(folder, settle, count=1, f_rf=135e6, f_lo=140e6):
     start, stop = settle, settle + count * IF_WINDOW
     probe, output = conversion(wave, f_rf, f_lo - f_rf, start, stop)
     supply = mean(wave["time"], wave["idd"], start, stop)
+    level = mean(wave["time"], wave["v(ifout)"], start, stop)
     return {"gain_db": db(output / probe), "idd_ma": supply * 1e3,
-            "probe_dbv": dbv(probe), "if_dbv": dbv(output)}
+            "probe_dbv": dbv(probe), "if_dbv": dbv(output), "ifout_dc_v": level}
 
 
 def compression(levels, gains, small_count=3):

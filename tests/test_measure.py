@@ -61,6 +61,7 @@ def test_chain_gain_and_current(tmp_path):
     figures = measure.chain(str(tmp_path), 400e-9, 1)
     assert figures["gain_db"] == pytest.approx(-6.0206, abs=0.02)
     assert figures["idd_ma"] == pytest.approx(3.1, abs=0.01)
+    assert figures["ifout_dc_v"] == pytest.approx(0.6, abs=1e-3)
 
 
 def test_flat_sign(tmp_path):
@@ -155,3 +156,52 @@ def test_command_line_exit_code(tmp_path, monkeypatch):
         measure.main(["measure.py", "loft", "400e-9"])
     with pytest.raises(measure.MeasureError):
         measure.main(["measure.py", "nobench", "400e-9"])
+
+
+# SUPPLY RIPPLE
+
+def ripple_waves(path, single, difference, difference_loads, idd=4.5e-3):
+    """Ripple runs with known 5 MHz levels at IFOUT and in IFOUT - IFOUTN (peak volts)."""
+    for case, diff in (("matched", difference), ("loads", difference_loads)):
+        time = uneven_time(600e-9, 20e-12)
+        common = single * np.sin(2 * math.pi * 5e6 * time + 0.2)
+        lo = 0.05 * np.sin(2 * math.pi * 140e6 * time)
+        write_wave(path / f"ripple_{case}.dat", time, {
+            "v(vdd)": 1.8 + 0.01 * np.sin(2 * math.pi * 5e6 * time),
+            "v(ifout)": 0.6 + common + lo,
+            "v(ifoutn)": 0.6 + common - diff * np.sin(2 * math.pi * 5e6 * time + 0.2) + lo})
+    time = uneven_time(300e-9, 20e-12)
+    write_wave(path / "ripple_tied.dat", time,
+               {"idd": idd + 0.4e-3 * np.sin(2 * math.pi * 140e6 * time)})
+
+
+def test_ripple_rejections_and_their_difference(tmp_path):
+    ripple_waves(tmp_path, single=0.008, difference=1e-4, difference_loads=2e-4)
+    figures = measure.ripple(str(tmp_path), 400e-9, 1)
+    assert figures["ifout_matched_db"] == pytest.approx(20 * math.log10(0.8), abs=0.02)
+    assert figures["diff_matched_db"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["diff_loads_db"] == pytest.approx(-33.98, abs=0.05)
+    assert figures["diff_gain_db"] == pytest.approx(38.06, abs=0.05)
+    assert figures["idd_tied_ma"] == pytest.approx(4.5, abs=0.01)
+
+
+def test_ripple_gain_falls_when_the_difference_grows(tmp_path):
+    ripple_waves(tmp_path, single=0.008, difference=2e-4, difference_loads=1e-4)
+    figures = measure.ripple(str(tmp_path), 400e-9, 1)
+    assert figures["diff_gain_db"] == pytest.approx(32.04, abs=0.05)
+    assert figures["diff_gain_loads_db"] > figures["diff_gain_db"]
+
+
+def test_ripple_needs_every_run(tmp_path):
+    ripple_waves(tmp_path, single=0.008, difference=1e-4, difference_loads=2e-4)
+    (tmp_path / "ripple_tied.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(str(tmp_path), 400e-9, 1)
+
+
+def test_ripple_needs_ifoutn(tmp_path):
+    ripple_waves(tmp_path, single=0.008, difference=1e-4, difference_loads=2e-4)
+    time = uneven_time(600e-9, 20e-12)
+    write_wave(tmp_path / "ripple_loads.dat", time, {"v(ifout)": 0.6 + 0 * time})
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(str(tmp_path), 400e-9, 1)
