@@ -35,13 +35,18 @@ rrfp rfp_emf rfp 800
 rrfn rfn_emf rfn 800
 
 * OUTPUT LOADS
-* OUTP drives the output follower with its sink of 10 VBN units, OUTN its dummy.
-xfollow vdd outp follow gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 mult=1 m=1
-xsink follow vbn gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
-xseries follow ifout gndl sky130_fd_pr__res_high_po W=5.73 L=4 mult=1 m=1
-cload ifout 0 10p
-rload ifout 0 100k
-xdummy vdd outn vdd gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00967 nrs=0.00967 sa=0 sb=0 sd=0 mult=1 m=1
+* OUTP and OUTN each drive an output follower with its sink of 10 VBN units,
+* as the two drivers of IFOUT and IFOUTN do.
+xfollowp vdd outp followp gndl sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 mult=1 m=1
+xsinkp followp vbn gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+xseriesp followp ifout gndl sky130_fd_pr__res_high_po W=5.73 L=4 mult=1 m=1
+cloadp ifout 0 10p
+rloadp ifout 0 100k
+xfollown vdd outn follown gndl sky130_fd_pr__nfet_01v8_lvt L=0.15 W=120 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 nrd=0.002417 nrs=0.002417 sa=0 sb=0 sd=0 mult=1 m=1
+xsinkn follown vbn gndl gndl sky130_fd_pr__nfet_01v8 L=1 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 mult=1 m=1
+xseriesn follown ifoutn gndl sky130_fd_pr__res_high_po W=5.73 L=4 mult=1 m=1
+cloadn ifoutn 0 10p
+rloadn ifoutn 0 100k
 
 .save v(rfp) v(rfn) v(outp) i(vmbn) i(vmbp)
 
