@@ -7,16 +7,25 @@ box values 0 0 0 0
 # PROCEDURES
 # Coordinates are in um. Every device is placed by its own origin, which the
 # generator puts at the centre of its diffusion when it has gate contacts on
-# both sides.
-proc pfet {name x y args} {
+# both sides, and at the centre of its outline for MIMs and resistor arrays.
+# A flipped device is mirrored about that centre.
+proc device {name x y flip generator args} {
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name guard 0 {*}$args
+    magic::gencell sky130::$generator $name {*}$args
     select cell $name
     set def [instance list celldef $name]
     delete
     getcell $def child 0 0 parent ${x}um ${y}um
     identify $name
+    if {$flip} {
+        select cell $name
+        sideways
+    }
     select clear
+}
+
+proc pfet {name x y args} {
+    device $name $x $y 0 sky130_fd_pr__pfet_01v8_lvt guard 0 {*}$args
 }
 
 proc at {x1 y1 x2 y2} {
@@ -36,6 +45,22 @@ proc via1 {x1 y1 x2 y2} {
 proc via2 {x1 y1 x2 y2} {
     at $x1 $y1 $x2 $y2
     sky130::via2_draw
+}
+
+proc via3 {x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    sky130::via3_draw
+}
+
+# via1, via2 and via3 stacked on one point, or via2 and via3 alone; the
+# metal3 between them is padded to its minimum area
+proc stack {x y {from metal1}} {
+    if {$from eq "metal1"} {
+        via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc mcon {x1 y1 x2 y2} {
@@ -73,6 +98,16 @@ set rfp_x -0.645            ;# output straps on metal3, over the two centre gate
 set rfn_x 0.645
 set strap 0.2               ;# half width of the output straps
 set lane 0.15               ;# half width of the RF tracks
+set gate_x 5.0              ;# gate risers on metal4, either side of the axis
+set gate_y -18.15           ;# gate tracks under the follower row
+set mim_x 19.13             ;# coupling MIMs, centred either side of the axis
+set mim_y -37.9             ;# bottom plates 1.4 um under the GNDL straps
+set res_x 27.5              ;# gate resistors, beside the transistors
+set res_y -9.755            ;# puts their guard rings on the GNDL rail
+set res_pitch 0.83          ;# segment pitch of the resistor generator
+set top 6.5                 ;# deep n-well edges
+set bottom -55.7
+set side 37.5
 
 # CURRENT SOURCES
 # Each source is four pieces of 6 fingers (three VBP units) that share their
@@ -137,10 +172,10 @@ proc source_row {y order} {
 set vdd1 [source_row $row1 {RFP RFN RFN RFP}]
 set vdd2 [source_row $row2 {RFN RFP RFP RFN}]
 
-# VBP lines: row 1 runs to the left edge, row 2 joins it on a strap
-rect metal2 -21.4 [expr {$row1 + 2.14}] -14.89 [expr {$row1 + 2.5}]
-rect metal2 -16.9 [expr {$row2 + 2.14}] -14.89 [expr {$row2 + 2.5}]
-rect metal3 -16.9 [expr {$row2 + 2.1}] -16.3 [expr {$row1 + 2.54}]
+# VBP lines: row 2 joins row 1 on a strap that leaves at the top edge
+rect metal2 -17.05 [expr {$row1 + 2.14}] -14.89 [expr {$row1 + 2.5}]
+rect metal2 -17.05 [expr {$row2 + 2.14}] -14.89 [expr {$row2 + 2.5}]
+rect metal3 -16.9 [expr {$row2 + 2.1}] -16.3 [expr {$top + 0.4}]
 foreach y [list $row1 $row2] {
     via2 -16.75 [expr {$y + 2.18}] -16.45 [expr {$y + 2.46}]
 }
@@ -182,39 +217,90 @@ foreach x {-4.0 4.0} {
     rect metal1 [expr {$x - 0.51}] [expr {$y + 3.5}] [expr {$x + 0.51}] [expr {$y + 3.935}]
 }
 
-# reference gates to GNDL through the inner strips, below the row
-rect metal1 -1.03 [expr {$y - 3.935}] 1.03 [expr {$y - 3.705}]
-foreach x {-0.405 0.405} {
-    rect metal1 [expr {$x - 0.115}] [expr {$y - 3.935}] [expr {$x + 0.115}] [expr {$y - 3.5}]
-}
+# GATE TRACKS
+# Both gate nets leave from the bottom contacts and drop at the same height
+# onto metal4 risers mirrored about the axis. The reference gates join on
+# metal1 and turn right; the probe gates join on metal2 over them and turn left.
+set pad_lo [expr {$y - 3.935}]
+set pad_hi [expr {$y - 3.705}]
+set track_lo [expr {$gate_y - 0.15}]
+set track_hi [expr {$gate_y + 0.15}]
+rect metal1 -1.03 $pad_lo 1.03 $pad_hi
+rect metal1 0.57 $track_lo 1.03 $pad_hi
+rect metal1 0.57 $track_lo [expr {$gate_x + 0.2}] $track_hi
+stack $gate_x $gate_y
 
-# probe gates on metal2 above the row, out to the left edge
 foreach x {-2.4 2.4} {
-    via1 [expr {$x - 0.13}] [expr {$y + 3.69}] [expr {$x + 0.13}] [expr {$y + 3.95}]
+    via1 [expr {$x - 0.13}] [expr {$pad_lo - 0.015}] [expr {$x + 0.13}] [expr {$pad_hi + 0.015}]
 }
-rect metal2 -21.4 [expr {$y + 3.64}] 2.53 [expr {$y + 4.0}]
+rect metal2 -2.55 [expr {$pad_lo - 0.065}] 2.55 [expr {$pad_hi + 0.065}]
+rect metal2 -2.55 $track_lo -2.25 $pad_hi
+rect metal2 [expr {-$gate_x - 0.2}] $track_lo -2.25 $track_hi
+stack -$gate_x $gate_y metal2
 
-# output straps to the bottom edge, equal in length
+# output straps to the bottom edge, equal in length, between the MIMs
 foreach net {RFP RFN} x [list $rfp_x $rfn_x] {
-    rect metal3 [expr {$x - $strap}] -21.9 [expr {$x + $strap}] [expr {$row1 + 0.3}]
+    rect metal3 [expr {$x - $strap}] [expr {$bottom - 0.4}] [expr {$x + $strap}] [expr {$row1 + 0.3}]
     track_to $x {*}$row($net)
+}
+
+# COUPLING CAPACITORS
+# The bottom-plate contacts face the cell's sides, so the gate risers land on
+# the top plates next to the axis.
+set mim_top [expr {$mim_y + 15.805}]
+device cap_probe -$mim_x $mim_y 1 sky130_fd_pr__cap_mim_m3_1 w 32 l 32 wmax 32 lmax 32
+device cap_ref $mim_x $mim_y 0 sky130_fd_pr__cap_mim_m3_1 w 32 l 32 wmax 32 lmax 32
+foreach x [list -$gate_x $gate_x] {
+    rect metal4 [expr {$x - 0.2}] [expr {$mim_top - 0.5}] [expr {$x + 0.2}] [expr {$gate_y + 0.16}]
+}
+
+# bottom plates to the bottom edge
+set edge [expr {$bottom - 0.4}]
+set mim_low [expr {$mim_y - 16.2}]
+foreach x [list -$mim_x $mim_x] {
+    rect metal3 [expr {$x - 0.4}] $edge [expr {$x + 0.4}] [expr {$mim_low + 0.4}]
+}
+
+# GATE RESISTORS
+# Eight 15 um segments each, in series by metal1 bridges, with both ends at
+# the bottom: the inner segment takes the gate, the outer one GNDL.
+foreach name {res_probe res_ref} sign {-1 1} {
+    set cx [expr {$sign * $res_x}]
+    device $name $cx $res_y 0 sky130_fd_pr__res_high_po_0p35 w 0.35 l 15 nx 8 guard 1
+    set first [expr {$cx - 3.5 * $res_pitch}]
+    set upper [list [expr {$res_y + 9.1}] [expr {$res_y + 9.55}]]
+    set lower [list [expr {$res_y - 9.55}] [expr {$res_y - 9.1}]]
+    for {set k 0} {$k < 7} {incr k} {
+        set x1 [expr {$first + $k * $res_pitch - 0.125}]
+        set x2 [expr {$first + ($k + 1) * $res_pitch + 0.125}]
+        if {$k % 2 == 0} {
+            rect metal1 $x1 [lindex $upper 0] $x2 [lindex $upper 1]
+        } else {
+            rect metal1 $x1 [lindex $lower 0] $x2 [lindex $lower 1]
+        }
+    }
+    set inner [expr {$cx - $sign * 3.5 * $res_pitch}]
+    set outer [expr {$cx + $sign * 3.5 * $res_pitch}]
+    stack $inner [expr {$res_y - 8.5}]
+    rect metal4 [expr {$inner - 0.2}] [expr {$mim_top - 0.5}] [expr {$inner + 0.2}] [expr {$res_y - 8.34}]
+    rect metal1 [expr {$outer - 0.125}] -19.65 [expr {$outer + 0.125}] [expr {$res_y - 9.3}]
 }
 
 # WELLS AND RINGS
 # Inner n-well with its VDD tap ring, a GNDL p-tap ring in the isolated
 # p-well, and the deep n-well with its n-well ring. Nothing taps the
-# substrate outside the deep n-well, which is PROBE.
+# substrate outside the deep n-well, which is the probed node.
 at -18.0 -18.5 18.0 3.5
 sky130::nwell_draw
 at -19.4 -19.9 19.4 4.9
 sky130::subconn_guard_draw
-at -21.0 -21.5 21.0 6.5
+at -$side $bottom $side $top
 sky130::deep_nwell_draw
 
 # VDD RAIL
 # Both n-tap rings tie to a metal1 plate along the top, with a metal2 rail on it.
 mcon -17.7 3.415 17.7 3.585
-mcon -20.7 6.445 20.7 6.615
+mcon [expr {0.3 - $side}] [expr {$top - 0.055}] [expr {$side - 0.3}] [expr {$top + 0.115}]
 rect metal1 -18.3 3.3 18.3 6.8
 via1 -18.0 3.5 18.0 6.6
 rect metal2 -18.3 3.3 18.3 6.8
@@ -227,9 +313,13 @@ foreach x {-17.8 17.8} {
 }
 
 # GNDL RAIL
-# The p-tap ring ties to GNDL along the bottom; the follower row joins it on two straps.
+# The p-tap ring and both resistor guard rings tie to GNDL along the bottom
+# of the transistors; the follower row joins it on two straps.
 mcon -19.1 -19.985 19.1 -19.815
-rect metal1 -19.0 -20.2 19.0 -19.6
+foreach cx [list -$res_x $res_x] {
+    mcon [expr {$cx - 3.4}] -19.985 [expr {$cx + 3.4}] -19.815
+}
+rect metal1 [expr {-$res_x - 3.6}] -20.2 [expr {$res_x + 3.6}] -19.6
 via1 -18.5 -20.1 18.5 -19.7
 rect metal2 -19.0 -20.3 19.0 -19.5
 foreach x {-6.0 6.0} {
@@ -241,10 +331,11 @@ foreach x {-6.0 6.0} {
 # PORTS
 pin VDD 1 metal2 -1.0 5.5 1.0 6.5
 pin GNDL 2 metal2 -12.0 -20.3 -10.0 -19.5
-pin PROBE 3 metal2 -21.4 [expr {$row3 + 3.64}] -20.6 [expr {$row3 + 4.0}]
-pin VBP 4 metal2 -21.4 [expr {$row1 + 2.14}] -20.6 [expr {$row1 + 2.5}]
-pin RFP 5 metal3 [expr {$rfp_x - $strap}] -21.9 [expr {$rfp_x + $strap}] -21.1
-pin RFN 6 metal3 [expr {$rfn_x - $strap}] -21.9 [expr {$rfn_x + $strap}] -21.1
+pin PSEL 3 metal3 [expr {-$mim_x - 0.4}] $edge [expr {-$mim_x + 0.4}] [expr {$edge + 0.8}]
+pin PREF 4 metal3 [expr {$mim_x - 0.4}] $edge [expr {$mim_x + 0.4}] [expr {$edge + 0.8}]
+pin VBP 5 metal3 -16.9 [expr {$top - 0.4}] -16.3 [expr {$top + 0.4}]
+pin RFP 6 metal3 [expr {$rfp_x - $strap}] $edge [expr {$rfp_x + $strap}] [expr {$edge + 0.8}]
+pin RFN 7 metal3 [expr {$rfn_x - $strap}] $edge [expr {$rfn_x + $strap}] [expr {$edge + 0.8}]
 
 select top cell
 gds write infollow

@@ -4,7 +4,7 @@
 
 * BLOCKS
 xbias VDD GNDL VBN VBP VBR bias
-xin VDD GNDL PROBE VBP RFP RFN infollow
+xin VDD GNDL PROBE GNDL VBP RFP RFN infollow
 xmix VDD GNDL RFP RFN LOP LON VBN VBP OUTP OUTN mixer_core
 xlo VDD GNDL LOGND LO VBR LOP LON lo_buffer
 xout VDD GNDL OUTP OUTN VBN IFOUT out_driver

@@ -15,7 +15,7 @@ rprobe probe_source probe 50
 rgndl gndl gndl_return 0.5
 lgndl gndl_return 0 0.5n
 
-xdut vdd gndl probe vbp rfp rfn infollow
+xdut vdd gndl probe gndl vbp rfp rfn infollow
 
 * MIXER RF PAIR AS LOAD
 * Tail sources sit at RFx - 0.75 V, set after a first operating point. They

@@ -12,7 +12,7 @@
 * Copied from spice/submon.spice. The LO buffer is left out, because its
 * outputs are replaced by the held levels below, and so is its LO wire load.
 xbias VDD GNDL VBN VBP VBR bias
-xin VDD GNDL PROBE VBP RFP RFN infollow
+xin VDD GNDL PROBE GNDL VBP RFP RFN infollow
 xmix VDD GNDL RFP RFN LOP LON VBN VBP OUTP OUTN mixer_core
 xout VDD GNDL OUTP OUTN VBN IFOUT out_driver
 xdpw GNDL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600

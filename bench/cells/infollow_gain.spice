@@ -14,7 +14,7 @@ rprobe probe_emf probe 50
 rgndl gndl gndl_wire 0.5
 lgndl gndl_wire 0 0.5n
 
-xdut vdd gndl probe vbp rfp rfn infollow
+xdut vdd gndl probe gndl vbp rfp rfn infollow
 
 * MIXER RF PAIR
 * Drains sit at VDD - 1 V, where the quad holds them in the chain. The tail
