@@ -148,10 +148,14 @@ def flat(folder, settle, count=1):
             "gain_135m_db": gains["low"], "gain_1g_db": gains["high"]}
 
 
-def loft(folder, settle, count=1, f_lo=140e6):
-    wave = read_wrdata(os.path.join(folder, "loft.dat"))
+def loft(folder, settle, count=1, f_lo=140e6, name="loft"):
+    wave = read_wrdata(os.path.join(folder, f"{name}.dat"))
     level = tone(wave["time"], wave["v(ifout)"], f_lo, settle, settle + count * IF_WINDOW)
     return {"loft_dbv": dbv(level)}
+
+
+def loft_dc(folder, settle, count=1):
+    return loft(folder, settle, count, name="loft_dc")
 
 
 def offset(folder, settle, periods=14, f_lo=140e6):
@@ -182,8 +186,8 @@ def mixer_gain(folder, settle, count=1, f_rf=135e6, f_lo=140e6):
     return {"gain_db": db(output / rf), "rf_mv": rf * 1e3, "if_mv": output * 1e3}
 
 
-BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft, "offset": offset,
-           "mixer_gain": mixer_gain}
+BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft, "loft_dc": loft_dc,
+           "offset": offset, "mixer_gain": mixer_gain}
 
 
 def main(argv):
