@@ -149,10 +149,22 @@ def flat(folder, settle, count=1):
             "gain_135m_db": gains["low"], "gain_1g_db": gains["high"]}
 
 
-def loft(folder, settle, count=1, f_lo=140e6):
-    wave = read_wrdata(os.path.join(folder, "loft.dat"))
+def loft(folder, settle, count=1, f_lo=140e6, name="loft"):
+    wave = read_wrdata(os.path.join(folder, f"{name}.dat"))
     level = tone(wave["time"], wave["v(ifout)"], f_lo, settle, settle + count * IF_WINDOW)
     return {"loft_dbv": dbv(level)}
+
+
+def loft_dc(folder, settle, count=1):
+    """LO feedthrough with the probe at a DC level, and the DC that PROBE reached against GNDL."""
+    figures = loft(folder, settle, count, name="loft_dc")
+    wave = read_wrdata(os.path.join(folder, "loft_dc.dat"))
+    missing = {"v(probe)", "v(gndl)"} - set(wave)
+    if missing:
+        raise MeasureError(f"loft_dc.dat has no {', '.join(sorted(missing))}")
+    start, stop = settle, settle + count * IF_WINDOW
+    figures["probe_dc_mv"] = mean(wave["time"], wave["v(probe)"] - wave["v(gndl)"], start, stop) * 1e3
+    return figures
 
 
 def offset(folder, settle, periods=14, f_lo=140e6):
@@ -216,8 +228,8 @@ def mixer_gain(folder, settle, count=1, f_rf=135e6, f_lo=140e6):
     return {"gain_db": db(output / rf), "rf_mv": rf * 1e3, "if_mv": output * 1e3}
 
 
-BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft, "offset": offset,
-           "ripple": ripple, "mixer_gain": mixer_gain}
+BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft, "loft_dc": loft_dc,
+           "offset": offset, "ripple": ripple, "mixer_gain": mixer_gain}
 
 
 def main(argv):

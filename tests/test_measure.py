@@ -205,3 +205,21 @@ def test_ripple_needs_ifoutn(tmp_path):
     write_wave(tmp_path / "ripple_loads.dat", time, {"v(ifout)": 0.6 + 0 * time})
     with pytest.raises(measure.MeasureError):
         measure.ripple(str(tmp_path), 400e-9, 1)
+
+
+def test_loft_dc_level_and_probe_dc(tmp_path):
+    time = uneven_time(600e-9, 20e-12)
+    write_wave(tmp_path / "loft_dc.dat", time, {
+        "v(ifout)": 0.6 + math.sqrt(2) * 0.001 * np.sin(2 * math.pi * 140e6 * time),
+        "v(probe)": -0.085 + 0.002 * np.sin(2 * math.pi * 140e6 * time),
+        "v(gndl)": 0.001 + 0 * time})
+    figures = measure.loft_dc(str(tmp_path), 400e-9, 1)
+    assert figures["loft_dbv"] == pytest.approx(-60.0, abs=0.05)
+    assert figures["probe_dc_mv"] == pytest.approx(-86.0, abs=0.05)
+
+
+def test_loft_dc_needs_the_probe(tmp_path):
+    time = uneven_time(600e-9, 20e-12)
+    write_wave(tmp_path / "loft_dc.dat", time, {"v(ifout)": 0.6 + 0 * time})
+    with pytest.raises(measure.MeasureError):
+        measure.loft_dc(str(tmp_path), 400e-9, 1)
