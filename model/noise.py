@@ -13,7 +13,7 @@ STATES = ("a", "b", "m")
 TOP_INSTANCES = {"xbias": "bias", "xin": "infollow", "xmix": "mixer_core", "xout": "out_driver"}
 FILTER_NETS = {"vbn", "vbp", "vbnd", "vbpd", "vbnf", "vbpf"}
 OWN = ("rref",)  # the deck's reference resistor
-FIXTURE_LOADS = ("rload", "cload")
+FIXTURE_LOADS = ("rload", "cload", "rloadn", "cloadn")
 
 
 # NOISE RUNS

@@ -242,7 +242,7 @@ NETLIST = os.path.join(CASES, "model_netlist.spice")
 def test_device_labels_from_the_netlist():
     cells = noise.instances(NETLIST)
     assert noise.device("m.xin.xm1.msky130_fd_pr__pfet_01v8_lvt", cells) == \
-        "infollow pfet_01v8_lvt g=probe gndl/rfp"
+        "infollow pfet_01v8_lvt g=gatep gndl/rfp"
     assert noise.device("m.xmix.x3.msky130_fd_pr__nfet_01v8", cells) == \
         noise.device("m.xmix.x4.msky130_fd_pr__nfet_01v8", cells)
     assert noise.device("r.rref", cells) == "rref"

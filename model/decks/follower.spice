@@ -4,7 +4,7 @@
 
 * BLOCKS, JUNCTIONS AND WIRE LOADS
 xbias vdd gndl vbn vbp vbr bias
-xin vdd gndl probe vbp rfp rfn infollow
+xin vdd gndl probe gndl vbp rfp rfn infollow
 xmix vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
 xout vdd gndl outp outn vbn ifout ifoutn out_driver
 xdpw gndl vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
