@@ -22,8 +22,9 @@ WIDE = (0.5e6, 50e6)
 RF_STEP = 0.02  # V, either side of zero for the switching sweep
 # The follower's one-pole fit spans the 135 MHz band only. Fitted out to
 # 1.5 GHz, where the response is no longer one pole, it missed the gain at
-# 135 MHz by 0.08 dB.
-FOLLOWER_SPAN = (1e6, 500e6)
+# 135 MHz by 0.08 dB. It starts at 10 MHz, a decade and more above the
+# corner of the input coupling (0.5 to 0.9 MHz), which costs 0.02 dB there.
+FOLLOWER_SPAN = (10e6, 500e6)
 LOFT_PERIODS = 4
 SMALL_SIGNAL_DBV = -60.0
 # the stepped run: one IF period to settle, then STEPS periods rising by STEP_DB
@@ -71,8 +72,8 @@ def follower(folder):
     span = (ac["frequency"] >= FOLLOWER_SPAN[0]) & (ac["frequency"] <= FOLLOWER_SPAN[1])
     response = ac["gain_re"][span] + 1j * ac["gain_im"][span]
     gain, pole, miss = eq.fit_one_pole(ac["frequency"][span], response)
-    dc = read_table(os.path.join(folder, "follower_dc.dat"), ["v(probe)", "rf"])
-    c1, c3 = eq.fit_cubic(dc["v(probe)"], dc["rf"], 0.0, 0.3)
+    dc = read_table(os.path.join(folder, "follower_dc.dat"), ["gate", "rf"])
+    c1, c3 = eq.fit_cubic(dc["gate"], dc["rf"], 0.0, 0.3)
     return {"follower_dc_gain": abs(gain), "follower_pole": pole, "follower_fit_db": miss,
             "follower_gain": float(abs(eq.one_pole(F_RF, gain, pole))),
             "follower_c1": c1, "follower_c3": c3}

@@ -32,6 +32,13 @@ rload ifout 0 100k
 cloadn ifoutn 0 10p
 rloadn ifoutn 0 100k
 
+* GATE DRIVE FOR THE DC SWEEP
+* The coupling capacitor blocks the probe's DC, so the static transfer is
+* taken by forcing the probe follower's gate. The resistor is open for the
+* operating point and the AC run and 1 mohm for the sweep.
+vgate gate_drive 0 dc 0
+rgate gate_drive xin.gatep 1e12
+
 * LO HELD AT THE CROSSING
 * Both gates sit at the buffer's mean level behind its output resistance, as
 * they do half way through each LO edge.
@@ -56,8 +63,10 @@ let gain_re = real(gain)
 let gain_im = imag(gain)
 wrdata follower_ac.dat gain_re gain_im
 
-dc vprobe -0.5 0.5 0.01
+alter rgate = 1e-3
+dc vgate -0.5 0.5 0.01
+let gate = v(xin.gatep) - v(gndl)
 let rf = v(rfp) - v(rfn)
-wrdata follower_dc.dat v(probe) rf
+wrdata follower_dc.dat gate rf
 .endc
 .end
