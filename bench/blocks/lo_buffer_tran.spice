@@ -52,7 +52,7 @@ foreach mhz 140 1005
   let tmax = period/800
   tran $&tmax $&tto 0 $&tmax
 
-  foreach result idd vhigh vlow vpin_max vpin_min tmid_rise tmid_fall t10r t90r t90f t10f tcross_up tcross_down tcross_next vcross
+  foreach result idd vhigh vlow vpin_max vpin_min tcross_up tcross_down tcross_next vcross
     let $result = -1e30
   end
 
@@ -63,20 +63,7 @@ foreach mhz 140 1005
   let vpin = v(lo) - v(lognd)
   meas tran vpin_max max vpin from=$&tfrom to=$&tto > /dev/null
   meas tran vpin_min min vpin from=$&tfrom to=$&tto > /dev/null
-
-  * edges, each searched from a quarter period before its mid crossing
   let swing = vhigh - vlow
-  let v10 = vlow + 0.1*swing
-  let v50 = vlow + 0.5*swing
-  let v90 = vlow + 0.9*swing
-  meas tran tmid_rise when v(lop)=$&v50 rise=1 td=$&tfrom > /dev/null
-  meas tran tmid_fall when v(lop)=$&v50 fall=1 td=$&tfrom > /dev/null
-  let rise_start = tmid_rise - period/4
-  let fall_start = tmid_fall - period/4
-  meas tran t10r when v(lop)=$&v10 rise=1 td=$&rise_start > /dev/null
-  meas tran t90r when v(lop)=$&v90 rise=1 td=$&rise_start > /dev/null
-  meas tran t90f when v(lop)=$&v90 fall=1 td=$&fall_start > /dev/null
-  meas tran t10f when v(lop)=$&v10 fall=1 td=$&fall_start > /dev/null
 
   * crossing of LOP and LON
   let vdiff = v(lop) - v(lon)
@@ -86,19 +73,50 @@ foreach mhz 140 1005
   meas tran vcross find v(lop) at=$&tcross_up > /dev/null
 
   let failed = 0
-  foreach result idd vhigh vlow vpin_max vpin_min tmid_rise tmid_fall t10r t90r t90f t10f tcross_up tcross_down tcross_next vcross
+  foreach result idd vhigh vlow vpin_max vpin_min tcross_up tcross_down tcross_next vcross
     if $result < -1e29
       echo "lo_buffer_tran: $result not measured at $mhz MHz"
       let failed = failed + 1
     end
+  end
+
+  * edges of each line against its own levels, each searched from a quarter
+  * period before its mid crossing
+  foreach line lop lon
+    foreach result line_high line_low tmid_rise tmid_fall t10r t90r t90f t10f
+      let $result = -1e30
+    end
+    meas tran line_high max v($line) from=$&tfrom to=$&tto > /dev/null
+    meas tran line_low min v($line) from=$&tfrom to=$&tto > /dev/null
+    let line_swing = line_high - line_low
+    let v10 = line_low + 0.1*line_swing
+    let v50 = line_low + 0.5*line_swing
+    let v90 = line_low + 0.9*line_swing
+    meas tran tmid_rise when v($line)=$&v50 rise=1 td=$&tfrom > /dev/null
+    meas tran tmid_fall when v($line)=$&v50 fall=1 td=$&tfrom > /dev/null
+    let rise_start = tmid_rise - period/4
+    let fall_start = tmid_fall - period/4
+    meas tran t10r when v($line)=$&v10 rise=1 td=$&rise_start > /dev/null
+    meas tran t90r when v($line)=$&v90 rise=1 td=$&rise_start > /dev/null
+    meas tran t90f when v($line)=$&v90 fall=1 td=$&fall_start > /dev/null
+    meas tran t10f when v($line)=$&v10 fall=1 td=$&fall_start > /dev/null
+    foreach result line_high line_low tmid_rise tmid_fall t10r t90r t90f t10f
+      if $result < -1e29
+        echo "lo_buffer_tran: $result of $line not measured at $mhz MHz"
+        let failed = failed + 1
+      end
+    end
+    let rise_$line = (t90r - t10r)*1e12
+    let fall_$line = (t10f - t90f)*1e12
   end
   if failed > 0
     quit 1
   end
 
   let idd_ma = -idd*1e3
-  let trise_ps = (t90r - t10r)*1e12
-  let tfall_ps = (t10f - t90f)*1e12
+  let trise_ps = rise_lop
+  let tfall_ps = fall_lop
+  let edge_ps = max(max(rise_lop, fall_lop), max(rise_lon, fall_lon))
   let duty = (tcross_down - tcross_up)/(tcross_next - tcross_up)
   let cross_frac = (vcross - vlow)/swing
   let vin_pk = (vpin_max - vpin_min)/2
@@ -109,6 +127,7 @@ foreach mhz 140 1005
   echo "swing_v_$mhz = $&swing"
   echo "trise_ps_$mhz = $&trise_ps"
   echo "tfall_ps_$mhz = $&tfall_ps"
+  echo "edge_ps_$mhz = $&edge_ps"
   echo "duty_$mhz = $&duty"
   echo "cross_frac_$mhz = $&cross_frac"
   echo "vin_pk_$mhz = $&vin_pk"
