@@ -236,14 +236,14 @@ C {devices/iopin.sym} -500 240 0 1 {name=p3 lab=LOGND}
 C {devices/ipin.sym} -500 100 0 0 {name=p4 lab=LO}
 C {devices/ipin.sym} -500 340 0 0 {name=p5 lab=VBR}
 C {sky130_fd_pr/res_generic_po.sym} -300 160 0 0 {name=RT W=10 L=10.3 model=res_generic_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 30 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 440 60 2 1 {name=RB W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 30 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 440 60 2 1 {name=RB W=0.35 L=9.06 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 820 60 0 0 {name=RCM W=0.69 L=12 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MCM L=1 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 150 0 0 {name=CCM model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 150 0 0 {name=CCM model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {devices/capa.sym} 260 30 0 0 {name=Cw1 value=5f m=1}
 C {devices/lab_wire.sym} 200 0 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {devices/lab_wire.sym} 700 120 0 0 {name=l2 sig_type=std_logic lab=VCM}
@@ -371,10 +371,11 @@ C {devices/opin.sym} 5900 -40 0 0 {name=p6 lab=LOP}
 C {devices/opin.sym} 5900 -110 0 0 {name=p7 lab=LON}
 T {LO INPUT} -420 -120 0 0 0.3 0.3 {}
 T {50 ohm at tt, only path to LOGND} -180 150 0 0 0.2 0.2 {}
-T {1.8 pF, bottom plate on the pin} 20 75 0 0 0.2 0.2 {}
+T {0.52 pF, bottom plate on the pin} 20 75 0 0 0.2 0.2 {}
 T {INPUT BIAS} 420 -120 0 0 0.3 0.3 {}
 T {wire estimate} 275 53 0 0 0.2 0.2 {}
-T {31 k, corner 3 MHz with CC} 560 50 0 0 0.2 0.2 {}
+T {10 k, so the input DC settles} 560 50 0 0 0.2 0.2 {}
+T {within a few LO periods} 560 72 0 0 0.2 0.2 {}
 T {VCM = VDD - 0.25 V} 930 50 0 0 0.2 0.2 {}
 T {one VBR unit} 1040 240 0 0 0.2 0.2 {}
 T {holds the reference input} 1190 200 0 0 0.2 0.2 {}
