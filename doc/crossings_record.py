@@ -70,7 +70,7 @@ RULES = [
      above("sink_vdsat_v", IF_PEAK_V), True),
     saturation("headroom_op", "bleed_vsd_v", "bleed_vdsat_v", "mixer bleed source"),
     saturation("headroom_op", "lo_tail1_vds_v", "lo_tail1_vdsat_v", "LO buffer first tail"),
-    saturation("headroom_op", "lo_tail2_vds_v", "lo_tail2_vdsat_v", "LO buffer second tail"),
+    saturation("headroom_op", "lo_tail5_vds_v", "lo_tail5_vdsat_v", "LO buffer output tail"),
     saturation("headroom_op", "sink_vds_v", "sink_vdsat_v", "driver sink"),
     saturation("headroom_op", "core_vds_v", "core_vdsat_v", "bias core ratioed NMOS"),
     saturation("headroom_op", "mirror_vsd_v", "mirror_vdsat_v", "bias core PMOS mirror"),

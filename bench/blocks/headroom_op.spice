@@ -61,13 +61,14 @@ let bleed_vdsat_v = @m.xdut.xmix.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 * LO buffer tails
 let lo_tail1_vds_v = v(xdut.xlo.tail1) - v(gndl)
 let lo_tail1_vdsat_v = @m.xdut.xlo.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
-let lo_tail2_vds_v = v(xdut.xlo.tail2) - v(gndl)
-let lo_tail2_vdsat_v = @m.xdut.xlo.xmt2.msky130_fd_pr__nfet_01v8[vdsat]
+let lo_tail5_vds_v = v(xdut.xlo.tail5) - v(gndl)
+let lo_tail5_vdsat_v = @m.xdut.xlo.xmt5.msky130_fd_pr__nfet_01v8[vdsat]
 
 * output driver sink
 let sink_vds_v = v(xdut.xout.source) - v(gndl)
 let sink_vdsat_v = @m.xdut.xout.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let ifout_v = v(ifout)
+let ifoutn_v = v(ifoutn)
 
 * bias core
 let core_vds_v = v(xdut.xbias.pg) - v(xdut.xbias.vs)
@@ -105,11 +106,12 @@ echo "bleed_vsd_v = $&bleed_vsd_v"
 echo "bleed_vdsat_v = $&bleed_vdsat_v"
 echo "lo_tail1_vds_v = $&lo_tail1_vds_v"
 echo "lo_tail1_vdsat_v = $&lo_tail1_vdsat_v"
-echo "lo_tail2_vds_v = $&lo_tail2_vds_v"
-echo "lo_tail2_vdsat_v = $&lo_tail2_vdsat_v"
+echo "lo_tail5_vds_v = $&lo_tail5_vds_v"
+echo "lo_tail5_vdsat_v = $&lo_tail5_vdsat_v"
 echo "sink_vds_v = $&sink_vds_v"
 echo "sink_vdsat_v = $&sink_vdsat_v"
 echo "ifout_v = $&ifout_v"
+echo "ifoutn_v = $&ifoutn_v"
 echo "core_vds_v = $&core_vds_v"
 echo "core_vdsat_v = $&core_vdsat_v"
 echo "mirror_vsd_v = $&mirror_vsd_v"

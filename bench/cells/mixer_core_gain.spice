@@ -1,7 +1,7 @@
 * mixer_core alone: conversion gain from a differential 135 MHz RF input to OUTP at the 5 MHz IF
 
 .param flo=140e6 frf=135e6 rf_pk=5m
-.param vlo_high={vdd} vlo_low={vdd-0.45} tedge=60p
+.param vlo_high={vdd} vlo_low={vdd-0.45}
 * follower output level, corner-following estimate
 .param vrf_dc={vdd-0.76}
 
@@ -22,6 +22,8 @@ xrbp vbp vbp_sink gndl sky130_fd_pr__res_high_po W=0.35 L=55 mult=1 m=1
 
 * LO DRIVE
 * Square wave swung down from VDD, through the LO buffer's output resistance.
+* tedge comes from the corner: the buffer's worst 10 to 90% quad edge on the
+* whole IP (lo_edges bench, extracted core) over 0.8, as a full linear ramp.
 vlop lop_emf 0 pulse({vlo_high} {vlo_low} 0 {tedge} {tedge} {0.5/flo-tedge} {1/flo})
 vlon lon_emf 0 pulse({vlo_low} {vlo_high} 0 {tedge} {tedge} {0.5/flo-tedge} {1/flo})
 rlop lop_emf lop 470
