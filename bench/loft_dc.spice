@@ -5,14 +5,8 @@
 
 .param flo=140e6 lo_emf=0.632
 
-* probe_dc comes from the caller. The choke holds PROBE at that level, because
-* the kit's DNW junction model on PROBE misbehaves numerically in ngspice (it
-* takes a few hundred uA at 0.1 V) and would pull the node back through the
-* 50 ohm alone. At 140 MHz the choke is 0.88 kohm, so the probe still sees
-* close to the 50 ohm source.
+* probe_dc comes from the caller
 vprobe probe_emf 0 {probe_dc}
-vtap tap 0 {probe_dc}
-ltap tap probe 1u
 
 .save v(ifout) v(probe) v(gndl)
 

@@ -5,15 +5,28 @@
 
 .param flo=140e6 frf=135e6 lo_emf=0.632
 .param window=200n
-* The EMF steps at the start of every window, where the 135 MHz sine crosses
-* zero. One window settles at the first level. Four windows climb by 4 dB far
+
+* PROBE STEPS
+* Each source adds the next step of EMF from the start of its window, where
+* the 135 MHz sine crosses zero, so the level rises without a break in the
+* wave. One window settles at the first level. Four windows climb by 4 dB far
 * below compression, then nine climb by 2 dB through it, which keeps the run
 * near 6 CPU minutes on the extracted core. The junction under the IP takes
-* about 2.5 dB at low level, so the first measured window sits near -40 dBV at
-* the probe and the last near -10 dBV.
-.param first_dbv=-37.5
-
-bprobe probe_emf 0 v={sqrt(2)*10**((first_dbv + 4*max(min(floor(time/window), 4) - 1, 0) + 2*max(floor(time/window) - 4, 0))/20) * sin(2*pi*frf*time)}
+* about 2.5 dB at low level, so the first measured window sits near -40 dBV
+* at the probe and the last near -10 dBV. The levels are EMF in dBV.
+vstep0 probe_emf step1 sin(0 {sqrt(2)*10**(-37.5/20)} {frf} {0*window})
+vstep2 step1 step2 sin(0 {sqrt(2)*(10**(-33.5/20) - 10**(-37.5/20))} {frf} {2*window})
+vstep3 step2 step3 sin(0 {sqrt(2)*(10**(-29.5/20) - 10**(-33.5/20))} {frf} {3*window})
+vstep4 step3 step4 sin(0 {sqrt(2)*(10**(-25.5/20) - 10**(-29.5/20))} {frf} {4*window})
+vstep5 step4 step5 sin(0 {sqrt(2)*(10**(-23.5/20) - 10**(-25.5/20))} {frf} {5*window})
+vstep6 step5 step6 sin(0 {sqrt(2)*(10**(-21.5/20) - 10**(-23.5/20))} {frf} {6*window})
+vstep7 step6 step7 sin(0 {sqrt(2)*(10**(-19.5/20) - 10**(-21.5/20))} {frf} {7*window})
+vstep8 step7 step8 sin(0 {sqrt(2)*(10**(-17.5/20) - 10**(-19.5/20))} {frf} {8*window})
+vstep9 step8 step9 sin(0 {sqrt(2)*(10**(-15.5/20) - 10**(-17.5/20))} {frf} {9*window})
+vstep10 step9 step10 sin(0 {sqrt(2)*(10**(-13.5/20) - 10**(-15.5/20))} {frf} {10*window})
+vstep11 step10 step11 sin(0 {sqrt(2)*(10**(-11.5/20) - 10**(-13.5/20))} {frf} {11*window})
+vstep12 step11 step12 sin(0 {sqrt(2)*(10**(-9.5/20) - 10**(-11.5/20))} {frf} {12*window})
+vstep13 step12 0 sin(0 {sqrt(2)*(10**(-7.5/20) - 10**(-9.5/20))} {frf} {13*window})
 
 .save v(probe) v(ifout)
 

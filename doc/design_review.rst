@@ -507,3 +507,132 @@ covered by a row of the whole run.
      - Accepted, as in V3. The linear range keeps about 11 dB of margin at
        the worst corner.
      - linear_range; the model bench's noise figures
+
+Review of the built monitor
+---------------------------
+
+A review of the signed-off monitor ran CI from a clean clone, the chain,
+loft and headroom_op decks on the extracted core with node saves, both drawn
+cells' signoff runs and the model bench, and read the documents against the
+runs. Its findings B1 to B5 and the two points of a second reading of the
+IFOUTN change (E1, E2) are below with their repairs, together with the
+other repairs of the same round (K1 to K4). Unless a row says otherwise, the
+figures come from the whole ``signoff run signoff/submon.toml`` on commit
+d071f8b with both drawn cells extracted, the headroom figures from
+``make crossings`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - The probe's DC went straight to the follower gate. At tt a probe
+       50 mV above GNDL moved RFP - RFN by 27 mV and raised the LO
+       feedthrough from -85 to -57 dBV, and the follower gain moved by
+       1.2 dB over +-50 mV at ss_hot_lv_rlow.
+     - high
+     - Both follower gates are coupled through matched 2.07 pF MIMs (bottom
+       plates on PSEL and PREF) and held at GNDL through matched 120 kohm
+       of res_high_po (0.25 us at tt, 0.19 us at ss_hot_lv_rlow). The
+       feedthrough with the probe at +-100 mV is -87.6 dBV or lower at every
+       corner, and the follower gain moves 0.025 dB over +-50 mV at
+       ss_hot_lv_rlow (scratch chain runs). follower_gain after extraction
+       is -1.62, -1.77 and -1.59 dB at tt, ss_cold and ff_hot.
+     - loft_dc and loft_dc_stretch at every corner; infollow.toml
+   * - B2
+     - The bench fixture fed VDD from an ideal source, and the LO generator
+       returned to LOGND itself, so no LO current flowed in the LOGND
+       connection.
+     - medium
+     - VDD reaches the bench supply through 0.5 ohm and 0.5 nH, like GNDL
+       and LOGND, and every generator returns to the bench ground. No row
+       needed on-die decoupling. Every row was rerun on the new fixture.
+     - every bench (bench/fixture.spice); the start-up copies
+       (bench/startup_copy.spice)
+   * - B3
+     - LON ran 0.2 um from the RFP gate line for about 50 um (5.53 fF),
+       which put 1.19 mV of LO on RFP and 1.27 mV of systematic OUTP - OUTN
+       offset, and the quad tracks put XN beside OUTN (5.27 against
+       2.65 fF for XP-OUTP).
+     - medium
+     - Both RF gate lines leave below the pair with a GNDL line between them
+       and the LO lines, and the quad tracks run XP, OUTP, OUTN, XN. Every
+       LO-to-RF coupling is 0.033 fF or less, XP-OUTP and XN-OUTN are 4.64
+       and 4.68 fF, and the nominal OUTP - OUTN offset fell from 1.273 to
+       -0.002 mV (offset bench, tt, no mismatch).
+     - extraction of mixer_core; offset (mixer_offset_sigma 3.18 mV)
+   * - B4
+     - The LO buffer did not limit at 140 MHz. Its quad edges were 520 to
+       820 ps (10 to 90%), and the core's own bench assumed 60 ps.
+     - medium
+     - Five CML stages on VBR tails: three of gain 3.5, a fourth whose
+       0.34 V swing just switches the output pair, and the unchanged output
+       stage. The worst edge on the whole IP is 111 to 147 ps at 140 MHz and
+       109 to 123 ps at 1.005 GHz. The buffer draws 0.26 mA more at tt.
+       The core's bench takes its edges from these runs.
+     - lo_edge_140, lo_edge_1ghz; core_gain (3.29, 3.16 and 2.49 dB)
+   * - B5
+     - With the loads on VDD, 10 mV at 5 MHz on VDD reached IFOUT at
+       -1.8 dB, while OUTP - OUTN carried it at -39.8 dB.
+     - medium
+     - A second driver identical to IFOUT's on OUTN, with its own pin
+       IFOUTN. IFOUT carries the ripple at -1.3 to -2.6 dB and
+       IFOUT - IFOUTN at -71.8 to -91.3 dB into matched loads, so the
+       differential reading is 70.5 to 88.7 dB better. This reverses R8.
+     - ripple_differential_gain at every corner
+   * - E1
+     - The differential rejection is set by the tester's loads.
+     - medium
+     - The ripple bench also loads IFOUTN with 11 pF: IFOUT - IFOUTN then
+       carries the ripple at -36.5 to -40.4 dB, 34.9 to 38.0 dB better than
+       IFOUT alone. The datasheet gives both and the load match needed.
+     - ripple (diff_loads_db, printed)
+   * - E2
+     - An IFOUTN tied to ground draws about 1 mA more.
+     - low
+     - The datasheet asks for IFOUTN open, loaded like IFOUT, or tied
+       through 100 kohm or more. With IFOUTN at 0 V the IP draws 5.34 mA at
+       tt (4.09 to 7.07 mA over the corners), because the wide IFOUTN
+       follower sources into the short.
+     - ripple (idd_tied_ma, printed)
+   * - K1
+     - CI failed on a fresh machine (the plot script imported matplotlib,
+       which CI did not install), and ``make sim`` on a fresh clone found no
+       GDS.
+     - high
+     - .ci/run installs matplotlib and Pillow, the plot script reads its
+       inputs before it imports matplotlib, and sim, plots and model build
+       the layout they simulate.
+     - .ci/run and ``make sim`` from a clean clone
+   * - K2
+     - Every start-up run held the LO idle.
+     - medium
+     - A start-up bench runs one copy of the IP with the LO at 0 dBm from
+       the start, first powered from the start and then on a 10 ns or
+       10 us ramp. The ratio is 1.0001 to 1.0009 at every corner, so the
+       power-up order is free.
+     - bias_startup_lo at every corner
+   * - K3
+     - At ss_hot_lv_rlow IFOUT sat at 0.23 V against the sink's Vdsat plus
+       the IF peak at P1dB (0.29 V), the RF pair had 0.046 V over its Vdsat
+       against the plan's 0.1 V, the follower source 0.028 V, and the
+       reference current at 1.98 V was over the 40 uA band.
+     - medium
+     - The output followers are W=120 L=0.15 (was W=40 L=0.25), which lifts
+       IFOUT there to 0.32 V and the chain gain from -3.55 to -3.13 dB. The
+       RF pair room (0.040 V over its Vdsat), the follower source, the
+       reference current (40.9 uA) and the offset room at that corner stay
+       open in signoff/pending with their figures.
+     - crossings record; bias_reference_running_hv; conv_gain at
+       ss_hot_lv_rlow
+   * - K4
+     - p1db took up to 14 CPU minutes a corner on an idle machine.
+     - medium
+     - One settling window, four 4 dB steps and nine 2 dB steps (2.8 us
+       in place of 6.2 us).
+     - the CI time of the whole run

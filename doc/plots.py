@@ -408,11 +408,10 @@ def plot_block_diagram(options):
     def pin(x, y, name, align="right"):
         axes.text(x, y, name, ha=align, va="center", weight="bold", fontsize=8.5)
 
-    block(9, 38, 21, 16, "infollow", "PMOS followers\non PROBE and GNDL")
+    block(9, 38, 21, 16, "infollow", "PMOS followers,\ngates AC coupled\nto PROBE and GNDL")
     block(40, 33, 18, 21, "mixer_core", "RF pair, tail, bleeds\nLO quad, loads\nIF capacitors")
-    block(40, 13, 12, 10, "lo_buffer", "two-stage\nlimiting CML")
-    block(71, 38, 18, 16, "out_driver", "NMOS follower\n300 ohm to IFOUT")
-    block(62, 18, 14, 8, "OUTN dummy", "in out_driver")
+    block(40, 13, 12, 10, "lo_buffer", "five-stage\nlimiting CML")
+    block(71, 38, 18, 16, "out_driver", "two NMOS\nfollowers, 300 ohm\nto each pin")
     block(9, 2, 80, 5, "bias: beta multiplier, start-up, V/R leg")
 
     pin(6, 49, "PROBE")
@@ -428,9 +427,11 @@ def plot_block_diagram(options):
     arrow((48.5, 23.4), (48.5, 32.6), "LON", offset=(2.5, -1))
 
     arrow((58.4, 48), (70.6, 48), "OUTP")
-    arrow((58.4, 36), (64, 26.4), "OUTN", offset=(3, 0))
-    arrow((89.4, 46), (98, 46))
-    pin(98, 49, "IFOUT")
+    arrow((58.4, 40), (70.6, 40), "OUTN")
+    arrow((89.4, 48), (99, 48))
+    pin(99, 50.5, "IFOUT")
+    arrow((89.4, 42), (99, 42))
+    pin(99, 44.5, "IFOUTN")
 
     # bias lines rise from the bias bar to the blocks that mirror them
     for x, top, name in ((19.5, 37.6, "VBP"), (46, 12.6, "VBR"), (55, 32.6, "VBN, VBP"),

@@ -16,7 +16,7 @@ xin VDD GNDL PROBE GNDL VBP RFP RFN infollow
 xmix VDD GNDL RFP RFN LOP LON VBN VBP OUTP OUTN mixer_core
 xout VDD GNDL OUTP OUTN VBN IFOUT IFOUTN out_driver
 xdpw GNDL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
-xdps PROBE VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=40000 perim=800
+cdps PROBE VDD {sw_dnw_sub_cj*2.573e-8}
 cw_rfp RFP GNDL 30f
 cw_rfn RFN GNDL 30f
 cw_lop LOP GNDL 25f
@@ -64,8 +64,8 @@ set wr_vecnames
 
 * STATE A, LOP HIGH, THEN STATE B, LON HIGH
 * Lin sweep, so that the band integral is a trapezoid sum on an even grid.
-* ngspice's own onoise_total is not used: a silent generator (the ps2dn
-* series resistance) integrates to nan and voids it.
+* ngspice's own onoise_total is not used, because a silent generator
+* integrates to nan and voids it.
 let k = 0
 foreach state a b
   let lop_drop = 0.45 * k

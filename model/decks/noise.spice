@@ -10,7 +10,7 @@ xin vdd gndl probe gndl vbp rfp rfn infollow
 xmix vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
 xout vdd gndl outp outn vbn ifout ifoutn out_driver
 xdpw gndl vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
-xdps probe vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=40000 perim=800
+cdps probe vdd {sw_dnw_sub_cj*2.573e-8}
 cw_rfp rfp gndl 30f
 cw_rfn rfn gndl 30f
 cw_lop lop gndl 25f

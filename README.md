@@ -2,17 +2,18 @@
 
 The monitor is hard IP in SKY130 for our optical-link transceiver chips. It
 senses the substrate at a probe point against its own local ground and
-down-converts it to a 5 MHz IF that a tester reads. A PMOS follower pair lifts
-the 0 V substrate node and its local-ground reference into a restacked Gilbert
-cell, whose LO quad is switched down from VDD by a limiting CML buffer. An
-NMOS follower drives the IF off the die, and a beta-multiplier bias with a V/R
+down-converts it to a 5 MHz IF that a tester reads. A PMOS follower pair,
+whose gates are AC coupled to the probe and to the local ground, lifts the
+substrate signal into a restacked Gilbert cell, whose LO quad is switched down
+from VDD by a five-stage limiting CML buffer. Two matched NMOS followers drive
+the IF and its complement off the die, and a beta-multiplier bias with a V/R
 leg feeds every block. The whole detector sits in one deep n-well and runs
 from 1.62 to 1.98 V over -40 to 105 C.
 
 ```
- PROBE --> [infollow: probe pSF] --RFP--+
-                                        +--> [mixer_core] --OUTP--> [out_driver] --300 ohm--> IFOUT
- GNDL  --> [infollow: ref pSF]   --RFN--+         ^     \--OUTN--> capacitive dummy
+ PROBE --> MIM, R to GNDL --> [infollow: probe pSF] --RFP--+
+                                                           +--> [mixer_core] --OUTP--> [out_driver] --300 ohm--> IFOUT
+ GNDL  --> MIM, R to GNDL --> [infollow: ref pSF]   --RFN--+         ^     \--OUTN--> [out_driver] --300 ohm--> IFOUTN
                                                   |
  LO --> 50 ohm to LOGND --> MIM --> [lo_buffer] --LOP/LON
 
@@ -22,11 +23,12 @@ from 1.62 to 1.98 V over -40 to 105 C.
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | Also ties the DNW and the PMOS n-wells |
-| GNDL | ground | 0 V | Local ground and the reference follower gate |
+| GNDL | ground | 0 V | Local ground; the reference follower's gate is AC coupled to it |
 | LOGND | ground | 0 V | Return of the LO termination only |
-| PROBE | input | 0 V DC | Substrate probe tap, high impedance |
+| PROBE | input | 0 V DC, AC coupled | Substrate probe tap, high impedance; the follower gate is held at GNDL through 120 kohm, so the tap's DC level does not reach the mixer |
 | LO | input | 0 dBm from 50 ohm | Terminated in 50 ohm on die, AC coupled |
-| IFOUT | output | 0.57 to 0.66 V DC at the signoff corners and 0.23 V at the worst crossing (headroom_op, schematic) | Single-ended IF into 10 pF in parallel with 100 kohm |
+| IFOUT | output | 0.66 to 0.75 V DC at tt, ss_cold and ff_hot, 0.32 V at ss_hot_lv_rlow (chain, extracted core) and 0.32 to 0.96 V over the crossings (headroom_op, schematic) | Single-ended IF into 10 pF in parallel with 100 kohm; every locked row reads it |
+| IFOUTN | output | as IFOUT | Complement of IFOUT from a matched driver on OUTN, for a reading of IFOUT - IFOUTN that rejects supply ripple. Leave it open, load it like IFOUT, or tie it through 100 kohm or more |
 
 ## Results
 
@@ -66,20 +68,26 @@ From `signoff run signoff/submon.toml` on commit 40c4df5, 2026-12-23 05:37 UTC. 
 | conv_gain_ff_hot_lv | ≥ -6 | dB |  |  | -1.764 |  | extracted core | met |
 <!-- end of results table -->
 
+The benches reach VDD, GNDL and LOGND each through 0.5 ohm and 0.5 nH, and
+every generator returns to the bench ground, so the supply and LO return
+currents flow where they would on a board. IFOUTN carries the same load as
+IFOUT in every bench.
+
 Outside CI, `make mismatch` ran the LO feedthrough bench on 100 fixed-seed
 mismatch samples at tt with the extracted core (doc/mismatch.md, commit
-6a8eab6). The worst sample gave -58.8 dBV (seed 72) against -40 dBV, and the
-spread was 8.7 dB in sigma about a mean of -74.7 dBV. The crossing runs of
-every block's shortest bench are recorded in doc/crossings.md (schematic).
+6a8eab6, before the repairs of the input coupling, the fixture, the core's
+routing and the LO buffer). The worst sample gave -58.8 dBV (seed 72) against
+-40 dBV. It has not been rerun on the repaired design; the ten samples of
+the whole run above give -59.9 dBV at worst. The crossing runs of every
+block's shortest bench are recorded in doc/crossings.md (schematic).
 
 Three faults are planted by signoff in a copy of the project
 (tests/faults/), each a slip that a designer could make. The bias start-up
 injector with its source on VBR must fail bias_startup. The LO buffer's
-second-stage loads drawn ten times too wide (W=28.5 for W=2.85) must fail the
-model's linear_range: the LO swing at the quad falls tenfold, and at ff_hot
-the conversion gain drops by 34 dB while the output noise falls only from
-35.6 to 28.0 uV, so the linear range falls to 46.9 dB (model bench with the
-patch applied, extracted core).
+output-stage loads drawn ten times too wide (W=28.5 for W=2.85) must fail the
+model's linear_range: the LO swing at the quad falls tenfold, and the linear
+range at ff_hot falls to 46.7 dB (model bench with the patch applied,
+extracted core, on the five-stage buffer).
 The layout slip of the mixer core is caught by LVS in its own configuration.
 
 Rows not met or not built stand in `signoff/pending`, which the test command
@@ -94,17 +102,25 @@ builds their GDS into build/layout. Each cell sits in its own deep n-well
 with an n-well ring to VDD, its p-well is tapped to GNDL only, and nothing in
 either cell taps the substrate outside, which is PROBE.
 
-- **infollow** (42.8 um by 28.8 um). The current sources are two rows of four
+- **infollow** (75.8 um by 63.0 um). The current sources are two rows of four
   6-finger pieces, A B B A above B A A B, with a dummy finger at each row end.
   The probe and reference followers are four single-finger islands in
-  A B B A between dummies. RFP and RFN leave on two metal3 straps of equal
-  length.
+  A B B A between dummies. The two 2 pF coupling MIMs lie under the
+  transistors, mirrored about the cell's axis with their bottom-plate
+  contacts facing outward, and the two 120 kohm gate resistors (eight 15 um
+  segments each) stand mirrored beside the transistors. Both gate nets rise
+  on metal4 at equal distance from the axis. PSEL, PREF, RFP and RFN leave on
+  metal3 at the bottom edge.
 - **mixer_core** (172 um by 118 um). The RF pair is drawn as single-finger
   halves in A B B A between dummies, and the LO quad as 16 single-finger
-  quarters in common centroid, so that each LO line drives four quarters and
-  XP and XN each take four sources. The XP, XN, OUTP and OUTN risers mirror
-  about the cell's axis. The filter resistors are eight 25 um segments each,
-  and the four MIM capacitors fill the right half.
+  quarters in common centroid, four for each of M3 to M6, so that each LO
+  line drives eight quarters and XP and XN each feed the sources of eight.
+  The quad's tracks run XP, OUTP, OUTN and XN from the bottom, so that the
+  two halves mirror about the row's axis, and the XP, XN, OUTP and OUTN
+  risers mirror about the cell's axis. Both RF gate lines leave below the
+  pair, and a GNDL line shields them from the LO lines. The filter resistors
+  are eight 25 um segments each, and the four MIM capacitors fill the right
+  half.
 
 | infollow | mixer_core |
 |---|---|
@@ -121,15 +137,19 @@ and `signoff sim ... --schematic` (schematic).
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| follower_gain, PROBE to RFP - RFN at 135 MHz (dB) | ≥ -2 | schematic | -1.52 | -1.66 | -1.48 |
-| follower_gain | ≥ -2 | extracted | -1.53 | -1.68 | -1.49 |
-| core_gain, RFP - RFN at 135 MHz to OUTP at 5 MHz (dB) | ≥ 1.5 | schematic | 3.19 | 3.16 | 2.37 |
-| core_gain | ≥ 1.5 | extracted | 3.30 | 3.17 | 2.51 |
+| follower_gain, PROBE to RFP - RFN at 135 MHz (dB) | ≥ -2 | schematic | -1.57 | -1.71 | -1.54 |
+| follower_gain | ≥ -2 | extracted | -1.62 | -1.77 | -1.59 |
+| core_gain, RFP - RFN at 135 MHz to OUTP at 5 MHz (dB) | ≥ 1.5 | schematic | 3.17 | 3.14 | 2.33 |
+| core_gain | ≥ 1.5 | extracted | 3.29 | 3.16 | 2.49 |
 
-Extraction puts about 31 fF on each of RFP and RFN inside the follower cell
-and about 20 fF on each of XP and XN inside the core. Together they take about
-1 dB more off the 1 GHz gain than the schematic lost (gain_1ghz above, against
--1.2 to -1.5 dB on the schematic).
+The core's bench drives the quad with the LO buffer's own edges (148, 141
+and 165 ps ramps at tt, ss_cold and ff_hot, from the lo_edges bench) and
+loads OUTP and OUTN each with an output driver. The schematic figures are
+from `signoff sim signoff/CELL.toml BENCH --schematic` on commit d071f8b.
+In the extraction each of RFP and RFN carries about 35 fF inside the
+follower cell and each of XP and XN about 19 fF inside the core. Every
+coupling from LOP or LON to RFP or RFN is 0.033 fF or less
+(`signoff extract signoff/mixer_core.toml mixer_core`).
 
 ## Running it
 

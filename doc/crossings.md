@@ -4,7 +4,7 @@ The signoff corners pair slow devices with cold and fast devices with hot. These
 
 This file is written by doc/crossings_record.py from the run.
 
-From `make crossings` on commit df2893b, 2026-12-23 00:22 UTC.
+From `make crossings` on commit d071f8b with uncommitted changes, 2026-12-23 13:23 UTC.
 
 | Case | Transistors | Passives | Supply (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -15,7 +15,12 @@ From `make crossings` on commit df2893b, 2026-12-23 00:22 UTC.
 
 ## Failing cases
 
-Every rule is met at every crossing.
+Failing: ss_hot_lv_rlow. Every failure also stays marked in the table below.
+
+| Case | Bench | Figure | Value | Needed | Rule | Status |
+|---|---|---|---|---|---|---|
+| ss_hot_lv_rlow | bias_op | iref_ua_1v98 | 40.96 | 10 to 40 | 10 to 40 uA at 1.98 V | fails |
+| ss_hot_lv_rlow | headroom_op | rf_vds_v | 0.3218 | at least 0.3815 | RF pair at the LO crossing: at least rf_vdsat_v + 0.1 V | fails |
 
 ## Figures
 
@@ -31,80 +36,90 @@ A figure with a rule is judged by it. The others are recorded for comparison wit
 | bias_op | ir_vbr_v |  | 0.5242 | 0.4937 | 0.4999 | 0.4585 |
 | bias_op | istart_ua |  | 1.388e-13 | 7.236e-10 | 3.905e-19 | 0.01642 |
 | bias_op | iref_ua_1v62 |  | 36.62 | 33.93 | 20.26 | 18.14 |
-| bias_op | iref_ua_1v80 |  | 39.38 | 35.71 | 20.99 | 18.69 |
-| bias_op | iref_ua_1v98 |  | 40.96 | 36.83 | 21.67 | 19.22 |
+| bias_op | iref_ua_1v80 | 10 to 40 uA at 1.80 V | 39.38 | 35.71 | 20.99 | 18.69 |
+| bias_op | iref_ua_1v98 | 10 to 40 uA at 1.98 V | 40.96 **FAILS** | 36.83 | 21.67 | 19.22 |
 | bias_op | iref_supply_pct |  | 11 | 8.111 | 6.726 | 5.793 |
-| infollow_ac | shift_v |  | 1.196 | 1.051 | 1.132 | 0.9538 |
-| infollow_ac | offset_mv |  | -0.3759 | -0.4202 | -0.2632 | -0.2821 |
+| infollow_ac | shift_v |  | 1.196 | 1.052 | 1.133 | 0.9541 |
+| infollow_ac | offset_mv |  | -1.421e-11 | 3.708e-11 | -3.642e-11 | -7.105e-12 |
 | infollow_ac | idd_ma |  | 1.072 | 1.06 | 0.643 | 0.6671 |
-| infollow_ac | vsd_src_v | follower current source: at least vdsat_src_v | 0.4245 | 0.5688 | 0.4877 | 1.026 |
+| infollow_ac | vsd_src_v | follower current source: at least vdsat_src_v | 0.4241 | 0.5684 | 0.4874 | 1.026 |
 | infollow_ac | vdsat_src_v |  | 0.3963 | 0.4186 | 0.2143 | 0.3384 |
-| infollow_ac | gain_ref |  | -3.088 | -2.022 | -1.743 | -1.459 |
-| infollow_ac | gain_db |  | -3.104 | -2.039 | -1.761 | -1.483 |
-| infollow_ac | gain_1g_db |  | -3.897 | -2.822 | -2.626 | -2.603 |
-| infollow_ac | f3db_hz |  | 2.28e+09 | 2.289e+09 | 2.154e+09 | 1.865e+09 |
-| infollow_ac | f3db_ghz |  | 2.28 | 2.289 | 2.154 | 1.865 |
-| lo_buffer_tran | idd_ma_140 |  | 1.865 | 1.739 | 1.91 | 1.22 |
-| lo_buffer_tran | lo_high_v_140 |  | 1.62 | 1.619 | 1.621 | 1.98 |
-| lo_buffer_tran | lo_low_v_140 |  | 1.116 | 1.147 | 1.13 | 1.54 |
-| lo_buffer_tran | swing_v_140 |  | 0.5042 | 0.4726 | 0.4905 | 0.4396 |
-| lo_buffer_tran | trise_ps_140 |  | 765.1 | 820 | 549.4 | 621.3 |
-| lo_buffer_tran | tfall_ps_140 |  | 710.5 | 780.5 | 489.2 | 558.5 |
-| lo_buffer_tran | duty_140 |  | 0.4968 | 0.4968 | 0.4965 | 0.4978 |
-| lo_buffer_tran | cross_frac_140 |  | 0.5225 | 0.5156 | 0.5278 | 0.519 |
-| lo_buffer_tran | vin_pk_140 |  | 0.3059 | 0.3052 | 0.2855 | 0.349 |
-| lo_buffer_tran | idd_ma_1005 |  | 1.875 | 1.748 | 1.923 | 1.232 |
-| lo_buffer_tran | lo_high_v_1005 |  | 1.621 | 1.621 | 1.623 | 1.983 |
-| lo_buffer_tran | lo_low_v_1005 |  | 1.085 | 1.125 | 1.087 | 1.51 |
-| lo_buffer_tran | swing_v_1005 |  | 0.5369 | 0.4952 | 0.5362 | 0.4729 |
-| lo_buffer_tran | trise_ps_1005 |  | 176.9 | 176.3 | 157.7 | 169 |
-| lo_buffer_tran | tfall_ps_1005 |  | 126.1 | 129.5 | 90.83 | 116 |
-| lo_buffer_tran | duty_1005 |  | 0.5027 | 0.502 | 0.5031 | 0.5063 |
-| lo_buffer_tran | cross_frac_1005 |  | 0.5929 | 0.5595 | 0.6134 | 0.5993 |
-| lo_buffer_tran | vin_pk_1005 |  | 0.3058 | 0.3051 | 0.2855 | 0.3489 |
-| out_driver_ac | ifout_dc_v |  | 0.1708 | 0.256 | 0.4573 | 0.7299 |
-| out_driver_ac | idd_ma |  | 0.3401 | 0.3323 | 0.2022 | 0.2103 |
+| infollow_ac | gain_ref |  | -3.2 | -2.112 | -1.84 | -1.513 |
+| infollow_ac | gain_db |  | -3.187 | -2.102 | -1.824 | -1.528 |
+| infollow_ac | gain_1g_db |  | -3.996 | -2.905 | -2.709 | -2.669 |
+| infollow_ac | f3db_hz |  | 2.269e+09 | 2.271e+09 | 2.143e+09 | 1.847e+09 |
+| infollow_ac | f3db_ghz |  | 2.269 | 2.271 | 2.143 | 1.847 |
+| lo_buffer_tran | idd_ma_140 |  | 2.187 | 2.035 | 2.235 | 1.424 |
+| lo_buffer_tran | lo_high_v_140 |  | 1.6 | 1.597 | 1.616 | 1.967 |
+| lo_buffer_tran | lo_low_v_140 |  | 1.131 | 1.168 | 1.129 | 1.552 |
+| lo_buffer_tran | swing_v_140 |  | 0.4694 | 0.4284 | 0.4868 | 0.4145 |
+| lo_buffer_tran | trise_ps_140 |  | 118.7 | 130.5 | 81.6 | 136.6 |
+| lo_buffer_tran | tfall_ps_140 |  | 138.1 | 132.6 | 98.79 | 135.6 |
+| lo_buffer_tran | edge_ps_140 |  | 138.1 | 132.6 | 98.79 | 138.6 |
+| lo_buffer_tran | duty_140 |  | 0.4996 | 0.4995 | 0.4997 | 0.4983 |
+| lo_buffer_tran | cross_frac_140 |  | 0.5487 | 0.5397 | 0.5595 | 0.5492 |
+| lo_buffer_tran | vin_pk_140 |  | 0.3055 | 0.3048 | 0.2851 | 0.3485 |
+| lo_buffer_tran | idd_ma_1005 |  | 2.2 | 2.048 | 2.25 | 1.437 |
+| lo_buffer_tran | lo_high_v_1005 |  | 1.6 | 1.597 | 1.616 | 1.967 |
+| lo_buffer_tran | lo_low_v_1005 |  | 1.125 | 1.161 | 1.121 | 1.542 |
+| lo_buffer_tran | swing_v_1005 |  | 0.4755 | 0.4358 | 0.4947 | 0.4247 |
+| lo_buffer_tran | trise_ps_1005 |  | 87.84 | 91.49 | 71.02 | 117 |
+| lo_buffer_tran | tfall_ps_1005 |  | 113.4 | 107.6 | 90.11 | 124.8 |
+| lo_buffer_tran | edge_ps_1005 |  | 113.9 | 107.7 | 90.76 | 124.8 |
+| lo_buffer_tran | duty_1005 |  | 0.5023 | 0.5017 | 0.5014 | 0.5073 |
+| lo_buffer_tran | cross_frac_1005 |  | 0.5346 | 0.5387 | 0.5466 | 0.5462 |
+| lo_buffer_tran | vin_pk_1005 |  | 0.3053 | 0.3047 | 0.285 | 0.3485 |
+| out_driver_ac | ifout_dc_v |  | 0.2637 | 0.3908 | 0.5143 | 0.8779 |
+| out_driver_ac | idd_ma |  | 0.7114 | 0.682 | 0.4086 | 0.4288 |
 | out_driver_ac | vdsat_sink_v |  | 0.1417 | 0.1358 | 0.07413 | 0.1109 |
-| out_driver_ac | swing_ok_v | sink Vds (IFOUT) less its Vdsat: at least 0 | 0.02912 | 0.1203 | 0.3832 | 0.619 |
-| out_driver_ac | gain_ref |  | -2.016 | -1.415 | -1.27 | -1.139 |
-| out_driver_ac | gain_db |  | -2.206 | -1.552 | -1.396 | -1.325 |
-| out_driver_ac | gain_140m_db |  | -14.5 | -14.02 | -14.02 | -16.3 |
-| out_driver_ac | f3db_hz |  | 3.375e+07 | 3.349e+07 | 3.294e+07 | 2.472e+07 |
-| out_driver_ac | f3db_mhz |  | 33.75 | 33.49 | 32.94 | 24.72 |
-| out_driver_ac | cin_outp_ff |  | 28.26 | 26.92 | 24.86 | 25.04 |
-| out_driver_ac | cin_outn_ff |  | 24.19 | 25.41 | 23.71 | 24.34 |
-| headroom_op | iref_ua |  | 36.59 | 33.91 | 20.25 | 19.22 |
-| headroom_op | idd_ma |  | 3.966 | 3.773 | 3.115 | 2.472 |
-| headroom_op | follower_shift_v |  | 1.193 | 1.049 | 1.131 | 0.9526 |
-| headroom_op | src_vsd_v | follower current source: at least src_vdsat_v | 0.4247 | 0.5689 | 0.4877 | 1.026 |
+| out_driver_ac | swing_ok_v | sink Vds (IFOUT) less its Vdsat: at least 0 | 0.122 | 0.2551 | 0.4401 | 0.767 |
+| out_driver_ac | gain_ref |  | -1.386 | -1.18 | -1.203 | -1.035 |
+| out_driver_ac | gain_db |  | -1.458 | -1.253 | -1.276 | -1.179 |
+| out_driver_ac | gain_140m_db |  | -12.84 | -12.76 | -12.78 | -15.43 |
+| out_driver_ac | f3db_hz |  | 3.878e+07 | 3.817e+07 | 3.818e+07 | 2.712e+07 |
+| out_driver_ac | f3db_mhz |  | 38.78 | 38.17 | 38.18 | 27.12 |
+| out_driver_ac | cin_outp_ff |  | 59.76 | 60.12 | 58.02 | 57.65 |
+| out_driver_ac | cin_outn_ff |  | 59.76 | 60.12 | 58.02 | 57.65 |
+| headroom_op | iref_ua |  | 36.58 | 33.91 | 20.25 | 19.22 |
+| headroom_op | idd_ma |  | 4.658 | 4.418 | 3.651 | 2.895 |
+| headroom_op | follower_shift_v |  | 1.195 | 1.051 | 1.132 | 0.9536 |
+| headroom_op | src_vsd_v | follower current source: at least src_vdsat_v | 0.4231 | 0.5672 | 0.4862 | 1.025 |
 | headroom_op | src_vdsat_v |  | 0.3961 | 0.4185 | 0.2143 | 0.3384 |
-| headroom_op | tail_vds_v | mixer tail: at least tail_vdsat_v + 0.05 V | 0.2349 | 0.2034 | 0.2623 | 0.2049 |
-| headroom_op | tail_vdsat_v |  | 0.1417 | 0.1357 | 0.07413 | 0.1109 |
-| headroom_op | rf_vds_v |  | 0.3268 | 0.4854 | 0.3004 | 0.8915 |
-| headroom_op | rf_vdsat_v |  | 0.2807 | 0.2448 | 0.1354 | 0.1942 |
-| headroom_op | quad_vds_v |  | 0.3677 | 0.2887 | 0.705 | 0.3885 |
-| headroom_op | quad_vdsat_v |  | 0.1684 | 0.1615 | 0.08092 | 0.1384 |
-| headroom_op | load_drop_v |  | 0.6885 | 0.6405 | 0.3507 | 0.4939 |
-| headroom_op | bleed_vsd_v | mixer bleed source: at least bleed_vdsat_v | 1.056 | 0.9292 | 1.056 | 0.8823 |
-| headroom_op | bleed_vdsat_v |  | 0.3957 | 0.4186 | 0.2139 | 0.3387 |
-| headroom_op | lo_tail1_vds_v | LO buffer first tail: at least lo_tail1_vdsat_v | 0.6024 | 0.722 | 0.5486 | 1.107 |
-| headroom_op | lo_tail1_vdsat_v |  | 0.2475 | 0.2315 | 0.1658 | 0.1975 |
-| headroom_op | lo_tail2_vds_v | LO buffer second tail: at least lo_tail2_vdsat_v | 0.3989 | 0.5572 | 0.3775 | 0.9598 |
-| headroom_op | lo_tail2_vdsat_v |  | 0.2476 | 0.2315 | 0.1658 | 0.1975 |
-| headroom_op | sink_vds_v | driver sink: at least sink_vdsat_v | 0.2263 | 0.3253 | 0.5049 | 0.8114 |
-| headroom_op | sink_vdsat_v |  | 0.1417 | 0.1357 | 0.07412 | 0.1109 |
-| headroom_op | ifout_v |  | 0.2277 | 0.3263 | 0.5052 | 0.8098 |
-| headroom_op | core_vds_v | bias core ratioed NMOS: at least core_vdsat_v | 0.5884 | 0.7621 | 0.62 | 1.282 |
-| headroom_op | core_vdsat_v |  | 0.2993 | 0.279 | 0.1524 | 0.2139 |
-| headroom_op | mirror_vsd_v | bias core PMOS mirror: at least mirror_vdsat_v | 0.4132 | 0.4897 | 0.6234 | 1.013 |
-| headroom_op | mirror_vdsat_v |  | 0.3038 | 0.3226 | 0.1652 | 0.2554 |
-| headroom_op | vbn_leg_vsd_v | VBN leg PMOS mirror: at least vbn_leg_vdsat_v | 0.9392 | 0.9774 | 0.9069 | 1.378 |
+| headroom_op | tail_vds_v | mixer tail: at least tail_vdsat_v + 0.05 V | 0.2345 | 0.2038 | 0.2625 | 0.2053 |
+| headroom_op | tail_vdsat_v |  | 0.1416 | 0.1357 | 0.07413 | 0.1109 |
+| headroom_op | rf_vds_v | RF pair at the LO crossing: at least rf_vdsat_v + 0.1 V | 0.3218 **FAILS** | 0.4818 | 0.2954 | 0.8891 |
+| headroom_op | rf_vdsat_v |  | 0.2815 | 0.2452 | 0.1358 | 0.1946 |
+| headroom_op | quad_vds_v |  | 0.3732 | 0.2917 | 0.7096 | 0.3902 |
+| headroom_op | quad_vdsat_v |  | 0.1685 | 0.1617 | 0.08107 | 0.1386 |
+| headroom_op | load_drop_v | quad at the LO crest: load drop at most quad_vth_v less the IF peak (triode allowed where p1db holds) | 0.6882 (over, not binding) | 0.6406 (over, not binding) | 0.3506 | 0.4939 (over, not binding) |
+| headroom_op | follower_vth_v |  | 0.4746 | 0.3032 | 0.775 | 0.39 |
+| headroom_op | rf_vgs_v |  | 0.9601 | 0.8467 | 0.8694 | 0.7483 |
+| headroom_op | rf_vth_v |  | 0.5772 | 0.5211 | 0.7011 | 0.5192 |
+| headroom_op | lo_cross_v |  | 1.366 | 1.381 | 1.375 | 1.759 |
+| headroom_op | quad_vgs_v |  | 0.8101 | 0.6959 | 0.8176 | 0.665 |
+| headroom_op | quad_vth_v |  | 0.6231 | 0.5144 | 0.7598 | 0.5313 |
+| headroom_op | bleed_vsd_v | mixer bleed source: at least bleed_vdsat_v | 1.061 | 0.9322 | 1.06 | 0.8841 |
+| headroom_op | bleed_vdsat_v |  | 0.3956 | 0.4186 | 0.2139 | 0.3387 |
+| headroom_op | lo_tail1_vds_v | LO buffer first tail: at least lo_tail1_vdsat_v | 0.5687 | 0.6925 | 0.5234 | 1.08 |
+| headroom_op | lo_tail1_vdsat_v |  | 0.2475 | 0.2315 | 0.1657 | 0.1976 |
+| headroom_op | lo_tail5_vds_v | LO buffer output tail: at least lo_tail5_vdsat_v | 0.5273 | 0.6758 | 0.5007 | 1.071 |
+| headroom_op | lo_tail5_vdsat_v |  | 0.2476 | 0.2315 | 0.1658 | 0.1975 |
+| headroom_op | sink_vds_v | driver sink: at least sink_vdsat_v | 0.3218 | 0.4614 | 0.562 | 0.9604 |
+| headroom_op | sink_vdsat_v |  | 0.1416 | 0.1357 | 0.07412 | 0.1109 |
+| headroom_op | ifout_v | IFOUT: at least sink_vdsat_v plus the IF peak at P1dB | 0.3233 | 0.4623 | 0.5625 | 0.9584 |
+| headroom_op | ifoutn_v |  | 0.3233 | 0.4623 | 0.5625 | 0.9584 |
+| headroom_op | core_vds_v | bias core ratioed NMOS: at least core_vdsat_v | 0.5882 | 0.7618 | 0.6197 | 1.282 |
+| headroom_op | core_vdsat_v |  | 0.2992 | 0.279 | 0.1524 | 0.2139 |
+| headroom_op | mirror_vsd_v | bias core PMOS mirror: at least mirror_vdsat_v | 0.4129 | 0.4894 | 0.6232 | 1.013 |
+| headroom_op | mirror_vdsat_v |  | 0.3038 | 0.3226 | 0.1651 | 0.2554 |
+| headroom_op | vbn_leg_vsd_v | VBN leg PMOS mirror: at least vbn_leg_vdsat_v | 0.9389 | 0.9771 | 0.9066 | 1.377 |
 | headroom_op | vbn_leg_vdsat_v |  | 0.3038 | 0.3226 | 0.1651 | 0.2554 |
-| headroom_op | vbp_sink_vds_v | VBP sink: at least vbp_sink_vdsat_v | 0.7683 | 0.9277 | 0.6996 | 1.394 |
-| headroom_op | vbp_sink_vdsat_v |  | 0.1963 | 0.1891 | 0.09793 | 0.1507 |
-| headroom_op | vbr_leg_vsd_v | VBR leg PMOS mirror: at least vbr_leg_vdsat_v | 0.7998 | 0.8508 | 0.7666 | 1.258 |
+| headroom_op | vbp_sink_vds_v | VBP sink: at least vbp_sink_vdsat_v | 0.768 | 0.9274 | 0.6993 | 1.394 |
+| headroom_op | vbp_sink_vdsat_v |  | 0.1963 | 0.189 | 0.09793 | 0.1507 |
+| headroom_op | vbr_leg_vsd_v | VBR leg PMOS mirror: at least vbr_leg_vdsat_v | 0.7995 | 0.8505 | 0.7664 | 1.258 |
 | headroom_op | vbr_leg_vdsat_v |  | 0.3509 | 0.3689 | 0.2503 | 0.3117 |
-| chain | gain_db | at least -6 dB (conv_gain) | -3.971 | -1.856 | -0.5074 | 0.8026 |
-| chain | idd_ma | at most 4 mA (supply_current, which binds at tt only) | 3.99 | 3.785 | 3.14 | 2.479 |
-| chain | probe_dbv |  | -39.62 | -39.97 | -42.81 | -42.17 |
-| chain | if_dbv |  | -43.59 | -41.83 | -43.32 | -41.37 |
+| chain | gain_db | at least -6 dB (conv_gain) | -3.479 | -1.211 | -0.3785 | 1.119 |
+| chain | idd_ma | at most 4 mA (supply_current, which binds at tt only) | 4.675 (over, not binding) | 4.428 (over, not binding) | 3.671 | 2.901 |
+| chain | probe_dbv |  | -36.9 | -37.48 | -40.98 | -41.86 |
+| chain | if_dbv |  | -40.38 | -38.69 | -41.36 | -40.74 |
+| chain | ifout_dc_v |  | 0.3148 | 0.4564 | 0.5579 | 0.9541 |

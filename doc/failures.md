@@ -212,3 +212,96 @@ each in a run at the corner named, on the extracted core.
   gates behind a fixed 470 ohm, the buffer's second-stage load at tt only.
   Fix: a copy of that load (res_high_po W=2.85 L=2.87) stands in, so it
   follows the passives' corner and temperature.
+
+## Repairs of the built monitor
+
+- **DNW junction model on PROBE.** The kit's ps2dn junction of 40000 um² on
+  PROBE behaved in ngspice as about 290 ohm to ground and wandered by several
+  mV in a transient whenever PROBE was away from 0 V, although the junction
+  is reverse biased and carries pA. The model's series resistance, scaled by
+  the area, is near 1e-14 ohm. Tighter tolerances, a split junction, a series
+  resistor or a zero-volt source did not cure it. The probe-DC feedthrough
+  read 10 to 15 dB high, every run with a probe signal ran two to four times
+  slower than with a capacitor there, and p1db at ss_hot_lv_rlow did not
+  finish in 30 minutes. Fix: the top level carries the junction as its
+  capacitance in the kit's model at 1.8 V reverse bias, following the
+  corner's sw_dnw_sub_cj. The p-well junction on GNDL stays the kit's diode,
+  because GNDL is held at low impedance and it cost no run time.
+- **p1db run time.** Thirty one IF windows of 20 ps steps on the extracted
+  core took 14 CPU minutes a corner on an idle machine and over 20 on a busy
+  one. Fix: one settling window, four 4 dB steps far below compression and
+  nine 2 dB steps through it (2.8 us in all), and the junction above. Linear
+  interpolation across 2 dB steps reads the compression point at most about
+  0.1 dB low. The steps are sine sources in series that start at the window
+  edges, where the simulator puts breakpoints, in place of one behavioural
+  source with floor().
+- **A start-up run with the LO running and two copies of the IP.** Two whole
+  copies following 140 MHz for 10 us after the ramp would take about
+  13 CPU minutes at the 10 ns ramp and twice that at 10 us. Fix: one copy,
+  run first powered from the start (with the nodeset) for 0.5 us and then
+  on the ramp with 4 us of settling.
+- **meas with par() in a control block.** `meas tran ... avg par('...')`
+  inside `.control` found no vector and voided the start-up run. Fix: a `let`
+  vector is measured instead. A value kept across `destroy all` must be held
+  in a `set` variable, because vectors of a destroyed plot go with it.
+- **Model follower fit after AC coupling.** The follower's one-pole fit
+  started at 1 MHz, where the input coupling (corner 0.5 to 0.9 MHz) already
+  takes 1.35 dB, and the bench stopped. The static sweep of the probe no
+  longer reached the gate either. Fix: the fit starts at 10 MHz, and the
+  static transfer is taken by forcing the follower's gate through a
+  resistor that is open for the AC run.
+- **IFOUT room hot at 1.62 V.** With the driver follower at W=40 L=0.25,
+  IFOUT sat at 0.23 V at ss, low-R passives, 105 C, 1.62 V, against the
+  sink's Vdsat plus the IF peak (0.29 V). Fix: W=120 L=0.15, whose lower Vgs
+  lifts IFOUT to 0.32 V there (headroom_op, schematic).
+- **LON beside RFP in the drawn core.** The RFP gate line ran 0.2 um from the
+  LON line for about 50 um (5.53 fF). Moving RFP below the pair then let LON
+  reach RFN across the emptied space (0.35 fF). Fix: both RF gate lines
+  leave below the pair, with a GNDL line between them and the LO lines
+  (0.033 fF at most).
+- **Quad tracks out of balance.** The first reordering left XN-OUTN 2.5% and
+  XN-OUTP 3.7% above their XP counterparts, because the output risers
+  crossed the XN track but not the XP track. Fix: the output risers start
+  below the XP track and every other quarter is flipped (0.7% and 1.1%).
+- **Metal2 spacing after the flip.** A source via landed 0.12 um from the XP
+  riser's via pad (m2.2). Fix: the X track widens to 0.38 um around each
+  riser via.
+- **RFN capacitance grew as its neighbours moved away.** Spreading the RF
+  lines left RFN at 5.54 fF, because fringe capacitance moves to the
+  substrate. Fix: 0.2 um RF lines (5.39 fF).
+- **Follower resistor length.** The gate resistors were raised from 100 to
+  120 kohm to keep the coupling time constant near 0.2 us at ff_hot, and the
+  schematic kept L=100 while the layout had eight 15 um segments, so LVS
+  failed. Fix: L=120 in the schematic.
+- **MIM plates near the GNDL straps.** The coupling MIMs' bottom plates sat
+  0.7 um from the GNDL metal3 straps (capm.2b_a, capm.11), and the via
+  stacks' metal3 was under minimum area (m3.6). Fix: the MIMs moved 1.4 um
+  clear and the stacks padded to 0.5 um square.
+- **A third limiter stage was not enough.** The output stage's common source
+  dipped 0.15 to 0.2 V at each crossing and charged its large tail, so rises
+  were 1.7 times slower than falls (290 to 320 ps at tt). Fix: the stage
+  ahead of the output swings only 0.34 V, just enough to switch it.
+- **Four limiter stages were not enough hot.** Each stage loses about a
+  quarter of its gain at 105 C, and four gave 190 to 205 ps at ff_hot. Fix: a
+  fifth stage.
+- **A short LO tail mirrored badly.** Tails of L=0.5 to cut their
+  capacitance carried only 0.60 to 0.73 of the L=1 VBR unit over corners.
+  Fix: the tails stay on the unit's length.
+- **A cascode on the output tail starved it.** With its gate on VBR the swing
+  fell from 0.46 to 0.30 V at tt. Fix: dropped, because a higher gate needs a
+  bias leg of its own.
+- **Duty at 1 GHz.** A W=40 input pair on four units gave a duty of 0.527,
+  because the reference device turns on only as the tail slews. Fix: a W=8
+  input pair (0.507 or better).
+- **Edges measured on one line.** lo_buffer_tran measured LOP alone, and LON
+  was worse (597 against 553 ps at tt before the repair). Fix: the edge
+  figure is the worst of both lines.
+- **A wire capacitor shorted an output.** The lower end of one stage's wire
+  capacitor landed on the other output's tap line and tied it to GNDL. Found
+  in the netlist; the taps were moved.
+- **LO input drift with the fast limiter.** The LO sine starting at t=0 left
+  a DC step at the AC-coupled input that decayed with a 35 to 70 ns mode,
+  and the sharp limiter turned it into a 5.9 mV drift of the quad wave, over
+  the model bench's 5 mV settling check. Fix: the input coupling was
+  shortened (0.52 pF, 10 kohm, 0.89 pF on the common mode), so the drift is
+  0.9 mV at tt and 1.3 mV at ss_cold.
