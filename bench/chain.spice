@@ -4,9 +4,9 @@
 .include bench/fixture.spice
 
 .param flo=140e6 frf=135e6 lo_emf=0.632
-* -40 dBV rms at the probe node at tt: the DNW junction under the IP takes
-* 2.5 dB of the 50 ohm source at 135 MHz, and probe_dbv prints the level reached
-.param probe_emf_pk={sqrt(2)*10**(-37.5/20)}
+* -40 dBV rms of EMF; the DNW junction under the IP takes under 0.1 dB of it
+* at 135 MHz, and probe_dbv prints the level reached
+.param probe_emf_pk={sqrt(2)*10**(-40/20)}
 
 vprobe probe_emf 0 sin(0 {probe_emf_pk} {frf})
 

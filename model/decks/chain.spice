@@ -5,7 +5,7 @@
 .include @ROOT@/bench/fixture.spice
 
 .param flo=@F_LO@ frf=@F_RF@ lo_emf=0.632
-.param probe_emf_pk={sqrt(2)*10**(-37.5/20)}
+.param probe_emf_pk={sqrt(2)*10**(-40/20)}
 vprobe probe_emf 0 sin(0 {probe_emf_pk} {frf})
 
 .save v(probe) v(ifout) i(vdd)

@@ -19,12 +19,13 @@ given in the notes.
 
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
-| VDD | supply | 1.62 to 1.98 V | Also ties the DNW and the PMOS n-wells |
-| GNDL | ground | 0 V | Local ground, the p-well inside the DNW, and the gate of the reference follower. Benches reach ground through 0.5 ohm and 0.5 nH |
+| VDD | supply | 1.62 to 1.98 V | Also ties the DNW and the PMOS n-wells. Benches reach the supply through 0.5 ohm and 0.5 nH |
+| GNDL | ground | 0 V | Local ground and the p-well inside the DNW. The reference follower's gate is AC coupled to it. Benches reach ground through 0.5 ohm and 0.5 nH |
 | LOGND | ground | 0 V | Return of the LO termination only, so that the 6.3 mA peak LO current stays off GNDL. Benches reach ground through 0.5 ohm and 0.5 nH of their own |
-| PROBE | input | 0 V DC | Substrate tap outside the DNW, high impedance and not terminated. It is also the substrate side of the DNW junction. Benches drive it from 50 ohm |
+| PROBE | input | any DC within +-100 mV of GNDL | Substrate tap outside the DNW, high impedance and not terminated, AC coupled to the probe follower through 2.07 pF (corner 0.64 MHz at tt). It is also the substrate side of the DNW junction. Benches drive it from 50 ohm |
 | LO | input | 0 dBm from 50 ohm | Terminated on die in 50 ohm of poly to LOGND (316 mV peak at the pin) and AC coupled by a MIM capacitor |
-| IFOUT | output | 0.60, 0.65 and 0.57 V DC at ss_cold, tt and ff_hot | Single-ended IF from the NMOS follower through 300 ohm of poly. The levels are from headroom_op on the schematic (see below) |
+| IFOUT | output | 0.749, 0.656, 0.715 and 0.322 V DC at tt, ss_cold, ff_hot and ss_hot_lv_rlow | Single-ended IF from an NMOS follower through 300 ohm of poly. Every locked row reads it. The levels are from the chain bench on the extracted core (commit d071f8b); the crossings give 0.32 to 0.96 V (headroom_op, schematic) |
+| IFOUTN | output | as IFOUT | Complement of IFOUT from an identical follower on OUTN. Leave it open, load it like IFOUT, or tie it through 100 kohm or more (see Differential output) |
 
 ## Operating conditions
 
@@ -54,18 +55,22 @@ CI because the constant-gm current is highest there against the least room.
 
 The diagram is drawn by `python3 doc/plots.py --only block_diagram`.
 
-- **infollow** holds two identical PMOS source followers, one with its gate on
-  PROBE and one on GNDL. Their outputs RFP and RFN carry v(PROBE) - v(GNDL)
-  as the mixer's differential input, and their common shift cancels.
+- **infollow** holds two identical PMOS source followers. The probe
+  follower's gate is coupled to PROBE and the reference follower's to GNDL,
+  each through 2.07 pF of MIM, and both gates sit at GNDL through 120 kohm
+  of poly, so the tap's DC level never reaches the mixer. Their outputs RFP
+  and RFN carry the AC part of v(PROBE) - v(GNDL) as the mixer's
+  differential input, and their common shift cancels.
 - **mixer_core** is the restacked Gilbert cell: an lvt NMOS RF pair on a wide
   tail, PMOS bleed sources into the RF drains, the lvt LO quad, poly loads and
   MIM capacitors for the IF pole. OUTP carries the IF.
 - **lo_buffer** terminates the LO in 50 ohm to LOGND and drives LOP and LON
-  from a two-stage limiting CML buffer whose second stage switches fully on
-  its loads.
-- **out_driver** is an NMOS follower on OUTP with 300 ohm of poly to IFOUT.
-  OUTN sees a capacitive dummy equal to the follower's input, so the core
-  stays balanced.
+  from a five-stage limiting CML buffer. Three stages of gain 3.5 and a
+  fourth with a 0.34 V swing drive the output stage, which switches fully on
+  its 470 ohm loads, so the quad edges are 111 to 147 ps at 140 MHz.
+- **out_driver** holds two identical NMOS followers, one on OUTP with 300 ohm
+  of poly to IFOUT and one on OUTN with 300 ohm to IFOUTN, so the core sees
+  equal loads on both outputs.
 - **bias** is a beta multiplier with start-up. It gives VBN and VBP, which
   carry the constant-gm current through RC filters, and VBR, a V/R current
   for the LO buffer tails.
@@ -266,9 +271,50 @@ From `signoff run signoff/submon.toml` on commit 40c4df5, 2026-12-23 05:37 UTC. 
 
 The crossing runs in `doc/crossings.md` take each block's shortest bench and
 the chain at the four crossings of the supply and temperature ranges with
-the passives against the transistors (schematic). Every headroom rule and
-the gain row hold there. The worst chain gain is -3.97 dB at ss_hot_lv_rlow,
-which is why that crossing is kept in CI as a fourth corner.
+the passives against the transistors (schematic). The gain row holds at
+every crossing, and the worst chain gain is -3.48 dB at ss_hot_lv_rlow,
+which is why that crossing is kept in CI as a fourth corner. Two headroom
+rules fail there and stay open in signoff/pending: the RF pair keeps 0.040 V
+above its Vdsat at the LO crossing against the plan's 0.1 V, and the
+reference current reaches 40.96 uA at 1.98 V against the 40 uA band. IFOUT
+sits at 0.323 V there, 0.030 V above the sink's Vdsat plus the IF peak at
+P1dB.
+
+## Differential output and supply rejection
+
+The mixer loads hang from VDD, so a ripple on VDD at the IF reaches IFOUT
+nearly whole. OUTP and OUTN carry it alike, and IFOUTN, driven from OUTN by
+a copy of IFOUT's follower, lets a tester read IFOUT - IFOUTN and reject it.
+The ripple bench puts 10 mV at 5 MHz on the bench supply with the LO running
+and the probe idle (whole run on commit d071f8b, extracted core).
+
+| Corner | IFOUT alone (dB) | IFOUT - IFOUTN, 10 pF on both (dB) | IFOUT - IFOUTN, 10 pF against 11 pF (dB) |
+|---|---|---|---|
+| tt | -1.33 | -71.8 | -37.6 |
+| ss_cold | -1.55 | -73.5 | -36.5 |
+| ff_hot | -1.28 | -76.2 | -39.3 |
+| ss_hot_lv_rlow | -2.55 | -91.3 | -40.4 |
+
+The die itself leaves the difference 70 dB or more under IFOUT alone, so
+the rejection a tester sees is set by the match of its two loads. With a
+10% mismatch of the load capacitance the residue is 35 to 38 dB under IFOUT
+alone. The residue grows in proportion to the mismatch, so a tester that
+needs the difference 40 dB under IFOUT alone must match its two load
+capacitances to about 6%. IFOUT alone stays the specification's output,
+and every locked row reads it.
+
+IFOUTN must be left open, loaded like IFOUT, or tied through 100 kohm or
+more. Tied to ground, its wide follower sources into the short and the IP
+draws 5.34 mA at tt (4.09 to 7.07 mA over the corners, ripple bench), over
+the 4 mA of the supply_current row.
+
+## Power-up
+
+The bias starts on every supply ramp of 10 ns, 10 us and 1 ms with the LO
+idle (bias_startup), and on ramps of 10 ns and 10 us with the LO at 0 dBm
+already running (bias_startup_lo, reference current within 0.1% of a running
+copy at every corner). The LO may therefore be applied before, with or after
+the supply.
 
 ## Gain and compression
 
@@ -314,7 +360,9 @@ the project's supply_current_corners row at every corner. The output offset
 before trim is the sigma over 20 fixed-seed mismatch samples at tt of the
 IFOUT DC level (ifout_offset_sigma) and of OUTP - OUTN (mixer_offset_sigma),
 with the LO running and the probe idle. At four sigma the IFOUT offset fits
-the 0.22 V of room under IFOUT at ff_hot.
+the 0.42 V of room under IFOUT at ff_hot, the least of the locked corners.
+At ss_hot_lv_rlow the room is 0.030 V, under two sigma, which is listed in
+signoff/pending.
 
 ## Error and noise model
 
