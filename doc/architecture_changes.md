@@ -98,3 +98,37 @@ their ports and the signal path are those of the plan.
 - infollow and mixer_core are drawn in Magic (layout/). They carry no wire
   estimates of their own, and every chain bench simulates their extraction,
   with the estimates between blocks kept in the top level.
+
+## Repairs of the built monitor
+
+The review of the built monitor (design review, B1 to B5, E1, E2) moved the
+points below. The first three follow revision 2 of the plan; the others are
+our own.
+
+- infollow takes PSEL and PREF in place of PROBE and its GNDL tie. Each
+  follower gate is coupled through 2.07 pF of MIM (32 um square, bottom plate
+  towards the tap) and held at GNDL through 120 kohm of res_high_po. The plan
+  named about 100 kohm; 120 kohm keeps the time constant at 0.19 us or more
+  at every corner (0.25 us at tt). The top level ties PSEL to PROBE and PREF
+  to GNDL.
+- out_driver carries a second follower, sink and series resistor on OUTN,
+  identical to IFOUT's, with its own pin IFOUTN, in place of the capacitive
+  dummy. This reverses R8 of the design review and adds 0.2 mA at tt.
+- Both output followers are nfet_01v8_lvt W=120 L=0.15 (the plan's driver was
+  W=40 L=0.25). Their lower Vgs lifts IFOUT at ss, low-R passives, 105 C,
+  1.62 V from 0.23 to 0.32 V, above the sink's Vdsat plus the IF peak at
+  P1dB.
+- lo_buffer is a five-stage limiter on VBR tails, not two stages: three
+  stages of gain 3.5 at 0.16 mA each, a fourth whose 0.34 V swing just
+  switches the output pair, and the output stage as before. The input
+  coupling is shorter (0.52 pF, 10 kohm, 0.89 pF on the common mode), so the
+  input settles within a few LO periods. VBR now drives 43 units, and the
+  buffer draws 0.26 mA more at tt.
+- The DNW-to-substrate junction in the top level is its capacitance in the
+  kit's ps2dn model at 1.8 V of reverse bias (2.0 pF at tt, following the
+  corner's sw_dnw_sub_cj), not the kit diode. The diode's series resistance,
+  scaled by the area, is near 1e-14 ohm, and in ngspice it loaded PROBE like
+  290 ohm, made the node wander in a transient and slowed the probe benches
+  two to four times. The p-well junction on GNDL stays the kit's diode.
+- The bench fixture reaches VDD through 0.5 ohm and 0.5 nH, and every
+  generator returns to the bench ground. No row needed on-die decoupling.
