@@ -7,7 +7,7 @@ CROSSINGS := ss_hot_lv_rlow ff_hot_lv ss_cold_rlow ff_hot_rhigh
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists corners block sim model schematic_run plots test mismatch crossings crossing_chain layout clean
+.PHONY: all netlists corners block sim model schematic_run plots signoff_run test mismatch crossings crossing_chain layout clean
 
 all: netlists corners
 
@@ -116,6 +116,7 @@ SCHEMATIC_CONFIG := build/submon_schematic.toml
 schematic_run: netlists
 	@mkdir -p build
 	$(PYTHON) doc/schematic_config.py signoff/submon.toml $(SCHEMATIC_CONFIG)
+	@$(STAMP) > build/signoff/$(basename $(notdir $(SCHEMATIC_CONFIG))).run
 	signoff run $(SCHEMATIC_CONFIG) --only spec
 
 # datasheet plots from a whole run (RUN, LABEL) and its model run at tt (NOISE)
@@ -125,9 +126,22 @@ LABEL ?= whole run
 plots: layout
 	$(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)" --noise $(NOISE)
 
+# The stamp beside each run's folder names the commit, the count of
+# uncommitted changes and the start, because signoff empties the folder and
+# the tables in the documents must name the run that they come from.
+STAMP = mkdir -p build/signoff && { echo "commit $$(git rev-parse --short HEAD)"; \
+	  echo "changes $$(git status --porcelain --untracked-files=no | wc -l)"; \
+	  echo "started $$(date -u '+%Y-%m-%d %H:%M')"; }
+
+CONFIG ?= signoff/submon.toml
+signoff_run: netlists layout
+	@$(STAMP) > build/signoff/$(basename $(notdir $(CONFIG))).run
+	signoff run $(CONFIG)
+
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  name=$$(basename $$config .toml); $(STAMP) > build/signoff/$$name.run; \
 	  signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

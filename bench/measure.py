@@ -65,6 +65,29 @@ def tone(time, value, frequency, start, stop):
     return math.hypot(real, imag)
 
 
+def tone_detrended(time, value, frequency, start, stop):
+    """Peak amplitude of one frequency over whole periods, fitted together with a DC ramp.
+
+    A DC level that drifts across the window leaks into a single-bin DFT by
+    2 slope / omega whatever the window length, so the offset, the slope and
+    the tone are fitted at once by least squares over the samples.
+    """
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"{frequency:g} Hz has {cycles:g} periods in the window, "
+                           "not a whole number")
+    t, v = clip(time, value, start, stop)
+    weight = np.zeros_like(t)
+    weight[1:] += np.diff(t) / 2
+    weight[:-1] += np.diff(t) / 2
+    phase = 2 * math.pi * frequency * t
+    basis = np.column_stack([np.ones_like(t), (t - start) / (stop - start),
+                             np.cos(phase), np.sin(phase)])
+    normal = basis.T @ (basis * weight[:, None])
+    coefficients = np.linalg.solve(normal, basis.T @ (v * weight))
+    return math.hypot(coefficients[2], coefficients[3])
+
+
 def mean(time, value, start, stop):
     t, v = clip(time, value, start, stop)
     return np.trapezoid(v, t) / (stop - start)
@@ -129,14 +152,33 @@ def compression(levels, gains, small_count=3):
                        f"at {levels[-1]:.1f} dBV)")
 
 
-def p1db(folder, settle, count, f_rf=135e6, f_lo=140e6):
+def held_windows(first_stop, hold, count):
+    """The last IF window of the first level and of each later held level."""
+    if count < 1 or hold < IF_WINDOW or first_stop < IF_WINDOW:
+        raise MeasureError("each level must last at least one IF window")
+    ends = [first_stop + k * hold for k in range(count)]
+    return [(end - IF_WINDOW, end) for end in ends]
+
+
+def p1db(folder, first_stop, hold_periods, count, f_rf=135e6, f_lo=140e6, small_count=3):
+    """Compression point from levels held until the IF has settled.
+
+    The first level reproduces the chain bench, so its gain is the chain's,
+    and gain0_error_db compares the small-signal gain that the compression
+    point is read against with it. The IF tone is fitted with a DC ramp,
+    because the output DC still drifts while the bias lines recharge.
+    """
     wave = read_wrdata(os.path.join(folder, "p1db.dat"))
     levels, gains = [], []
-    for start, stop in windows(settle, count):
-        probe, output = conversion(wave, f_rf, f_lo - f_rf, start, stop)
+    time = wave["time"]
+    for start, stop in held_windows(first_stop, hold_periods / f_rf, count):
+        probe = tone(time, wave["v(probe)"], f_rf, start, stop)
+        output = tone_detrended(time, wave["v(ifout)"], f_lo - f_rf, start, stop)
         levels.append(dbv(probe))
         gains.append(db(output / probe))
-    return {"ip1db_dbv": compression(levels, gains), "gain0_db": float(np.mean(gains[:3]))}
+    gain0 = float(np.mean(gains[:small_count]))
+    return {"ip1db_dbv": compression(levels, gains, small_count), "gain0_db": gain0,
+            "chain_gain_db": gains[0], "gain0_error_db": gain0 - gains[0]}
 
 
 def flat(folder, settle, count=1):
@@ -155,15 +197,67 @@ def loft(folder, settle, count=1, f_lo=140e6, name="loft"):
     return {"loft_dbv": dbv(level)}
 
 
-def loft_dc(folder, settle, count=1):
-    """LO feedthrough with the probe at a DC level, and the DC that PROBE reached against GNDL."""
-    figures = loft(folder, settle, count, name="loft_dc")
+RECOVERY_BAND = 1e-3  # IFOUT DC within this of its final level counts as recovered
+
+
+def recovery(time, value, step, start, stop, period, band=RECOVERY_BAND):
+    """Time from step until the running mean of value over one period stays within band
+    of its mean over the final window [start, stop].
+    """
+    if not time[0] <= step < start:
+        raise MeasureError(f"step at {step:g} s does not lie between the start of the run "
+                           f"({time[0]:g} s) and the final window ({start:g} s)")
+    final = mean(time, value, start, stop)
+
+    # Running mean, centred
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    inside = (time >= step + period / 2) & (time <= stop - period / 2)
+    centre = time[inside]
+    if len(centre) < 2:
+        raise MeasureError("too few samples between the step and the end of the final window")
+    running = (np.interp(centre + period / 2, time, integral)
+               - np.interp(centre - period / 2, time, integral)) / period
+    error = np.abs(running - final)
+
+    # The halves of the final window must agree within a tenth of the band,
+    # because a level still moving there would pass for the final one.
+    middle = (start + stop) / 2
+    drift = mean(time, value, middle, stop) - mean(time, value, start, middle)
+    if abs(drift) > band / 10:
+        raise MeasureError(f"IFOUT still drifts over the final window (halves differ by "
+                           f"{drift * 1e3:.3f} mV), so its final level is not known")
+
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        return centre[0] - step
+    last = outside[-1]
+    if last == len(centre) - 1:
+        raise MeasureError(f"IFOUT never came within {band * 1e3:g} mV of its final level")
+    e0, e1 = error[last], error[last + 1]
+    t0, t1 = centre[last], centre[last + 1]
+    crossing = t0 + (e0 - band) * (t1 - t0) / (e0 - e1)
+    if crossing > start:
+        raise MeasureError(f"IFOUT came within {band * 1e3:g} mV of its final level only "
+                           f"{(crossing - start) * 1e9:.1f} ns into the final window")
+    return crossing - step
+
+
+def loft_dc(folder, settle, count=1, f_lo=140e6):
+    """LO feedthrough after the probe steps to a DC level, the DC that PROBE reached against
+    GNDL, and the time that the IFOUT DC level took to recover from the step.
+    """
     wave = read_wrdata(os.path.join(folder, "loft_dc.dat"))
-    missing = {"v(probe)", "v(gndl)"} - set(wave)
+    missing = {"v(ifout)", "v(probe)", "v(gndl)", "step_s"} - set(wave)
     if missing:
         raise MeasureError(f"loft_dc.dat has no {', '.join(sorted(missing))}")
+    figures = loft(folder, settle, count, f_lo, name="loft_dc")
+    time = wave["time"]
+    step = wave["step_s"][0]
+    if np.ptp(wave["step_s"]) > 0:
+        raise MeasureError("loft_dc.dat has more than one step time")
     start, stop = settle, settle + count * IF_WINDOW
-    figures["probe_dc_mv"] = mean(wave["time"], wave["v(probe)"] - wave["v(gndl)"], start, stop) * 1e3
+    figures["probe_dc_mv"] = mean(time, wave["v(probe)"] - wave["v(gndl)"], start, stop) * 1e3
+    figures["recovery_ns"] = recovery(time, wave["v(ifout)"], step, start, stop, 1 / f_lo) * 1e9
     return figures
 
 

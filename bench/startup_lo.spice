@@ -21,7 +21,14 @@ xdut supply startup_copy lo_pk={lo_emf} flo={flo}
 * from 0 V, where the zero state is the only one.
 .nodeset v(xdut.xdut.xbias.ncore)=0.95 v(xdut.xdut.xbias.pg)={vdd-0.9} v(xdut.xdut.xbias.gw)=0.65
 
-.save v(xdut.xdut.xbias.vs) v(xdut.gndl)
+* SOURCE RESISTOR VALUE
+* A copy of the core resistor held at 0.2 V gives its value at this corner,
+* so the running copy's reference current is bounded like the start-up
+* bench's.
+vrcopy 0 rcopy -0.2
+xrcopy rcopy 0 0 sky130_fd_pr__res_high_po W=1.41 L=38
+
+.save v(xdut.xdut.xbias.vs) v(xdut.gndl) i(vrcopy)
 
 .control
 * POWERED FROM THE START
@@ -34,7 +41,10 @@ tran 100p $&tstop 0 $&tmax
 let vs_b = -1e30
 let vs = v(xdut.xdut.xbias.vs) - v(xdut.gndl)
 meas tran vs_b avg vs from=$&tfrom to=$&tstop
+let i_copy = -1e30
+meas tran i_copy avg i(vrcopy) from=$&tfrom to=$&tstop
 set vs_running = $&vs_b
+set i_copy = $&i_copy
 destroy all
 
 * ON THE RAMP
@@ -56,8 +66,15 @@ if vs_a < -1e29
   echo "startup_lo: ramp copy not measured"
   quit 1
 end
+let i_copy = $i_copy
+if i_copy < -1e29
+  echo "startup_lo: resistor copy not measured"
+  quit 1
+end
 let iref_ratio = vs_a/vs_running
+let ref_iref_ua = vs_running*i_copy/0.2*1e6
 echo "vs_running = $&vs_running"
+echo "ref_iref_ua = $&ref_iref_ua"
 echo "vs_ramp = $&vs_a"
 echo "iref_ratio = $&iref_ratio"
 .endc

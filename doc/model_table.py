@@ -75,8 +75,8 @@ def main(argv):
     paths = [os.path.join(os.path.dirname(config), f"{name}.limits.toml"), config]
     corners = results_table.corners_of(paths)
     lines = tables(load(run, corners), corners)
-    stamp = results_table.provenance(os.path.join(run, "values.csv"), config)
-    stamp = stamp.split(". Worst")[0] + "; model bench, extracted core."
+    stamp = ("From " + results_table.run_text(os.path.dirname(run), config)
+             + "; model bench, built on the extracted core.")
     target = os.path.join("doc", "datasheet.md")
     with open(target) as handle:
         text = handle.read()

@@ -1,9 +1,8 @@
 """Results table of the README, written from a signoff run's spec/values.csv."""
 
 import csv
-import datetime
+import json
 import os
-import subprocess
 import sys
 import tomllib
 
@@ -12,6 +11,7 @@ END = "<!-- end of results table -->"
 SHEET_BEGIN = "<!-- corner table: written by doc/results_table.py -->"
 SHEET_END = "<!-- end of corner table -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
+SCHEMATIC_CONFIG = "build/submon_schematic.toml"
 
 
 class TableError(RuntimeError):
@@ -126,7 +126,11 @@ def netlist_label(row, found, drawn=(), commands=None):
     return ", ".join(labels)
 
 
-def table(rows, values, corners=CORNERS, drawn=(), commands=None):
+def missed_status(row, pending):
+    return "open (pending)" if row["name"] in pending else "missed"
+
+
+def table(rows, values, corners=CORNERS, drawn=(), commands=None, pending=()):
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Netlist | Status |",
              "|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
@@ -137,7 +141,7 @@ def table(rows, values, corners=CORNERS, drawn=(), commands=None):
                 value = worst(row, found[corner])
                 cells.append(f"{value:.4g}")
                 if margin(row, value) < 0:
-                    status = "missed"
+                    status = missed_status(row, pending)
             else:
                 cells.append("")
         if not any(cells):
@@ -151,7 +155,8 @@ def table(rows, values, corners=CORNERS, drawn=(), commands=None):
     return lines
 
 
-def side_by_side(rows, extracted, schematic, corners=CORNERS, drawn=(), commands=None):
+def side_by_side(rows, extracted, schematic, corners=CORNERS, drawn=(), commands=None,
+                 pending=()):
     """A line a row and corner: extracted and schematic figures and the margin of the first."""
     lines = ["| Row | Limit | Corner | Extracted core | Schematic | Margin | Status |",
              "|---|---|---|---|---|---|---|"]
@@ -167,7 +172,7 @@ def side_by_side(rows, extracted, schematic, corners=CORNERS, drawn=(), commands
                 cells.append(f"{worst(row, values[corner]):.4g}" if corner in values else "")
             judged = found if corner in found else reference
             value = worst(row, judged[corner])
-            status = "met" if margin(row, value) >= 0 else "missed"
+            status = "met" if margin(row, value) >= 0 else missed_status(row, pending)
             if row.get("stretch"):
                 status += " (stretch)"
             if netlist != "extracted core" and corner in found:
@@ -178,19 +183,58 @@ def side_by_side(rows, extracted, schematic, corners=CORNERS, drawn=(), commands
     return lines
 
 
-def provenance(values_path, config):
-    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(values_path), datetime.timezone.utc)
+def pending_rows(path, name):
+    """Rows that signoff/pending lists as NAME:spec:ROW."""
+    if not os.path.isfile(path):
+        raise TableError(f"missing {path}")
+    rows = set()
+    with open(path) as handle:
+        for line in handle:
+            key = line.split(maxsplit=1)[0] if line.strip() else ""
+            parts = key.split(":")
+            if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
+                rows.add(parts[2])
+    return rows
+
+
+def read_stamp(path):
+    """The commit, the count of uncommitted changes and the start of a run, as the
+    Makefile writes them beside the run's folder."""
+    if not os.path.isfile(path):
+        raise TableError(f"missing {path}; start the run with make signoff_run")
+    stamp = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.strip():
+                key, _, value = line.strip().partition(" ")
+                stamp[key] = value.strip()
+    missing = {"commit", "changes", "started"} - set(stamp)
+    if missing or not stamp["commit"] or not stamp["changes"].isdigit():
+        raise TableError(f"{path} does not name the run's commit, changes and start")
+    return stamp
+
+
+def read_verdict(path):
+    if not os.path.isfile(path):
+        raise TableError(f"missing {path}; the run did not finish")
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise TableError(f"git did not answer: {error}") from error
-    state = " with uncommitted changes" if dirty else ""
-    return (f"From `signoff run {config}` on commit {commit}{state}, "
-            f"{stamp:%Y-%m-%d %H:%M} UTC. Worst value at each corner over its runs "
-            "(ramps, mismatch samples).")
+        with open(path) as handle:
+            verdict = json.load(handle)["verdict"]
+    except (ValueError, KeyError) as error:
+        raise TableError(f"{path} has no verdict ({error})") from error
+    return f"SIGNOFF {verdict}"
+
+
+def run_text(run_folder, config):
+    stamp = read_stamp(run_folder + ".run")
+    state = "" if stamp["changes"] == "0" else f" with {stamp['changes']} uncommitted changes"
+    return f"`signoff run {config}` on commit {stamp['commit']}{state}, started {stamp['started']} UTC"
+
+
+def provenance(run_folder, config):
+    verdict = read_verdict(os.path.join(run_folder, "report.json"))
+    return (f"From {run_text(run_folder, config)}, verdict {verdict}. Worst value at each "
+            "corner over its runs (ramps, mismatch samples).")
 
 
 def splice(readme, block, begin=BEGIN, end=END):
@@ -214,18 +258,25 @@ def main(argv):
         del arguments[at:at + 2]
     config = arguments[0] if arguments else "signoff/submon.toml"
     name = os.path.splitext(os.path.basename(config))[0]
-    values_path = os.path.join("build", "signoff", name, "spec", "values.csv")
+    run_folder = os.path.join("build", "signoff", name)
+    values_path = os.path.join(run_folder, "spec", "values.csv")
     paths = [os.path.join(os.path.dirname(config), f"{name}.limits.toml"), config]
+    pending = pending_rows(os.path.join(os.path.dirname(config), "pending"), name)
     extracted = read_values(values_path)
     if schematic_path is None:
         lines = table(rows_of(paths), extracted, corners_of(paths), drawn_cells(paths),
-                      command_cells(paths))
+                      command_cells(paths), pending)
         target, begin, end = "README.md", BEGIN, END
+        head = provenance(run_folder, config)
     else:
+        schematic_folder = os.path.dirname(os.path.dirname(schematic_path))
         lines = side_by_side(rows_of(paths), extracted, read_values(schematic_path),
-                             corners_of(paths), drawn_cells(paths), command_cells(paths))
+                             corners_of(paths), drawn_cells(paths), command_cells(paths),
+                             pending)
         target, begin, end = os.path.join("doc", "datasheet.md"), SHEET_BEGIN, SHEET_END
-    block = provenance(values_path, config) + "\n\n" + "\n".join(lines)
+        head = (provenance(run_folder, config) + " Schematic column from "
+                + run_text(schematic_folder, SCHEMATIC_CONFIG + " --only spec") + ".")
+    block = head + "\n\n" + "\n".join(lines)
     with open(target) as handle:
         text = handle.read()
     with open(target, "w") as handle:

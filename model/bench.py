@@ -27,7 +27,10 @@ RF_STEP = 0.02  # V, either side of zero for the switching sweep
 FOLLOWER_SPAN = (10e6, 500e6)
 LOFT_PERIODS = 4
 SMALL_SIGNAL_DBV = -60.0
-# the stepped run: one IF period to settle, then STEPS periods rising by STEP_DB
+# The stepped run holds each level for 41 RF periods, so that the IF has
+# settled for 104 ns before the IF window at the end of the level. The first
+# level only settles, and STEPS more rise by STEP_DB.
+HOLD = 41 / F_RF
 STEPS = 9
 STEP_DB = 3.0
 FIT_DEPTH_DB = 2.0  # the compression fit runs to the first step past this
@@ -179,11 +182,11 @@ def steps(folder):
     time = table["time"]
     peaks, gains = [], []
     for step in range(1, STEPS + 1):
-        start = step * measure.IF_WINDOW
-        stop = start + measure.IF_WINDOW
+        stop = (step + 1) * HOLD
+        start = stop - measure.IF_WINDOW
         rf = measure.tone(time, table["rf"], F_RF, start, stop)
         peaks.append(rf)
-        gains.append(measure.tone(time, table["v(ifout)"], F_IF, start, stop) / rf)
+        gains.append(measure.tone_detrended(time, table["v(ifout)"], F_IF, start, stop) / rf)
     relative = np.array(gains) / gains[0]
     beyond = np.nonzero(relative < 10 ** (-FIT_DEPTH_DB / 20))[0]
     used = slice(0, beyond[0] + 1) if len(beyond) else slice(0, len(relative))
@@ -220,9 +223,9 @@ def simulate(folder, env):
     levels = lo_levels(folder)
 
     steps_run = Run(folder, "steps", {**common, "RF_CM": f"{levels['rf_cm']:.4f}",
-                                      "WINDOW": measure.IF_WINDOW, "FIRST_PEAK": FIRST_PEAK,
+                                      "HOLD": f"{HOLD:.6e}", "FIRST_PEAK": FIRST_PEAK,
                                       "STEP_DB": STEP_DB,
-                                      "STOP": f"{(STEPS + 1) * measure.IF_WINDOW:g}"})
+                                      "STOP": f"{(STEPS + 1) * HOLD:.6e}"})
     drops = {"LO_MEAN_DROP": f"{vdd - levels['lo_mean']:.4f}"}
     Run(folder, "follower", {**common, **drops}).wait()
     drive = {"RF_CM": f"{levels['rf_cm']:.4f}", "LO_MEAN_OFFSET": f"{levels['lo_mean'] - vdd:.4f}",

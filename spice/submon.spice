@@ -13,11 +13,12 @@ xout VDD GNDL OUTP OUTN VBN IFOUT IFOUTN out_driver
 * DNW of about 200 um by 200 um, p-well inside about half of it
 xdpw GNDL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
 * The junction to the substrate is its capacitance in the kit's ps2dn model
-* at 1.8 V of reverse bias, which follows the corner's sw_dnw_sub_cj (2.0 pF
-* at tt, 1.5 to 2.4 pF over the corners and supplies). The kit's ps2dn diode
-* is not used: its series resistance, scaled by the area, is near 1e-14 ohm,
-* and in ngspice it made PROBE wander by mV in a transient, slowed every run
-* with a probe signal two to four times and voided .noise totals.
+* at 1.8 V of reverse bias, scaled by the corner's sw_dnw_sub_cj (1.99 pF at
+* tt). It has no supply or temperature term, so at ff_hot it is 1.61 pF
+* against the diode's 1.49 pF. The kit's ps2dn diode is not used: its series
+* resistance, divided by an area in um2, is 2.25e-14 ohm, and in ngspice it
+* drew 0.29 mA behind 50 ohm at 0.1 V, slowed every run with a probe signal
+* two to four times and voided .noise totals.
 cdps PROBE VDD {sw_dnw_sub_cj*2.573e-8}
 
 * WIRE LOADS BETWEEN BLOCKS

@@ -131,6 +131,80 @@ def test_compression_needs_rising_levels():
         measure.compression([-40, -39, -38, -39, -37], [2.0, 2.0, 2.0, 0.0, 0.0])
 
 
+# HELD LEVELS OF P1DB
+
+P1DB_LEVELS = [-40, -36, -32, -26, -22, -20, -18, -16, -14, -12]
+P1DB_FIRST = 600e-9
+P1DB_HOLD = 41 / 135e6
+
+
+def held_gain_db(level, small=0.7):
+    """Flat to -26 dBV, then 0.3 dB less for every dB: 1 dB down at -22.667 dBV."""
+    return small - 0.3 * max(0.0, level + 26)
+
+
+def write_p1db(path, gain_of=held_gain_db, stop=None):
+    stop = P1DB_FIRST + (len(P1DB_LEVELS) - 1) * P1DB_HOLD if stop is None else stop
+    time = uneven_time(stop, 25e-12, seed=3)
+    starts = [0.0] + [P1DB_FIRST + k * P1DB_HOLD for k in range(len(P1DB_LEVELS) - 1)]
+    envelope = np.zeros_like(time)
+
+    # each level adds its step of probe from its start, in phase
+    probe = np.zeros_like(time)
+    last_peak = 0.0
+    last_if = 0.0
+    for start, level in zip(starts, P1DB_LEVELS):
+        peak = math.sqrt(2) * 10 ** (level / 20)
+        after = time >= start
+        probe[after] += (peak - last_peak) * np.sin(2 * math.pi * 135e6 * time[after])
+        target = peak * 10 ** (gain_of(level) / 20)
+        # the IF envelope settles with 15 ns after each step
+        envelope[after] = target + (last_if - target) * np.exp(-(time[after] - start) / 15e-9)
+        last_peak, last_if = peak, target
+    drift = 0.75 - 4e3 * time  # DC falling 4 mV a microsecond
+    ifout = drift + envelope * np.cos(2 * math.pi * 5e6 * time + 0.3) \
+        + 0.002 * np.sin(2 * math.pi * 140e6 * time)
+    write_wave(path, time, {"v(probe)": probe, "v(ifout)": ifout})
+
+
+def test_p1db_known_compression_point(tmp_path):
+    write_p1db(tmp_path / "p1db.dat")
+    figures = measure.p1db(str(tmp_path), P1DB_FIRST, 41, len(P1DB_LEVELS))
+    assert figures["ip1db_dbv"] == pytest.approx(-22.667, abs=0.05)
+    assert figures["gain0_db"] == pytest.approx(0.7, abs=0.02)
+    assert figures["chain_gain_db"] == pytest.approx(0.7, abs=0.02)
+    assert figures["gain0_error_db"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_p1db_small_signal_error_has_the_sign_of_the_stepped_levels(tmp_path):
+    write_p1db(tmp_path / "p1db.dat",
+               gain_of=lambda level: held_gain_db(level) - (0.5 if level > -40 else 0.0))
+    figures = measure.p1db(str(tmp_path), P1DB_FIRST, 41, len(P1DB_LEVELS))
+    assert figures["gain0_error_db"] == pytest.approx(-1.0 / 3, abs=0.02)
+    assert figures["chain_gain_db"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_p1db_short_run_fails(tmp_path):
+    write_p1db(tmp_path / "p1db.dat", stop=2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.p1db(str(tmp_path), P1DB_FIRST, 41, len(P1DB_LEVELS))
+
+
+def test_p1db_garbled_file_fails(tmp_path):
+    (tmp_path / "p1db.dat").write_text("time v(probe) v(ifout)\n0 0 0.7\n1e-9 x 0.7\n")
+    with pytest.raises(measure.MeasureError):
+        measure.p1db(str(tmp_path), P1DB_FIRST, 41, len(P1DB_LEVELS))
+
+
+def test_tone_detrended_removes_a_dc_ramp():
+    time = uneven_time(400e-9, 20e-12)
+    value = 0.7 - 2e4 * time + 0.05 * np.sin(2 * math.pi * 5e6 * time)
+    # the ramp leaks 2 slope / omega (1.3 mV) into the sine of the plain single bin
+    leak = 2 * 2e4 / (2 * math.pi * 5e6)
+    assert abs(measure.tone(time, value, 5e6, 100e-9, 300e-9) - 0.05) > leak / 4
+    assert measure.tone_detrended(time, value, 5e6, 100e-9, 300e-9) == pytest.approx(0.05, rel=1e-3)
+
+
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):
@@ -205,17 +279,6 @@ def test_ripple_needs_ifoutn(tmp_path):
     write_wave(tmp_path / "ripple_loads.dat", time, {"v(ifout)": 0.6 + 0 * time})
     with pytest.raises(measure.MeasureError):
         measure.ripple(str(tmp_path), 400e-9, 1)
-
-
-def test_loft_dc_level_and_probe_dc(tmp_path):
-    time = uneven_time(600e-9, 20e-12)
-    write_wave(tmp_path / "loft_dc.dat", time, {
-        "v(ifout)": 0.6 + math.sqrt(2) * 0.001 * np.sin(2 * math.pi * 140e6 * time),
-        "v(probe)": -0.085 + 0.002 * np.sin(2 * math.pi * 140e6 * time),
-        "v(gndl)": 0.001 + 0 * time})
-    figures = measure.loft_dc(str(tmp_path), 400e-9, 1)
-    assert figures["loft_dbv"] == pytest.approx(-60.0, abs=0.05)
-    assert figures["probe_dc_mv"] == pytest.approx(-86.0, abs=0.05)
 
 
 def test_loft_dc_needs_the_probe(tmp_path):

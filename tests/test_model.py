@@ -396,8 +396,8 @@ def test_failed_ngspice_run_fails(tmp_path, monkeypatch):
 
 
 def write_steps(folder, gain_of):
-    time = np.linspace(0, (bench.STEPS + 1) * 200e-9, (bench.STEPS + 1) * 2000 + 1)
-    step = np.floor(time / 200e-9)
+    time = np.linspace(0, (bench.STEPS + 1) * bench.HOLD, (bench.STEPS + 1) * 3000 + 1)
+    step = np.floor(time / bench.HOLD)
     amplitude = bench.FIRST_PEAK * 10 ** (bench.STEP_DB * step / 20)
     rf = amplitude * np.sin(2 * math.pi * bench.F_RF * time)
     ifout = 0.6 + gain_of(amplitude) * amplitude * np.cos(2 * math.pi * bench.F_IF * time)

@@ -126,3 +126,49 @@ def test_side_by_side_lists_both_netlists_and_the_margin():
                                        drawn=("mixer_core",))
     assert lines[2] == "| gain | ≥ -6 dB | tt | 0.5 | 0.7 | 6.5 | met |"
     assert lines[3] == "| gain | ≥ -6 dB | ss_cold | -7 |  | -1 | missed |"
+
+
+# OPEN ROWS AND THE RUN
+
+def test_pending_row_reads_open(tmp_path):
+    path = tmp_path / "values.csv"
+    write_values(path, ["gain,tt,-7.5,dB,schematic", "loft,tt,-30,dBV,schematic"])
+    lines = results_table.table(ROWS, results_table.read_values(str(path)), pending={"gain"})
+    assert lines[2].endswith("| open (pending) |")
+    assert lines[3].endswith("| missed |")
+
+
+def test_pending_rows_of_this_configuration_only(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("submon:spec:gain  below its limit\nother:spec:loft  elsewhere\n"
+                    "headroom:tt:room  a project row\n\nsubmon:lock  whole check\n")
+    assert results_table.pending_rows(str(path), "submon") == {"gain"}
+
+
+def test_provenance_names_the_run_commit_and_verdict(tmp_path):
+    run = tmp_path / "submon"
+    run.mkdir()
+    (run / "report.json").write_text('{"verdict": "OPEN"}')
+    (tmp_path / "submon.run").write_text("commit 1234abc\nchanges 0\nstarted 2026-01-02 03:04\n")
+    text = results_table.provenance(str(run), "signoff/submon.toml")
+    assert "on commit 1234abc, started 2026-01-02 03:04 UTC" in text
+    assert "verdict SIGNOFF OPEN" in text
+    (tmp_path / "submon.run").write_text("commit 1234abc\nchanges 3\nstarted 2026-01-02 03:04\n")
+    assert "with 3 uncommitted changes" in results_table.provenance(str(run), "x.toml")
+
+
+def test_provenance_without_stamp_or_verdict_fails(tmp_path):
+    run = tmp_path / "submon"
+    run.mkdir()
+    with pytest.raises(results_table.TableError):
+        results_table.provenance(str(run), "signoff/submon.toml")
+    (tmp_path / "submon.run").write_text("commit 1234abc\nchanges 0\nstarted 2026-01-02 03:04\n")
+    with pytest.raises(results_table.TableError):
+        results_table.provenance(str(run), "signoff/submon.toml")
+    (run / "report.json").write_text("{}")
+    with pytest.raises(results_table.TableError):
+        results_table.provenance(str(run), "signoff/submon.toml")
+    (tmp_path / "submon.run").write_text("commit \nstarted 2026\n")
+    (run / "report.json").write_text('{"verdict": "PASS"}')
+    with pytest.raises(results_table.TableError):
+        results_table.provenance(str(run), "signoff/submon.toml")

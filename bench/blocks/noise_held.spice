@@ -40,12 +40,14 @@ cloadn ifoutn 0 10p
 rloadn ifoutn 0 100k
 
 * HELD LO LEVELS
-* Each source sets its gate's drop below VDD (0 V high, 0.45 V low) behind
-* the buffer's 470 ohm output resistance. The control block sets the drops.
+* Each source sets its gate's drop below VDD (0 V high, 0.45 V low) behind a
+* copy of the buffer's output-stage load (RL5A, RL5B), its output resistance
+* on the side whose output device is off, so that it follows the corner and
+* makes its own noise. The control block sets the drops.
 vlop vdd lop_held 0
-rlop lop_held lop 470
+xrlop lop_held lop gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
 vlon vdd lon_held 0.45
-rlon lon_held lon 470
+xrlon lon_held lon gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
 
 * DIAGNOSTIC BYPASS OF THE BIAS LINES
 cbypass_vbn vbn gndl {bias_bypass > 0 ? 1u : 1e-18}

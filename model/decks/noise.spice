@@ -40,8 +40,8 @@ rloadn ifoutn 0 100k
 rref outp gndl 1g
 
 * HELD LO LEVELS
-* Each gate is driven through a copy of the buffer's second-stage load (RL2),
-* its output resistance on the side whose output device is off.
+* Each gate is driven through a copy of the buffer's output-stage load
+* (RL5A, RL5B), its output resistance on the side whose output device is off.
 vlop vdd lop_held 0
 xrlop lop_held lop gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
 vlon vdd lon_held 0

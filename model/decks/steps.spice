@@ -36,11 +36,12 @@ cloadn ifoutn 0 10p
 rloadn ifoutn 0 100k
 
 * RF STEPS
-* The differential RF at the pair gates rises by step_db at the start of
-* every IF period, where the RF sine crosses zero, about the follower level.
-.param window=@WINDOW@ first_peak=@FIRST_PEAK@ step_db=@STEP_DB@
-brfp rfp 0 v={@RF_CM@ + 0.5 * first_peak * 10**(step_db * floor(time / window) / 20) * sin(2 * pi * @F_RF@ * time)}
-brfn rfn 0 v={@RF_CM@ - 0.5 * first_peak * 10**(step_db * floor(time / window) / 20) * sin(2 * pi * @F_RF@ * time)}
+* The differential RF at the pair gates rises by step_db after every hold of
+* a whole number of RF periods, where the RF sine crosses zero, about the
+* follower level.
+.param hold=@HOLD@ first_peak=@FIRST_PEAK@ step_db=@STEP_DB@
+brfp rfp 0 v={@RF_CM@ + 0.5 * first_peak * 10**(step_db * floor(time / hold) / 20) * sin(2 * pi * @F_RF@ * time)}
+brfn rfn 0 v={@RF_CM@ - 0.5 * first_peak * 10**(step_db * floor(time / hold) / 20) * sin(2 * pi * @F_RF@ * time)}
 
 .save v(rfp) v(rfn) v(outp) v(ifout)
 

@@ -125,10 +125,11 @@ our own.
   input settles within a few LO periods. VBR now drives 43 units, and the
   buffer draws 0.26 mA more at tt.
 - The DNW-to-substrate junction in the top level is its capacitance in the
-  kit's ps2dn model at 1.8 V of reverse bias (2.0 pF at tt, following the
-  corner's sw_dnw_sub_cj), not the kit diode. The diode's series resistance,
-  scaled by the area, is near 1e-14 ohm, and in ngspice it loaded PROBE like
-  290 ohm, made the node wander in a transient and slowed the probe benches
-  two to four times. The p-well junction on GNDL stays the kit's diode.
+  kit's ps2dn model at 1.8 V of reverse bias (1.99 pF at tt, scaled by the
+  corner's sw_dnw_sub_cj, with no supply or temperature term), not the kit
+  diode. The diode divides its rs of 900e-12 by an area in um2, so its
+  series resistance is 2.25e-14 ohm, and in ngspice it drew 0.29 mA behind
+  50 ohm at 0.1 V and slowed the probe benches two to four times. The p-well
+  junction on GNDL stays the kit's diode.
 - The bench fixture reaches VDD through 0.5 ohm and 0.5 nH, and every
   generator returns to the bench ground. No row needed on-die decoupling.

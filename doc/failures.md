@@ -215,18 +215,23 @@ each in a run at the corner named, on the extracted core.
 
 ## Repairs of the built monitor
 
-- **DNW junction model on PROBE.** The kit's ps2dn junction of 40000 um² on
-  PROBE behaved in ngspice as about 290 ohm to ground and wandered by several
-  mV in a transient whenever PROBE was away from 0 V, although the junction
-  is reverse biased and carries pA. The model's series resistance, scaled by
-  the area, is near 1e-14 ohm. Tighter tolerances, a split junction, a series
-  resistor or a zero-volt source did not cure it. The probe-DC feedthrough
-  read 10 to 15 dB high, every run with a probe signal ran two to four times
-  slower than with a capacitor there, and p1db at ss_hot_lv_rlow did not
-  finish in 30 minutes. Fix: the top level carries the junction as its
-  capacitance in the kit's model at 1.8 V reverse bias, following the
-  corner's sw_dnw_sub_cj. The p-well junction on GNDL stays the kit's diode,
-  because GNDL is held at low impedance and it cost no run time.
+- **DNW junction model on PROBE.** The kit's ps2dn junction of 40000 um2 on
+  PROBE loaded the probe in ngspice although it is reverse biased. The
+  combined model gives rs = 900e-12, and the diode divides it by an area
+  given in um2, so its series resistance is 2.25e-14 ohm. Behind 50 ohm at
+  0.1 V, with 1.8 V on the cathode, the diode settles at 85.3 mV and draws a
+  spurious 0.29 mA (an operating point of the diode alone at tt). A copy of
+  the model with rs = 0 gives exactly 100.0 mV. The probe-DC
+  feedthrough read 10 to 15 dB high, every run with a probe signal ran two
+  to four times slower than with a capacitor there, and p1db at
+  ss_hot_lv_rlow did not finish in 30 minutes. Fix: the top level carries
+  the junction as a linear capacitor of the model's capacitance at 1.8 V
+  reverse bias, scaled by the corner's sw_dnw_sub_cj. It has no supply or
+  temperature term, so it reads 1.99, 2.37 and 1.61 pF at tt, ss_cold and
+  ff_hot against the diode's 1.99, 2.40 and 1.49 pF at each corner's own
+  supply and temperature (.ac of both at 1 MHz). The p-well junction on
+  GNDL stays the kit's diode, because GNDL is held at low impedance and it
+  cost no run time.
 - **p1db run time.** Thirty one IF windows of 20 ps steps on the extracted
   core took 14 CPU minutes a corner on an idle machine and over 20 on a busy
   one. Fix: one settling window, four 4 dB steps far below compression and
@@ -305,3 +310,29 @@ each in a run at the corner named, on the extracted core.
   the model bench's 5 mV settling check. Fix: the input coupling was
   shortened (0.52 pF, 10 kohm, 0.89 pF on the common mode), so the drift is
   0.9 mV at tt and 1.3 mV at ss_cold.
+
+## Measurement repairs
+
+- **p1db read its levels while the IF settled.** Each step source started the
+  window that was then measured, so a window after a 4 dB step read about
+  0.4 dB low and one after a 2 dB step about 0.25 dB low, and the small-signal
+  gain sat 0.28 dB under the chain's at tt. The change from 4 dB to 2 dB steps
+  made the kink in the gain plot near -28 dBV. Fix: the first level is the
+  chain's own run (600 ns), every later level is held for 41 RF periods and
+  read over its last IF window, 104 ns after the step, and a row holds the
+  small-signal gain within 0.2 dB of the chain's. The model's stepped run
+  holds its levels the same way.
+- **The output DC drift leaked into the IF bin.** After a step to -16 dBV the
+  IFOUT DC falls by about 3.5 mV in each IF window for microseconds, because
+  VBN and the tail's filtered gate recharge through their 200 kohm filters
+  (VBN moved 3.2 mV and the tail gate 8 mV in 3.8 us, tt, schematic). A DC
+  ramp puts 2 slope / omega into a single-bin DFT, which moved the gain read
+  at one level by up to 0.05 dB with the window's phase. Fix: the p1db and
+  model IF tones are fitted together with an offset and a slope. The
+  recharge itself also raises the gain at a held large level, by 0.45 dB
+  over 3.8 us at -16 dBV, so a level held far longer than the bench holds it
+  compresses later than the bench shows.
+- **The start-up bench with the LO running had an unbounded reference.** Its
+  running copy was read but not judged, so two stuck copies would have given
+  a ratio near 1. Fix: the running copy's reference current is bounded like
+  the start-up bench's (bias_reference_running_lo).
