@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of the monitor was reviewed before design work by reviewers who got
-only the specification and the plan. They worked concrete cases by hand at the
-worst corner and reported faults they could show. A second reading of the plan
+only the specification and the plan. They worked concrete cases from the
+kit's model parameters at the worst corner and reported faults they could show. A second reading of the plan
 added R13. Every finding below is folded into the design, and the table names
 the run or test that covers it. Figures quoted here come from schematic
 simulation; the runs that made them are named in the last column.
@@ -108,8 +108,8 @@ What the first-cut runs showed
 
 The runs below are one full ``signoff run signoff/submon.toml`` on the
 schematic netlists (2026-12-22). The corner runs are in, so no finding waits
-for corners. R5 waits for the crossing runs outside CI, R6 for the model's
-noise run and R11 for the drawn core.
+for corners. R5 was covered later by the crossing runs outside CI, R6 by the
+model's noise run and R11 by the drawn core, as their rows say.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +257,7 @@ it showed are below. None makes a binding row fail on the schematic.
 Review of the first circuit
 ---------------------------
 
-The first circuit was read device by device and its waveforms were plotted at
+The first circuit's netlists were read and its waveforms were plotted at
 the three corners. It switched cleanly, the quad sources dipped about 0.14 V
 at each LO crossing, and the RF pair stayed saturated. The findings below
 were mended in the corners work. Figures are from the schematic netlists, in

@@ -21,8 +21,11 @@ N 440 120 700 120 {}
 N 700 120 820 120 {}
 N 820 120 920 120 {}
 N 920 120 1160 120 {}
-N 1160 120 1400 120 {}
-N 1400 120 1400 50 {}
+N 1160 120 1300 120 {}
+N 1300 60 1300 50 {}
+N 1300 50 1400 50 {}
+N 1400 50 1400 170 {}
+N 1400 170 1460 170 {}
 N 1400 50 1740 50 {}
 N 1740 50 1740 0 {}
 N 1740 0 1780 0 {}
@@ -249,6 +252,13 @@ C {devices/lab_wire.sym} 200 0 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {devices/lab_wire.sym} 700 120 0 0 {name=l2 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l3 sig_type=std_logic lab=GNDL}
 C {devices/lab_pin.sym} 800 60 0 0 {name=l4 sig_type=std_logic lab=GNDL}
+C {sky130_fd_pr/res_high_po.sym} 1300 90 0 0 {name=RBN W=0.35 L=9.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 90 0 0 {name=l61 sig_type=std_logic lab=GNDL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CCN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 230 0 0 {name=l62 sig_type=std_logic lab=LOGND}
+C {devices/capa.sym} 1460 200 0 0 {name=Cw15 value=5f m=1}
+C {devices/lab_pin.sym} 1460 230 0 0 {name=l63 sig_type=std_logic lab=GNDL}
+C {devices/lab_wire.sym} 1560 50 0 0 {name=l64 sig_type=std_logic lab=INN}
 C {sky130_fd_pr/res_high_po.sym} 1520 -200 0 0 {name=RL1A W=1.41 L=14.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -200 0 0 {name=l5 sig_type=std_logic lab=GNDL}
 C {devices/lab_wire.sym} 1520 -150 0 0 {name=l6 sig_type=std_logic lab=OUT1N}
@@ -380,6 +390,10 @@ T {VCM = VDD - 0.25 V} 930 50 0 0 0.2 0.2 {}
 T {one VBR unit} 1040 240 0 0 0.2 0.2 {}
 T {holds the reference input} 1190 200 0 0 0.2 0.2 {}
 T {at AC ground} 1190 222 0 0 0.2 0.2 {}
+T {RBN and CCN copy RB and CC, so INN} 1180 270 0 0 0.2 0.2 {}
+T {takes the same share of the VCM ripple} 1180 292 0 0 0.2 0.2 {}
+T {as INP and the limiter sees no} 1180 314 0 0 0.2 0.2 {}
+T {supply-borne offset} 1180 336 0 0 0.2 0.2 {}
 T {wire estimate} 1585 133 0 0 0.2 0.2 {}
 T {FIRST STAGE} 1500 -360 0 0 0.3 0.3 {}
 T {3.6 k, 0.6 V swing} 1625 -205 0 0 0.2 0.2 {}

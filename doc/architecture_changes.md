@@ -133,3 +133,9 @@ our own.
   junction on GNDL stays the kit's diode.
 - The bench fixture reaches VDD through 0.5 ohm and 0.5 nH, and every
   generator returns to the bench ground. No row needed on-die decoupling.
+- The reference input of the LO buffer's first stage takes a copy of the
+  signal input's network (RBN from VCM, CCN to LOGND) in place of VCM
+  itself, so supply ripple on VCM reaches both inputs alike. Over 10
+  mismatch samples at tt the differential reading then rejects a 5 MHz
+  supply ripple 45.5 dB or more better than IFOUT alone, against 29.3 dB
+  before.

@@ -336,3 +336,12 @@ each in a run at the corner named, on the extracted core.
   running copy was read but not judged, so two stuck copies would have given
   a ratio near 1. Fix: the running copy's reference current is bounded like
   the start-up bench's (bias_reference_running_lo).
+- **Supply ripple reached the LO limiter's input as a difference.** INP
+  took about 0.88 of the VCM ripple through RB against CC to the LO pin,
+  while the reference device's gate sat on VCM itself, so 10 mV at 5 MHz on
+  the supply left about 1 mV of 5 MHz across the first stage. The limiter
+  made it 1.8 mV of LOP - LON, and the quad multiplied it by the RF pair's
+  DC imbalance, so IFOUT - IFOUTN rejected the ripple only 29.3 dB better
+  than IFOUT alone in the worst of 10 mismatch samples. Fix: the reference
+  gate takes its own copy of the input network (RBN, CCN to LOGND), and the
+  worst sample reads 45.5 dB (doc/attempts/ripple_differential_gain_1.md).

@@ -9,9 +9,9 @@ mismatch samples at tt, with a minimum of 30 dB.
 
 ## Before
 
-`signoff sim signoff/submon.toml ripple --corner tt --samples 10 -j 2`
-(extracted core, bias, LO buffer and output driver from their schematics),
-with the LO buffer as it stood:
+`signoff sim signoff/submon.toml ripple --corner tt --samples 10 -j 2` on
+commit 0ce70ed (extracted core, bias, LO buffer and output driver from their
+schematics), with the LO buffer as it stood:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ in the same scratch run, and the run read 70.5 dB like the nominal one.
 
 ## After
 
-The same command on the changed LO buffer:
+The same command on the same tree with the changed LO buffer:
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -85,5 +85,11 @@ limited by the load mismatch and is printed for the datasheet only.
 
 ## Verdict
 
-Met, with 15.5 dB of margin on the worst of the ten samples. The residue
-that is left comes mostly from the follower sources and the mixer loads.
+Met, with 15.5 dB of margin on the worst of the ten samples. At tt the
+conversion gain (chain, 0.717 dB against 0.717 dB before), the supply current
+(3.250 mA against 3.250 mA), gain_1ghz (-2.528 dB against -2.525 dB) and the
+LO feedthrough (-107.1 dBV against -106.3 dBV) hardly moved, all on the
+extracted core. The before figures of those three benches come from the same
+decks with the previous LO buffer netlist swapped in. Of the pairs in the
+table, only the RF pair was rerun on the changed buffer, so the shares of the
+residue that is left were not measured.
