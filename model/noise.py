@@ -62,12 +62,12 @@ def control_lines(band, wide, shape_frequencies, drops):
 
 # DEVICES
 
-def instances(netlist_path):
-    """Model and nets of every instance of every subcircuit in the netlist."""
+def read_cells(netlist_path):
+    """Ports, and model and nets of every instance, of every subcircuit in the netlist."""
     with open(netlist_path) as handle:
         text = re.sub(r"\n\+", " ", handle.read())
     text = re.sub(r"'[^'\n]*'", "''", text)
-    cells, cell = {}, None
+    cells, ports, cell = {}, {}, None
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -76,13 +76,28 @@ def instances(netlist_path):
         if keyword == ".subckt":
             cell = words[1].lower()
             cells[cell] = {}
+            ports[cell] = {w.lower() for w in words[2:] if "=" not in w}
         elif keyword == ".ends":
             cell = None
         elif cell and keyword[0] in "xrcm":
             nets = [w.lower() for w in words[1:] if "=" not in w]
             if len(nets) >= 2:
                 cells[cell][keyword] = (nets[-1], nets[:-1])
-    return cells
+    return cells, ports
+
+
+def instances(netlist_path):
+    """Model and nets of every instance of every subcircuit in the netlist."""
+    return read_cells(netlist_path)[0]
+
+
+def device_label(cell, model, nets):
+    model = model.replace("sky130_fd_pr__", "")
+    if model.startswith(("nfet", "pfet")) and len(nets) >= 3:
+        drain, gate, source = nets[0], nets[1], nets[2]
+        drain, source = sorted((drain, source))
+        return f"{cell} {model} g={gate} {drain}/{source}"
+    return f"{cell} {model} {' '.join(nets)}"
 
 
 def device(element, cells):
@@ -102,13 +117,55 @@ def device(element, cells):
     found = cells.get(cell, {}).get(path[1])
     if found is None:
         raise NoiseError(f"{element}: no instance {path[1]} in {cell}")
-    model, nets = found
-    model = model.replace("sky130_fd_pr__", "")
-    if model.startswith(("nfet", "pfet")) and len(nets) >= 3:
-        drain, gate, source = nets[0], nets[1], nets[2]
-        drain, source = sorted((drain, source))
-        return f"{cell} {model} g={gate} {drain}/{source}"
-    return f"{cell} {model} {' '.join(nets)}"
+    return device_label(cell, *found)
+
+
+def resistor_chains(cells, ports):
+    """Nets at the two ends of the series chain that each poly resistor segment belongs to.
+
+    The extraction splits a drawn resistor into segments joined at nets that
+    only the two segments and parasitic capacitors touch. A segment is
+    classified by the ends of its whole chain, because only the end segments
+    reach the resistor's own nets.
+    """
+    chains = {}
+    for cell, found in cells.items():
+        segments = {name: nets for name, (model, nets) in found.items()
+                    if model.replace("sky130_fd_pr__", "").startswith("res_")}
+        ends, tied = {}, set(ports.get(cell, ()))
+        for name, (model, nets) in found.items():
+            if name in segments:
+                for net in nets[:2]:
+                    ends[net] = ends.get(net, 0) + 1
+                tied.update(nets[2:])
+            elif not (name.startswith("c") or "cap" in model):
+                tied.update(nets)
+        inner = {net for net, count in ends.items() if count == 2 and net not in tied}
+
+        # join the segments that meet at an inner net
+        parent = {name: name for name in segments}
+
+        def root(name):
+            while parent[name] != name:
+                parent[name] = parent[parent[name]]
+                name = parent[name]
+            return name
+
+        meeting = {}
+        for name, nets in segments.items():
+            for net in nets[:2]:
+                if net in inner:
+                    meeting.setdefault(net, []).append(name)
+        for first, second in meeting.values():
+            parent[root(first)] = root(second)
+
+        outer = {}
+        for name, nets in segments.items():
+            outer.setdefault(root(name), set()).update(n for n in nets[:2] if n not in inner)
+        for name, nets in segments.items():
+            key = device_label(cell, found[name][0], nets)
+            chains[key] = frozenset(chains.get(key, frozenset()) | outer[root(name)])
+    return chains
 
 
 def after_switch(label):
@@ -124,10 +181,13 @@ def after_switch(label):
             and "vdd" in words[2:] and bool({"outp", "outn"} & set(words[2:])))
 
 
-def is_filter(label):
-    """A poly resistor of a bias-line filter."""
+def is_filter(label, chains=None):
+    """A poly resistor of a bias-line filter, or a segment of one."""
     words = label.split()
-    return len(words) > 2 and words[1].startswith("res_") and bool(FILTER_NETS & set(words[2:]))
+    if len(words) < 3 or not words[1].startswith("res_"):
+        return False
+    nets = set(words[2:]) | set((chains or {}).get(label, ()))
+    return bool(FILTER_NETS & nets)
 
 
 def is_poly(label):
@@ -200,7 +260,8 @@ def shapes(folder, cells, f_lo, f_if, harmonics):
 
 
 def estimate(folder, netlist_path, f_lo, f_if, harmonics, top=3):
-    cells = instances(netlist_path)
+    cells, ports = read_cells(netlist_path)
+    chains = resistor_chains(cells, ports)
     band = {s: band_powers(os.path.join(folder, f"band.{s}.dat"), cells) for s in STATES}
     factors = shapes(folder, cells, f_lo, f_if, harmonics)
     labels = set().union(*(band[s][0] for s in STATES))
@@ -219,7 +280,7 @@ def estimate(folder, netlist_path, f_lo, f_if, harmonics, top=3):
     held_power = (band["a"][1] + band["b"][1]) / 2
     width = band["a"][2]
 
-    filters = sum(p for label, p in per_device.items() if is_filter(label))
+    filters = sum(p for label, p in per_device.items() if is_filter(label, chains))
     poly = sum(p for label, p in per_device.items() if is_poly(label))
     if not filters > 0:
         raise NoiseError("the bias-line filter resistors make no noise")
