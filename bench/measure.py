@@ -160,22 +160,31 @@ def held_windows(first_stop, hold, count):
     return [(end - IF_WINDOW, end) for end in ends]
 
 
-def p1db(folder, first_stop, hold_periods, count, f_rf=135e6, f_lo=140e6, small_count=3):
-    """Compression point from levels held until the IF has settled.
+def held_levels(wave, first_stop, hold_periods, count, f_rf=135e6, f_lo=140e6):
+    """Probe level and conversion gain at the end of every held level.
 
-    The first level reproduces the chain bench, so its gain is the chain's,
-    and gain0_error_db compares the small-signal gain that the compression
-    point is read against with it. The IF tone is fitted with a DC ramp,
-    because the output DC still drifts while the bias lines recharge.
+    The IF tone is fitted with a DC ramp, because the output DC still drifts
+    while the bias lines recharge after a step.
     """
-    wave = read_wrdata(os.path.join(folder, "p1db.dat"))
-    levels, gains = [], []
     time = wave["time"]
+    levels, gains = [], []
     for start, stop in held_windows(first_stop, hold_periods / f_rf, count):
         probe = tone(time, wave["v(probe)"], f_rf, start, stop)
         output = tone_detrended(time, wave["v(ifout)"], f_lo - f_rf, start, stop)
         levels.append(dbv(probe))
         gains.append(db(output / probe))
+    return levels, gains
+
+
+def p1db(folder, first_stop, hold_periods, count, f_rf=135e6, f_lo=140e6, small_count=3):
+    """Compression point from levels held until the IF has settled.
+
+    The first level reproduces the chain bench, so its gain is the chain's,
+    and gain0_error_db compares the small-signal gain that the compression
+    point is read against with it.
+    """
+    wave = read_wrdata(os.path.join(folder, "p1db.dat"))
+    levels, gains = held_levels(wave, first_stop, hold_periods, count, f_rf, f_lo)
     gain0 = float(np.mean(gains[:small_count]))
     return {"ip1db_dbv": compression(levels, gains, small_count), "gain0_db": gain0,
             "chain_gain_db": gains[0], "gain0_error_db": gain0 - gains[0]}

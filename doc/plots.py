@@ -34,7 +34,8 @@ class PlotError(RuntimeError):
 # CONFIGURATION AND LIMITS
 
 def bench_post(bench):
-    """Settle time and window count from the bench's post line in submon.toml."""
+    """The numbers after the bench's name in its post line in submon.toml: the first
+    window's settle or stop time, then whole numbers (windows, periods)."""
     with open(CONFIG, "rb") as handle:
         benches = tomllib.load(handle).get("bench", [])
     for entry in benches:
@@ -43,7 +44,8 @@ def bench_post(bench):
             if bench not in words or len(words) < words.index(bench) + 3:
                 raise PlotError(f"{CONFIG}: no settle time and count in the {bench} post line")
             position = words.index(bench)
-            return float(words[position + 1]), int(words[position + 2])
+            return (float(words[position + 1]),
+                    *(int(word) for word in words[position + 2:]))
     raise PlotError(f"{CONFIG}: no bench {bench}")
 
 
@@ -118,15 +120,11 @@ def read_wave(path, columns):
 
 # P1DB SWEEP
 
-def compression_curve(path, settle, count, f_rf=135e6, f_lo=140e6):
-    """Probe level and conversion gain per IF window, and the input P1dB."""
+def compression_curve(path, first_stop, hold_periods, count):
+    """Probe level and conversion gain at each held level, and the input P1dB."""
     wave = read_wave(path, ("v(probe)", "v(ifout)"))
-    levels, gains = [], []
     try:
-        for start, stop in measure.windows(settle, count):
-            probe, output = measure.conversion(wave, f_rf, f_lo - f_rf, start, stop)
-            levels.append(measure.dbv(probe))
-            gains.append(measure.db(output / probe))
+        levels, gains = measure.held_levels(wave, first_stop, hold_periods, count)
         ip1db = measure.compression(levels, gains)
     except measure.MeasureError as error:
         raise PlotError(f"{path}: {error}") from error
@@ -238,11 +236,12 @@ def pyplot():
 
 
 def plot_p1db(options):
-    settle, count = bench_post("p1db")
+    first_stop, hold_periods, count = bench_post("p1db")
     files = corner_files(options.run, "p1db")
     netlists = sorted({netlist_of(path.parent) for path in files.values()})
     bound = limit("ip1db", "min")
-    curves = {corner: compression_curve(path, settle, count) for corner, path in files.items()}
+    curves = {corner: compression_curve(path, first_stop, hold_periods, count)
+              for corner, path in files.items()}
 
     plt = pyplot()
 

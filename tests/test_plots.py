@@ -117,12 +117,14 @@ def test_netlist_from_cells_file(tmp_path):
 # COMPRESSION CURVE
 
 def test_compression_of_a_clipped_tone(tmp_path):
-    # probe rises 1 dB a window; the IF follows it with unit gain up to the
-    # level of window 4 and is held there, so the gain is down 1 dB in window 5
+    # the probe rises 1 dB a level, each level held 41 RF periods after a
+    # first level of 600 ns; the IF follows with unit gain up to the level of
+    # the fifth and is held there, so the gain is down 1 dB at the sixth
     step = 50e-12
-    time = np.arange(0, 8 * 200e-9 + step / 2, step)
-    window = np.minimum((time / 200e-9).astype(int), 7)
-    probe_peak = 0.01 * 10 ** (window / 20)
+    hold = 41 / 135e6
+    time = np.arange(0, 600e-9 + 7 * hold + 1e-9, step)
+    level = np.clip(np.floor((time - 600e-9) / hold) + 1, 0, 7)
+    probe_peak = 0.01 * 10 ** (level / 20)
     if_peak = np.minimum(probe_peak, 0.01 * 10 ** (4 / 20))
     probe = probe_peak * np.sin(2 * math.pi * 135e6 * time)
     ifout = 0.6 + if_peak * np.sin(2 * math.pi * 5e6 * time)
@@ -130,7 +132,7 @@ def test_compression_of_a_clipped_tone(tmp_path):
     np.savetxt(path, np.column_stack([time, probe, ifout]), header="time v(probe) v(ifout)",
                comments="")
 
-    levels, gains, ip1db, gain_at = plots.compression_curve(path, 0.0, 8)
+    levels, gains, ip1db, gain_at = plots.compression_curve(path, 600e-9, 41, 8)
     assert gains[:5] == pytest.approx([0] * 5, abs=0.05)
     assert gains[5:] == pytest.approx([-1, -2, -3], abs=0.05)
     assert ip1db == pytest.approx(20 * math.log10(0.01 * 10 ** (5 / 20) / math.sqrt(2)), abs=0.05)
