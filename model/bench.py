@@ -27,14 +27,20 @@ RF_STEP = 0.02  # V, either side of zero for the switching sweep
 FOLLOWER_SPAN = (10e6, 500e6)
 LOFT_PERIODS = 4
 SMALL_SIGNAL_DBV = -60.0
-# The stepped run holds each level for 41 RF periods, so that the IF has
-# settled for 104 ns before the IF window at the end of the level. The first
-# level only settles, and STEPS more rise by STEP_DB.
+# The stepped run drives the probe from 50 ohm through the follower pair and
+# holds each level for 41 RF periods, so that the IF has settled for 104 ns
+# before the IF window at the end of the level. The first level is small
+# signal, and the others climb by STEP_DB from JUMP_DBV through compression.
 HOLD = 41 / F_RF
-STEPS = 9
+FIRST_DBV = -36.0
+JUMP_DBV = -20.0
 STEP_DB = 3.0
+LEVELS = 5
+# The compression of the stepped run moves with the time step. At ff_hot and
+# -18 dBV the gain fell 1.00 dB at 10 ps, 1.09 dB at 20 ps, 1.33 dB at 50 ps
+# and 1.80 dB at 100 ps, so the run keeps the p1db bench's 20 ps.
+STEPS_TSTEP = "20p"
 FIT_DEPTH_DB = 2.0  # the compression fit runs to the first step past this
-FIRST_PEAK = 0.02  # V, differential RF at the pair gates
 
 
 # LO AND IDLE LEVELS
@@ -177,25 +183,39 @@ def pair(folder, levels):
 
 
 def steps(folder):
-    """Compression of the mixer core and driver from the stepped run, IFOUT over the RF."""
-    table = read_table(os.path.join(folder, "steps.dat"), ["time", "rf", "v(ifout)"])
+    """Compression of the mixer core and driver from the stepped run, IFOUT over the RF
+    that the follower pair delivers to the gates, and the run's own 1 dB point."""
+    table = read_table(os.path.join(folder, "steps.dat"), ["time", "v(probe)", "rf", "v(ifout)"])
     time = table["time"]
-    peaks, gains = [], []
-    for step in range(1, STEPS + 1):
-        stop = (step + 1) * HOLD
+    probes, peaks, gains = [], [], []
+    for level in range(LEVELS):
+        stop = (level + 1) * HOLD
         start = stop - measure.IF_WINDOW
+        probe = measure.tone(time, table["v(probe)"], F_RF, start, stop)
         rf = measure.tone(time, table["rf"], F_RF, start, stop)
+        probes.append(probe)
         peaks.append(rf)
         gains.append(measure.tone_detrended(time, table["v(ifout)"], F_IF, start, stop) / rf)
+    peaks = np.array(peaks)
     relative = np.array(gains) / gains[0]
+
+    # soft clip out to the fit depth
     beyond = np.nonzero(relative < 10 ** (-FIT_DEPTH_DB / 20))[0]
     used = slice(0, beyond[0] + 1) if len(beyond) else slice(0, len(relative))
-    limit, sharpness, expansion, miss = eq.fit_compression(np.array(peaks)[used], relative[used])
+    limit, sharpness, expansion, miss = eq.fit_compression(peaks[used], relative[used])
     if miss > 0.2:
         raise ModelError(f"compression fit misses by {miss:.2f} dB")
+
+    # the run's own compression point, probe to IFOUT
+    # A run that never falls 1 dB gives its top level, a bound from below.
+    levels = [measure.dbv(probe) for probe in probes]
+    overall = [measure.db(gain * rf / probe) for gain, rf, probe in zip(gains, peaks, probes)]
+    capped = min(overall[1:]) > overall[0] - 1.0
+    own = levels[-1] if capped else measure.compression(levels, overall, small_count=1)
+
     return {"core_limit": limit, "core_sharpness": sharpness, "core_expansion": expansion,
-            "core_fit_db": miss,
-            "core_step_gain": gains[0], "steps_top_v": float(peaks[-1])}
+            "core_fit_db": miss, "core_step_gain": gains[0], "steps_top_v": float(peaks[-1]),
+            "steps_ip1db_dbv": float(own), "steps_capped": bool(capped)}
 
 
 # BENCH
@@ -219,13 +239,13 @@ def simulate(folder, env):
               "ROOT": os.getcwd(), "F_LO": F_LO, "F_RF": F_RF}
 
     chain_run = Run(folder, "chain", common)
+    steps_run = Run(folder, "steps", {**common, "HOLD": f"{HOLD:.6e}", "FIRST_DBV": FIRST_DBV,
+                                      "JUMP_DBV": JUMP_DBV, "STEP_DB": STEP_DB,
+                                      "TSTEP": STEPS_TSTEP,
+                                      "STOP": f"{LEVELS * HOLD + 1e-9:.6e}"})
     Run(folder, "lo", common).wait()
     levels = lo_levels(folder)
 
-    steps_run = Run(folder, "steps", {**common, "RF_CM": f"{levels['rf_cm']:.4f}",
-                                      "HOLD": f"{HOLD:.6e}", "FIRST_PEAK": FIRST_PEAK,
-                                      "STEP_DB": STEP_DB,
-                                      "STOP": f"{(STEPS + 1) * HOLD:.6e}"})
     drops = {"LO_MEAN_DROP": f"{vdd - levels['lo_mean']:.4f}"}
     Run(folder, "follower", {**common, **drops}).wait()
     drive = {"RF_CM": f"{levels['rf_cm']:.4f}", "LO_MEAN_OFFSET": f"{levels['lo_mean'] - vdd:.4f}",
@@ -266,7 +286,8 @@ def evaluate(folder, netlist):
         "range_bottom_dbv": bottom,
         "range_top_dbv": top,
         "ip1db_dbv": ip1db,
-        "top_at_last_step": float(top_capped or ip1db_capped),
+        "steps_ip1db_dbv": parameters["steps_ip1db_dbv"],
+        "top_at_last_step": float(top_capped or ip1db_capped or parameters["steps_capped"]),
         "noise_uv": estimate["noise_rms"] * 1e6,
         "held_noise_uv": estimate["held_rms"] * 1e6,
         "folded_noise_uv": estimate["folded_rms"] * 1e6,

@@ -395,41 +395,72 @@ def test_failed_ngspice_run_fails(tmp_path, monkeypatch):
         spice.run(str(folder), "broken", {})
 
 
+STEP_FOLLOWER = 0.8  # gate RF over probe in the synthetic stepped runs
+
+
+def step_levels():
+    return [bench.FIRST_DBV] + [bench.JUMP_DBV + bench.STEP_DB * k for k in range(bench.LEVELS - 1)]
+
+
 def write_steps(folder, gain_of):
-    time = np.linspace(0, (bench.STEPS + 1) * bench.HOLD, (bench.STEPS + 1) * 3000 + 1)
-    step = np.floor(time / bench.HOLD)
-    amplitude = bench.FIRST_PEAK * 10 ** (bench.STEP_DB * step / 20)
-    rf = amplitude * np.sin(2 * math.pi * bench.F_RF * time)
-    ifout = 0.6 + gain_of(amplitude) * amplitude * np.cos(2 * math.pi * bench.F_IF * time)
+    """A stepped run whose gate RF is STEP_FOLLOWER times the probe and whose IF over the
+    gate RF is gain_of(gate RF peak)."""
+    time = np.linspace(0, bench.LEVELS * bench.HOLD, bench.LEVELS * 3000 + 1)
+    # a sample on a level's end belongs to that level, as its last window ends there
+    level = np.clip(np.ceil(time / bench.HOLD) - 1, 0, bench.LEVELS - 1).astype(int)
+    peak = np.array([eq.peak_of(value) for value in step_levels()])[level]
+    probe = peak * np.sin(2 * math.pi * bench.F_RF * time)
+    rf = STEP_FOLLOWER * probe
+    ifout = 0.6 + gain_of(STEP_FOLLOWER * peak) * STEP_FOLLOWER * peak * \
+        np.cos(2 * math.pi * bench.F_IF * time)
     with open(os.path.join(folder, "steps.dat"), "w") as handle:
-        handle.write(" time rf v(ifout)\n")
-        for row in zip(time, rf, ifout):
+        handle.write(" time v(probe) rf v(ifout)\n")
+        for row in zip(time, probe, rf, ifout):
             handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
 
 
+def soft_clip_gain(amplitude):
+    return 1.2 * np.array([eq.core_compression(x, 0.2, 3.0) for x in np.atleast_1d(amplitude)])
+
+
 def test_stepped_run_recovers_the_compression(tmp_path):
-    write_steps(str(tmp_path), lambda a: 1.2 * np.array([eq.core_compression(x, 0.2, 3.0)
-                                                         for x in np.atleast_1d(a)]))
+    write_steps(str(tmp_path), soft_clip_gain)
     found = bench.steps(str(tmp_path))
     assert found["core_limit"] == pytest.approx(0.2, rel=0.02)
-    assert found["core_step_gain"] == pytest.approx(1.2 * eq.core_compression(0.02 * 10 ** 0.15,
-                                                                              0.2, 3.0), rel=1e-3)
+    first = STEP_FOLLOWER * eq.peak_of(bench.FIRST_DBV)
+    assert found["core_step_gain"] == pytest.approx(soft_clip_gain(first)[0], rel=1e-3)
+    assert found["steps_top_v"] == pytest.approx(STEP_FOLLOWER * eq.peak_of(step_levels()[-1]),
+                                                 rel=1e-3)
+
+
+def test_stepped_run_reads_its_own_compression_point(tmp_path):
+    write_steps(str(tmp_path), soft_clip_gain)
+    found = bench.steps(str(tmp_path))
+    levels = step_levels()
+    moved = [20 * math.log10(soft_clip_gain(STEP_FOLLOWER * eq.peak_of(level))[0]
+                             / soft_clip_gain(STEP_FOLLOWER * eq.peak_of(levels[0]))[0])
+             for level in levels]
+    k = next(index for index, value in enumerate(moved) if value <= -1.0)
+    share = (-1.0 - moved[k - 1]) / (moved[k] - moved[k - 1])
+    expected = levels[k - 1] + share * (levels[k] - levels[k - 1])
+    assert found["steps_ip1db_dbv"] == pytest.approx(expected, abs=0.01)
+    assert not found["steps_capped"]
 
 
 def test_stepped_run_without_compression_stops_the_range_at_its_top(tmp_path):
-    write_steps(str(tmp_path), lambda a: 1.2)
+    write_steps(str(tmp_path), lambda a: 1.2 + 0 * a)
     found = bench.steps(str(tmp_path))
     parameters = dict(PARAMETERS, core_limit=found["core_limit"],
                       core_sharpness=found["core_sharpness"],
                       core_expansion=found["core_expansion"], steps_top_v=found["steps_top_v"])
     level, capped = eq.compression_point(parameters, -60.0)
     assert capped
-    assert found["steps_top_v"] == pytest.approx(bench.FIRST_PEAK * 10 ** (bench.STEPS * 0.15),
-                                                 rel=1e-3)
+    assert found["steps_capped"]
+    assert found["steps_ip1db_dbv"] == pytest.approx(step_levels()[-1], abs=0.01)
 
 
 def test_stepped_run_with_a_missing_column_fails(tmp_path):
-    (tmp_path / "steps.dat").write_text(" time rf\n 0 0\n 1e-9 0\n")
+    (tmp_path / "steps.dat").write_text(" time v(probe) rf\n 0 0 0\n 1e-9 0 0\n")
     with pytest.raises(spice.ModelError):
         bench.steps(str(tmp_path))
 

@@ -157,11 +157,16 @@ def write_run(folder, swapped=False):
                     {"frequency": [bench.F_IF], "y_re": [conductance],
                      "y_im": [2 * math.pi * bench.F_IF * 2e-12]})
 
-    # stepped run without compression
-    time = np.linspace(0, (bench.STEPS + 1) * bench.HOLD, (bench.STEPS + 1) * 3000 + 1)
-    amplitude = bench.FIRST_PEAK * 10 ** (bench.STEP_DB * np.floor(time / bench.HOLD) / 20)
+    # stepped run with the follower's cubic alone, the core flat
+    time = np.linspace(0, bench.LEVELS * bench.HOLD, bench.LEVELS * 3000 + 1)
+    levels = [bench.FIRST_DBV] + [bench.JUMP_DBV + bench.STEP_DB * k
+                                  for k in range(bench.LEVELS - 1)]
+    index = np.clip(np.ceil(time / bench.HOLD) - 1, 0, bench.LEVELS - 1).astype(int)
+    probe_peak = np.array([math.sqrt(2) * 10 ** (level / 20) for level in levels])[index]
+    amplitude = FOLLOWER_GAIN * probe_peak * (1 - 0.75 * 3 * probe_peak ** 2)
     write_table(os.path.join(folder, "steps.dat"), {
-        "time": time, "rf": amplitude * np.sin(2 * math.pi * bench.F_RF * time),
+        "time": time, "v(probe)": probe_peak * np.sin(2 * math.pi * bench.F_RF * time),
+        "rf": amplitude * np.sin(2 * math.pi * bench.F_RF * time),
         "v(ifout)": 0.6 + 1.2 * amplitude * np.cos(2 * math.pi * bench.F_IF * time)})
 
     # whole chain at 10 mV peak
@@ -343,7 +348,7 @@ def test_bench_runs_the_noise_over_one_megahertz_at_the_if(tmp_path, monkeypatch
     assert lines.count("noise v(outp) vprobe lin 197 5000000 985000000 1") == 2
     assert runs["pair"]["LO_SWING"] == "0.5000"
     assert runs["pair"]["OUT_REST"] == "1.2000"
-    assert runs["steps"]["RF_CM"] == "0.9000"
+    assert runs["steps"]["HOLD"] == f"{bench.HOLD:.6e}"
 
 
 # FILTER SEGMENTS

@@ -64,7 +64,7 @@ let gain_im = imag(gain)
 wrdata follower_ac.dat gain_re gain_im
 
 alter rgate = 1e-3
-dc vgate -0.5 0.5 0.01
+dc vgate -0.3 0.3 0.02
 let gate = v(xin.gatep) - v(gndl)
 let rf = v(rfp) - v(rfn)
 wrdata follower_dc.dat gate rf

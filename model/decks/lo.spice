@@ -12,7 +12,7 @@ vprobe probe_emf 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 80n 0 5p
+tran 10p 80n 0 10p
 let lop = v(xdut.lop)
 let lon = v(xdut.lon)
 let rfp = v(xdut.rfp)

@@ -1,13 +1,15 @@
-* model run: mixer core and driver with the RF stepped up every IF period
+* model run: follower pair, mixer core and driver with the probe stepped up from 50 ohm
 .include @HEADER@
 .include @NETLIST@
 
 * BLOCKS, JUNCTIONS AND WIRE LOADS
 xbias vdd gndl vbn vbp vbr bias
+xin vdd gndl probe gndl vbp rfp rfn infollow
 xmix vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
 xlo vdd gndl lognd lo vbr lop lon lo_buffer
 xout vdd gndl outp outn vbn ifout ifoutn out_driver
 xdpw gndl vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
+cdps probe vdd {sw_dnw_sub_cj*2.573e-8}
 cw_rfp rfp gndl 30f
 cw_rfn rfn gndl 30f
 cw_lop lop gndl 25f
@@ -35,21 +37,22 @@ rload ifout 0 100k
 cloadn ifoutn 0 10p
 rloadn ifoutn 0 100k
 
-* RF STEPS
-* The differential RF at the pair gates rises by step_db after every hold of
-* a whole number of RF periods, where the RF sine crosses zero, about the
-* follower level.
-.param hold=@HOLD@ first_peak=@FIRST_PEAK@ step_db=@STEP_DB@
-brfp rfp 0 v={@RF_CM@ + 0.5 * first_peak * 10**(step_db * floor(time / hold) / 20) * sin(2 * pi * @F_RF@ * time)}
-brfn rfn 0 v={@RF_CM@ - 0.5 * first_peak * 10**(step_db * floor(time / hold) / 20) * sin(2 * pi * @F_RF@ * time)}
+* PROBE STEPS
+* The probe EMF behind 50 ohm holds first_dbv for the first level and then
+* rises by step_db from jump_dbv on. Every level lasts a whole number of RF
+* periods, so each step falls where the sine crosses zero.
+.param hold=@HOLD@ first_dbv=@FIRST_DBV@ jump_dbv=@JUMP_DBV@ step_db=@STEP_DB@
+.func level_dbv(t) {t < hold ? first_dbv : jump_dbv + step_db * (floor(t / hold) - 1)}
+bprobe probe_emf 0 v={sqrt(2) * 10**(level_dbv(time) / 20) * sin(2 * pi * @F_RF@ * time)}
+rprobe probe_emf probe 50
 
-.save v(rfp) v(rfn) v(outp) v(ifout)
+.save v(probe) v(rfp) v(rfn) v(ifout)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p @STOP@ 0 20p
+tran @TSTEP@ @STOP@ 0 @TSTEP@
 let rf = v(rfp) - v(rfn)
-wrdata steps.dat rf v(outp) v(ifout)
+wrdata steps.dat v(probe) rf v(ifout)
 .endc
 .end
