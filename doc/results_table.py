@@ -12,6 +12,7 @@ SHEET_BEGIN = "<!-- corner table: written by doc/results_table.py -->"
 SHEET_END = "<!-- end of corner table -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SCHEMATIC_CONFIG = "build/submon_schematic.toml"
+MODEL_BENCHES = ("model",)  # figures of the error model, fitted to block runs
 
 
 class TableError(RuntimeError):
@@ -121,9 +122,10 @@ def netlist_label(row, found, drawn=(), commands=None):
     bench = row["figure"].split(".")[0]
     commands = commands or {}
     covered = set(drawn) & commands[bench] if bench in commands else set(drawn)
-    if covered and labels == ["schematic"]:
-        return "extracted core"
-    return ", ".join(labels)
+    core = "extracted core" if covered and labels == ["schematic"] else ", ".join(labels)
+    if bench in MODEL_BENCHES:
+        return f"model, on the {core}" if core == "extracted core" else f"model, on {core}"
+    return core
 
 
 def missed_status(row, pending):

@@ -73,6 +73,15 @@ def test_deck_rows_name_the_extracted_core():
     assert results_table.netlist_label(row, {}, ("mixer",), commands) == "none"
 
 
+def test_model_rows_are_named_model():
+    found = {"_netlist": {"schematic"}}
+    row = {"name": "range", "figure": "model.linear_range_db"}
+    commands = {"model": {"mixer", "bias"}}
+    assert results_table.netlist_label(row, found, ("mixer",), commands) == \
+        "model, on the extracted core"
+    assert results_table.netlist_label(row, found, (), {"model": {"bias"}}) == "model, on schematic"
+
+
 def test_drawn_and_command_cells(tmp_path):
     config = tmp_path / "a.toml"
     config.write_text('[[cell]]\nname = "core"\nlayout = "core.gds"\n[[cell]]\nname = "bias"\n'

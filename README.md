@@ -163,6 +163,7 @@ operating point moves by about 9%.
 make sim        # netlists from xschem, then the chain bench at tt
 make layout     # GDS of the drawn cells from their Magic scripts, into build/layout
 make test       # own tests, then signoff run on every configuration, then the open items
+make signoff_run CONFIG=signoff/submon.toml  # one whole signoff run, stamped with its commit for the tables
 make mismatch   # loft on 100 fixed-seed mismatch samples at tt, recorded in doc/mismatch.md
 make crossings  # each block's shortest bench and the chain at the four crossings, recorded in doc/crossings.md
 make crossing_chain CASE=ff_hot_lv  # the chain bench alone at one corner header, outside signoff
@@ -174,8 +175,10 @@ make schematic_run        # every row with all blocks on their schematics, for t
 make plots RUN=build/signoff/submon/spec LABEL="whole run, commit abc1234"  # datasheet plots
 ```
 
-After a full `signoff run`, `python3 doc/results_table.py` writes the table
-above from `build/signoff/submon/spec/values.csv`, and
+After a whole run from `make signoff_run` (or `make test`), which stamps
+`build/signoff/submon.run` with the commit, the count of uncommitted changes
+and the start, `python3 doc/results_table.py` writes the table above from
+`build/signoff/submon/spec/values.csv` with the run's verdict, and
 `python3 doc/results_table.py --datasheet build/signoff/submon_schematic/spec/values.csv`
 and `python3 doc/model_table.py` write the datasheet's tables. The plots need
 matplotlib and, for the drawn cells, KLayout's Python module under

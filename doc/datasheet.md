@@ -92,15 +92,16 @@ list come from the headroom_op runs named in the next section.
   loads RFP or RFN. The price is body effect, which costs follower gain.
 - The tail is wide (20 VBN units, W=400 L=1), so its Vdsat stays at 0.06 to
   0.14 V and little room is spent between GNDL and the RF pair's source.
-- The LO quad is switched down from VDD. The second LO stage switches fully
-  on its loads, so the LO crossing sits 0.23 to 0.25 V under VDD, and the quad's
+- The LO quad is switched down from VDD. The LO buffer's output stage
+  switches fully on its loads, so the LO crossing sits 0.23 to 0.25 V under VDD, and the quad's
   sources settle one quad Vgs below it, above the RF pair's gate less its
   threshold.
 - PMOS bleed sources feed 25% of the RF current into the RF drains, and the
   loads are 3 kohm of poly, so the load drop is only 0.42 V at tt. More bleed
   would cut the quad pairs off before the RF pair compresses.
 - The output is taken single-ended from OUTP through an NMOS follower, which
-  shifts the IF down to about 0.6 V, clear of the driver sink's Vdsat.
+  shifts the IF down to 0.65 to 0.75 V at the three corners, clear of the
+  driver sink's Vdsat.
 
 ### Headroom stack at ss_cold
 
@@ -108,54 +109,54 @@ The gate levels bind at ss_cold (1.62 V, -40 C), where the supply is lowest
 and every threshold highest. The table follows it from the substrate at 0 V up to VDD, with the
 LO held at its crossing, where the RF drain has the least room. The figures
 are printed by the block deck headroom_op on the schematic netlists, from
-`make block DECK=headroom_op CORNER=ss_cold` on commit ca701e4. Vdsat is the
+`make block DECK=headroom_op CORNER=ss_cold` on commit e266024. Vdsat is the
 model's figure for each device. The levels of XP and OUTP and every margin
 are arithmetic on the printed figures.
 
 | Node or device | Voltage at ss_cold (V) | Vdsat (V) | Margin against Vdsat (V) |
 |---|---|---|---|
 | PROBE, the substrate | 0 | | |
-| Probe follower, Vsg (the follower shift, RFP above GNDL) | 1.049 | | |
-| Mixer tail, Vds (TAIL above GNDL) | 0.239 | 0.061 | 0.177 |
-| RF pair, Vgs (RFP less TAIL) | 0.810 | | |
-| RF pair, Vds (XP less TAIL) | 0.364 | 0.109 | 0.255 |
-| XP, the RF drain (TAIL plus RF Vds) | 0.602 | | |
-| LO crossing, LOP = LON | 1.394 | | |
+| Probe follower, Vsg (the follower shift, RFP above GNDL) | 1.050 | | |
+| Mixer tail, Vds (TAIL above GNDL) | 0.239 | 0.061 | 0.178 |
+| RF pair, Vgs (RFP less TAIL) | 0.811 | | |
+| RF pair, Vds (XP less TAIL) | 0.360 | 0.109 | 0.251 |
+| XP, the RF drain (TAIL plus RF Vds) | 0.599 | | |
+| LO crossing, LOP = LON | 1.390 | | |
 | LO quad, Vgs at the crossing (LOP less XP) | 0.791 | | |
-| LO quad, Vds at the crossing (OUTP less XP) | 0.751 | 0.068 | 0.683 |
+| LO quad, Vds at the crossing (OUTP less XP) | 0.755 | 0.068 | 0.686 |
 | OUTP (XP plus quad Vds) | 1.354 | | |
 | Load drop (VDD less OUTP) | 0.265 | | |
-| Follower current source, Vsd (VDD less RFP) | 0.570 | 0.169 | 0.401 |
+| Follower current source, Vsd (VDD less RFP) | 0.569 | 0.169 | 0.400 |
 
 The tail, RF pair, quad and load add up to 1.619 V, VDD less the 1 mV that
 GNDL's 0.5 ohm connection drops. On the follower side, the shift and the
 current source's Vsd add up to the same 1.619 V. The model gives the RF pair
-a threshold of 0.697 V, so its overdrive is 0.113 V, and the quad a
+a threshold of 0.697 V, so its overdrive is 0.114 V, and the quad a
 threshold of 0.762 V.
 
 The same deck at the other two corners gives the figures below (schematic,
-commit ca701e4, `make block DECK=headroom_op CORNER=tt` and `CORNER=ff_hot`).
+commit e266024, `make block DECK=headroom_op CORNER=tt` and `CORNER=ff_hot`).
 
 | Figure (V) | ss_cold | tt | ff_hot |
 |---|---|---|---|
-| Follower shift | 1.049 | 1.044 | 1.126 |
+| Follower shift | 1.050 | 1.045 | 1.128 |
 | Follower threshold | 0.790 | 0.593 | 0.360 |
 | Tail Vds / Vdsat | 0.239 / 0.061 | 0.235 / 0.092 | 0.264 / 0.141 |
-| RF pair Vgs / threshold | 0.810 / 0.697 | 0.808 / 0.615 | 0.862 / 0.530 |
-| RF pair Vds / Vdsat | 0.364 / 0.109 | 0.583 / 0.164 | 0.740 / 0.250 |
-| LO crossing | 1.394 | 1.569 | 1.733 |
+| RF pair Vgs / threshold | 0.811 / 0.697 | 0.809 / 0.615 | 0.863 / 0.530 |
+| RF pair Vds / Vdsat | 0.360 / 0.109 | 0.580 / 0.164 | 0.737 / 0.250 |
+| LO crossing | 1.390 | 1.566 | 1.730 |
 | Quad Vgs / threshold | 0.791 / 0.762 | 0.750 / 0.662 | 0.728 / 0.539 |
-| Quad Vds / Vdsat | 0.751 / 0.068 | 0.557 / 0.106 | 0.255 / 0.170 |
+| Quad Vds / Vdsat | 0.755 / 0.068 | 0.560 / 0.106 | 0.257 / 0.170 |
 | Load drop | 0.265 | 0.422 | 0.718 |
-| Follower source Vsd / Vdsat | 0.570 / 0.169 | 0.755 / 0.273 | 0.852 / 0.436 |
-| IFOUT | 0.602 | 0.655 | 0.572 |
+| Follower source Vsd / Vdsat | 0.569 / 0.169 | 0.754 / 0.273 | 0.850 / 0.436 |
+| IFOUT | 0.654 | 0.753 | 0.729 |
 
 The follower shift barely moves over the corners, although the follower's
 threshold moves by 0.43 V. The constant-gm current falls to 0.59 times its tt
 value at ss_cold and rises to 1.86 times at ff_hot (Iref 11.6, 19.8 and
 36.8 uA in the same runs), and the follower's overdrive takes up the change.
 The tail therefore keeps 0.12 V or more above its Vdsat at all three corners.
-The stack is tightest at the top at ff_hot. There the quad has only 0.085 V
+The stack is tightest at the top at ff_hot. There the quad has only 0.087 V
 above its Vdsat at the crossing, and the load drop of 0.718 V exceeds the
 quad threshold of 0.539 V, so the conducting quad device leaves saturation
 at the LO crest. That case was accepted in the design review only where the
@@ -169,29 +170,29 @@ pair and the quad and loads above it. The run above fixes what such a cell
 needs under its gates at ss_cold (the RF pair's Vgs and the tail's Vdsat are
 from the run, the rest is arithmetic on them):
 
-- The RF pair needs 0.810 V of Vgs, so its sources would sit at -0.810 V.
+- The RF pair needs 0.811 V of Vgs, so its sources would sit at -0.811 V.
 - The tail needs at least its Vdsat of 0.061 V, so its own source, and the
-  rail under it, would sit at -0.871 V or lower. The design review's tail rule
-  (Vdsat plus 0.05 V) puts it at -0.921 V.
+  rail under it, would sit at -0.872 V or lower. The design review's tail rule
+  (Vdsat plus 0.05 V) puts it at -0.922 V.
 - The pair's p-well would have to follow that rail down, or its source
   junctions would be forward biased. The source then sits the tail's Vds
   above its body, as in the run, so the body effect and Vgs would be much the
   same.
 
 Inside the DNW the lowest rail is GNDL at 0 V, which is also the level of the
-substrate, and the IP has no negative supply. From a rail at -0.871 V up to
+substrate, and the IP has no negative supply. From a rail at -0.872 V up to
 VDD the conventional stack would span 2.49 V at ss_cold, 0.87 V more than the
 1.62 V supply (2.70 V against 1.80 V at tt, and 2.98 V against 1.98 V at
 ff_hot). With its tail on GNDL instead, the pair's gates at 0 V would stand
 0.87 V below the lowest level at which the pair conducts with its tail in
 saturation.
 
-The PMOS follower supplies this missing level. Its 1.049 V shift at ss_cold
-sets the gates 0.177 V above the minimum of 0.871 V, and that excess
+The PMOS follower supplies this missing level. Its 1.050 V shift at ss_cold
+sets the gates 0.178 V above the minimum of 0.872 V, and that excess
 is the tail's margin in the stack table. Above the gates, the RF pair stays
-saturated while XP is above its gate less its threshold (1.049 - 0.697 =
-0.352 V). Because the quad is switched down from VDD, XP sits at the LO
-crossing less the quad's Vgs (1.394 - 0.791 = 0.602 V), which leaves 0.251 V
+saturated while XP is above its gate less its threshold (1.050 - 0.697 =
+0.353 V). Because the quad is switched down from VDD, XP sits at the LO
+crossing less the quad's Vgs (1.390 - 0.791 = 0.599 V), which leaves 0.246 V
 over that bound. The quad and loads then take what is left up to VDD.
 
 ## Results by row and corner
