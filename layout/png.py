@@ -6,6 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 1200  # pixels; the height follows the cell's aspect ratio
+SCALE_UM = 10
 
 
 def main():
@@ -38,10 +39,15 @@ def main():
     view.select_cell(top.cell_index(), index)
     view.max_hier()
 
-    # A small margin around the cell
+    # A small margin around the cell, with a scale bar below it
     box = top.dbbox()
     margin = 0.03 * max(box.width(), box.height())
-    box = box.enlarged(margin, margin)
+    bar = db.DBox(box.left, box.bottom - 2.5 * margin, box.left + SCALE_UM, box.bottom - 2.0 * margin)
+    scale = layout.layer(db.LayerInfo(255, 0, "scale"))
+    top.shapes(scale).insert(bar)
+    top.shapes(scale).insert(db.DText(f"{SCALE_UM:g} um", db.DTrans(bar.right + margin / 2, bar.bottom)))
+    view.add_missing_layers()
+    box = box.enlarged(margin, margin) + bar.enlarged(margin, margin)
     height = max(1, round(WIDTH * box.height() / box.width()))
     view.save_image_with_options(str(png), WIDTH, height, 0, 1, 0, box, False)
     print(f"wrote {os.path.relpath(png, root)} ({png.stat().st_size // 1024} kB)")
