@@ -198,7 +198,8 @@ the specification, the plan and the change note, with read access to the
 netlists. The reviewer ran schematic decks at 18 points of process, supply,
 temperature and passives. Start-up on every ramp, the V/R loop (phase margin
 58.8 degrees or more, gain margin 7.6 dB or more, no wrong state from either
-rail) and the 1 GHz row (-0.67 to -1.46 dB) held at every point. The faults
+rail) and the 1 GHz row (-0.67 to -1.46 dB) held at every point in its
+own schematic runs. The faults
 it showed are below. None makes a binding row fail on the schematic.
 
 .. list-table::
@@ -252,7 +253,7 @@ it showed are below. None makes a binding row fail on the schematic.
        ``set ngbehavior=hsa``, which the PDK's spinit, signoff and the block
        runner set. The same operating-point deck gives 3.10 mA without it and
        2.84 mA with it. The README now says so.
-     - chain (supply_current, 2.85 mA)
+     - chain (supply_current, 2.85 mA in the first-cut run)
 
 Review of the first circuit
 ---------------------------
@@ -328,7 +329,9 @@ Headroom at the LO crossing
 
 The headroom_op block deck holds the LO at its crossing, where the RF drain
 has least room, and prints the stacked devices' drain voltages against their
-Vdsat. Values in volts, from the schematic.
+Vdsat. Values in volts, from the schematic, as that review's runs gave them
+before the driver sink was halved. The datasheet's stack tables give the
+current figures (headroom_op, schematic, commit e266024).
 
 .. list-table::
    :header-rows: 1

@@ -11,6 +11,13 @@ from doc import results_table  # noqa: E402
 BEGIN = "<!-- model table: written by doc/model_table.py -->"
 END = "<!-- end of model table -->"
 
+# transistor row of the same run set beside a model figure:
+# model figure, row of values.csv, label, label of the difference
+MEASURED = (
+    ("ip1db_dbv", "ip1db", "Transistor input 1 dB compression, p1db row (dBV)",
+     "Model less transistor compression (dB)"),
+)
+
 # figure of model.json, label, format
 FIGURES = (
     ("follower_gain_db", "Follower gain at 135 MHz (dB)", ".2f"),
@@ -26,6 +33,7 @@ FIGURES = (
     ("chain_gain_db", "Transistor chain gain, own run (dB)", ".3f"),
     ("gain_error_db", "Gain error (dB), limit 1", ".3f"),
     ("ip1db_dbv", "Model input 1 dB compression (dBV)", ".2f"),
+    ("steps_ip1db_dbv", "Stepped run's own 1 dB point, probe to IFOUT (dBV)", ".2f"),
     ("noise_uv", "Output noise in 4.5 to 5.5 MHz, estimate (uV rms)", ".1f"),
     ("held_noise_uv", "Output noise, mean of the held states (uV rms)", ".1f"),
     ("folded_noise_uv", "of which folded from the LO harmonics (uV rms)", ".1f"),
@@ -53,11 +61,33 @@ def load(run, corners):
     return found
 
 
-def tables(found, corners):
+def measured_lines(found, values, corners, figure):
+    """Rows of the transistor run beside one model figure, and their difference."""
+    lines = []
+    for name, row, label, difference in MEASURED:
+        if name != figure:
+            continue
+        if row not in values:
+            raise results_table.TableError(f"the run has no row {row}")
+        measured = []
+        for corner in corners:
+            if corner not in values[row] or len(values[row][corner]) != 1:
+                raise results_table.TableError(f"row {row} has no single value at {corner}")
+            measured.append(values[row][corner][0])
+        model = [found[c]["figures"][name] for c in corners]
+        lines.append(f"| {label} | " + " | ".join(f"{v:.2f}" for v in measured) + " |")
+        lines.append(f"| {difference} | "
+                     + " | ".join(f"{m - v:+.2f}" for m, v in zip(model, measured)) + " |")
+    return lines
+
+
+def tables(found, corners, values=None):
     lines = ["| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for name, label, style in FIGURES:
         cells = [format(found[c]["figures"][name], style) for c in corners]
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
+        if values is not None:
+            lines += measured_lines(found, values, corners, name)
     lines += ["", "| Corner | Largest | Second | Third |", "|---|---|---|---|"]
     for corner in corners:
         ranked = found[corner]["contributors"]
@@ -74,7 +104,8 @@ def main(argv):
     run = os.path.join("build", "signoff", name, "spec")
     paths = [os.path.join(os.path.dirname(config), f"{name}.limits.toml"), config]
     corners = results_table.corners_of(paths)
-    lines = tables(load(run, corners), corners)
+    values = results_table.read_values(os.path.join(run, "values.csv"))
+    lines = tables(load(run, corners), corners, values)
     stamp = ("From " + results_table.run_text(os.path.dirname(run), config)
              + "; model bench, built on the extracted core.")
     target = os.path.join("doc", "datasheet.md")

@@ -344,7 +344,9 @@ def plot_noise_estimate(options):
     axes.yaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Output noise density at IFOUT (nV/√Hz)")
-    axes.set_title(f"Output noise estimate from .noise with the LO held\n{options.label}")
+    corner = Path(options.noise).parent.name
+    axes.set_title(f"Output noise estimate at {corner} from .noise with the LO held\n"
+                   f"{options.label}, model bench")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     return figure

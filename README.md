@@ -44,28 +44,38 @@ core. doc/datasheet.md sets the extracted and schematic figures side by side
 and gives the model's figures and the noise estimate at each corner.
 
 <!-- results table: written by doc/results_table.py -->
-From `signoff run signoff/submon.toml` on commit 40c4df5, 2026-12-23 05:37 UTC. Worst value at each corner over its runs (ramps, mismatch samples).
+From `signoff run signoff/submon.toml` on commit 4159e36, started 2026-12-23 22:50 UTC, verdict SIGNOFF OPEN. Worst value at each corner over its runs (ramps, mismatch samples).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot_lv_rlow | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≥ -6 | dB | 0.556 |  |  |  | extracted core | met |
-| conv_gain | ≥ -6 | dB | 0.556 | -0.4052 | -0.8108 | -3.55 | extracted core | met |
-| ip1db | ≥ -22 | dBV | -14.95 | -18.69 | -18.39 | -15.25 | extracted core | met |
-| gain_1ghz | ≥ -4 and ≤ 4 | dB | -2.294 | -2.874 | -2.13 | -1.949 | extracted core | met |
-| lo_feedthrough | ≤ -40 | dBV | -85.03 | -91.79 | -77.72 | -81.79 | extracted core | met |
-| lo_feedthrough_mismatch | ≤ -40 | dBV | -64.95 |  |  |  | extracted core | met |
-| lo_feedthrough_stretch | ≤ -50 | dBV | -85.03 | -91.79 | -77.72 | -81.79 | extracted core | met (stretch) |
-| linear_range | ≥ 60 | dB | 75.61 | 72.96 | 70.96 | 71.77 | extracted core | met |
-| linear_range_stretch | ≥ 70 | dB | 75.61 | 72.96 | 70.96 | 71.77 | extracted core | met (stretch) |
-| model_agreement | ≤ 1 | dB | 0.0235 | 0.0067 | 0.0716 | 0.0676 | extracted core | met |
-| supply_current | ≤ 4 | mA | 2.78 |  |  |  | extracted core | met |
+| function_tt | ≥ -6 | dB | 0.7175 |  |  |  | extracted core | met |
+| conv_gain | ≥ -6 | dB | 0.7175 | -0.3553 | -0.091 | -3.123 | extracted core | met |
+| ip1db | ≥ -22 | dBV | -14.58 | -18.38 | -18.45 | -15.83 | extracted core | met |
+| gain_1ghz | ≥ -4 and ≤ 4 | dB | -2.527 | -3.029 | -2.692 | -2.284 | extracted core | met |
+| lo_feedthrough | ≤ -40 | dBV | -107.1 | -108.9 | -104.2 | -105.9 | extracted core | met |
+| lo_feedthrough_mismatch | ≤ -40 | dBV | -59.87 |  |  |  | extracted core | met |
+| lo_feedthrough_stretch | ≤ -50 | dBV | -107.1 | -108.9 | -104.2 | -105.9 | extracted core | met (stretch) |
+| linear_range | ≥ 60 | dB | 75.88 | 73.04 | 70.5 | 71.24 | model, on the extracted core | met |
+| linear_range_stretch | ≥ 70 | dB | 75.88 | 73.04 | 70.5 | 71.24 | model, on the extracted core | met (stretch) |
+| model_agreement | ≤ 1 | dB | 0.0003 | 0.0108 | 0.0764 | 0.0479 | model, on the extracted core | met |
+| supply_current | ≤ 4 | mA | 3.25 |  |  |  | extracted core | met |
 | bias_startup | ≥ 0.95 and ≤ 1.05 |  | 1 | 1 | 1 | 1 | extracted core | met |
-| bias_reference_running | ≥ 10 and ≤ 40 | uA | 19.81 | 11.63 | 36.8 | 36.5 | extracted core | met |
+| p1db_small_signal | ≥ -0.2 and ≤ 0.2 | dB | -0.0059 | -0.0137 | -0.0133 | -0.0095 | extracted core | met |
+| loft_dc | ≤ -40 | dBV | -88.88 | -86.37 | -93.2 | -97.27 | extracted core | met |
+| loft_dc_stretch | ≤ -50 | dBV | -88.88 | -86.37 | -93.2 | -97.27 | extracted core | met (stretch) |
+| lo_edge_140 | ≤ 200 | ps | 117.3 | 111.6 | 129.1 | 145.4 | extracted core | met |
+| lo_edge_1ghz | ≤ 200 | ps | 111.2 | 109.3 | 110.2 | 122.6 | extracted core | met |
+| bias_reference_running | ≥ 10 and ≤ 40 | uA | 19.81 | 11.63 | 36.8 | 36.53 | extracted core | met |
+| bias_reference_running_hv | ≥ 10 and ≤ 40 | uA |  |  |  | 40.92 | extracted core | open (pending) |
 | vbr_loop_stability | ≥ 45 | deg | 67.04 | 75.21 | 56.24 | 59.42 | schematic | met |
-| ifout_offset_sigma | ≤ 40 | mV | 17.71 |  |  |  | extracted core | met |
-| mixer_offset_sigma | ≤ 20 | mV | 3.942 |  |  |  | extracted core | met |
-| supply_current_corners | ≤ 5 | mA | 2.78 | 2.087 | 4.15 | 3.987 | extracted core | met |
-| conv_gain_ff_hot_lv | ≥ -6 | dB |  |  | -1.764 |  | extracted core | met |
+| ifout_offset_sigma | ≤ 40 | mV | 17.62 |  |  |  | extracted core | met |
+| mixer_offset_sigma | ≤ 8 | mV | 2.98 |  |  |  | extracted core | met |
+| supply_current_corners | ≤ 5 | mA | 3.25 | 2.44 | 4.848 | 4.672 | extracted core | met |
+| conv_gain_ff_hot_lv | ≥ -6 | dB |  |  | -1.147 |  | extracted core | met |
+| ripple_differential_gain | ≥ 30 | dB | 70.5 | 74.05 | 73.47 | 79.93 | extracted core | met |
+| ripple_differential_gain_mismatch | ≥ 30 | dB | 45.5 |  |  |  | extracted core | met |
+| bias_startup_lo | ≥ 0.95 and ≤ 1.05 |  | 1 | 1 | 1 | 1.001 | extracted core | met |
+| bias_reference_running_lo | ≥ 10 and ≤ 40 | uA | 19.81 | 11.63 | 36.8 | 36.53 | extracted core | met |
 <!-- end of results table -->
 
 The benches reach VDD, GNDL and LOGND each through 0.5 ohm and 0.5 nH, and

@@ -457,40 +457,43 @@ extracted core's devices keep their nets but not their schematic names
 (mixer_core nfet_01v8 g=vbnf gndl/tail is the mixer's tail).
 
 <!-- model table: written by doc/model_table.py -->
-From `signoff run signoff/submon.toml` on commit 40c4df5, 2026-12-23 05:37 UTC; model bench, extracted core.
+From `signoff run signoff/submon.toml` on commit 4159e36, started 2026-12-23 22:50 UTC; model bench, built on the extracted core.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot_lv_rlow |
 |---|---|---|---|---|
-| Follower gain at 135 MHz (dB) | -1.54 | -1.68 | -1.55 | -3.01 |
-| Follower pole (MHz) | 1567 | 1322 | 1929 | 1838 |
-| RF pair transconductance, commutated (mS) | 0.817 | 0.682 | 0.935 | 0.773 |
-| Switching gain (2/pi = 0.637 ideal) | 0.6356 | 0.6363 | 0.6308 | 0.6293 |
-| Output load over the LO period (kohm) | 2.954 | 3.303 | 2.184 | 2.419 |
-| Output pole over the LO period (MHz) | 19.3 | 15.5 | 29.2 | 26.7 |
-| Core gain, RF at the gates to OUTP (dB) | 3.43 | 2.69 | 2.07 | 1.26 |
-| Driver gain at 5 MHz (dB) | -1.31 | -1.41 | -1.26 | -1.73 |
-| Core and driver clip level, RF peak (V) | 0.222 | 0.149 | 0.231 | 0.271 |
-| Model conversion gain (dB) | 0.580 | -0.399 | -0.739 | -3.482 |
-| Transistor chain gain, own run (dB) | 0.556 | -0.405 | -0.811 | -3.549 |
-| Gain error (dB), limit 1 | 0.023 | 0.007 | 0.072 | 0.068 |
-| Model input 1 dB compression (dBV) | -15.04 | -18.60 | -17.27 | -14.76 |
-| Output noise in 4.5 to 5.5 MHz, estimate (uV rms) | 31.4 | 25.2 | 35.6 | 31.6 |
-| Output noise, mean of the held states (uV rms) | 30.9 | 24.7 | 35.3 | 30.5 |
-| of which folded from the LO harmonics (uV rms) | 19.4 | 16.2 | 19.7 | 16.1 |
-| of which at 5 MHz directly (uV rms) | 24.6 | 19.3 | 29.7 | 27.2 |
-| Input-referred density at PROBE (nV/rtHz) | 29.3 | 26.4 | 38.8 | 47.2 |
-| Linear range, bottom (dBV) | -90.65 | -91.56 | -88.23 | -86.53 |
-| Linear range, top (dBV) | -15.04 | -18.60 | -17.27 | -14.76 |
-| Linear range (dB), limit 60, stretch 70 | 75.61 | 72.96 | 70.96 | 71.77 |
-| LO at IFOUT, LO path run (dBV) | -85.1 | -91.8 | -77.7 | -82.0 |
-| LO at IFOUT, quad imbalance alone (dBV) | -103.5 | -106.0 | -100.7 | -101.2 |
+| Follower gain at 135 MHz (dB) | -1.64 | -1.78 | -1.65 | -3.15 |
+| Follower pole (MHz) | 1574 | 1322 | 1960 | 1878 |
+| RF pair transconductance, commutated (mS) | 0.816 | 0.682 | 0.930 | 0.762 |
+| Switching gain (2/pi = 0.637 ideal) | 0.6366 | 0.6366 | 0.6356 | 0.6335 |
+| Output load over the LO period (kohm) | 2.999 | 3.318 | 2.363 | 2.503 |
+| Output pole over the LO period (MHz) | 18.7 | 15.2 | 26.4 | 25.0 |
+| Core gain, RF at the gates to OUTP (dB) | 3.55 | 2.72 | 2.75 | 1.47 |
+| Driver gain at 5 MHz (dB) | -1.19 | -1.31 | -1.11 | -1.39 |
+| Core and driver clip level, RF peak (V) | 0.228 | 0.146 | 0.170 | 0.218 |
+| Model conversion gain (dB) | 0.718 | -0.366 | -0.015 | -3.075 |
+| Transistor chain gain, own run (dB) | 0.718 | -0.355 | -0.091 | -3.123 |
+| Gain error (dB), limit 1 | 0.000 | 0.011 | 0.076 | 0.048 |
+| Model input 1 dB compression (dBV) | -14.79 | -18.46 | -18.28 | -15.34 |
+| Transistor input 1 dB compression, p1db row (dBV) | -14.58 | -18.38 | -18.45 | -15.83 |
+| Model less transistor compression (dB) | -0.21 | -0.07 | +0.17 | +0.49 |
+| Stepped run's own 1 dB point, probe to IFOUT (dBV) | -14.82 | -18.74 | -18.53 | -15.56 |
+| Output noise in 4.5 to 5.5 MHz, estimate (uV rms) | 31.8 | 25.5 | 36.3 | 32.9 |
+| Output noise, mean of the held states (uV rms) | 34.0 | 26.5 | 39.3 | 33.8 |
+| of which folded from the LO harmonics (uV rms) | 19.9 | 16.5 | 20.2 | 16.9 |
+| of which at 5 MHz directly (uV rms) | 24.9 | 19.4 | 30.2 | 28.2 |
+| Input-referred density at PROBE (nV/rtHz) | 29.3 | 26.6 | 36.4 | 46.9 |
+| Linear range, bottom (dBV) | -90.66 | -91.50 | -88.78 | -86.58 |
+| Linear range, top (dBV) | -14.79 | -18.46 | -18.28 | -15.34 |
+| Linear range (dB), limit 60, stretch 70 | 75.88 | 73.04 | 70.50 | 71.24 |
+| LO at IFOUT, LO path run (dBV) | -106.8 | -108.0 | -104.2 | -103.6 |
+| LO at IFOUT, quad imbalance alone (dBV) | -117.8 | -121.3 | -113.4 | -113.2 |
 
 | Corner | Largest | Second | Third |
 |---|---|---|---|
-| tt | mixer_core nfet_01v8 g=vbnf gndl/tail (37.1%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (7.2%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (7.2%) |
-| ss_cold | mixer_core nfet_01v8 g=vbnf gndl/tail (33.9%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (8.1%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (8.1%) |
-| ff_hot | mixer_core nfet_01v8 g=vbnf gndl/tail (44.2%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (5.7%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (5.7%) |
-| ss_hot_lv_rlow | mixer_core nfet_01v8 g=vbnf gndl/tail (42.9%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (5.8%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (5.8%) |
+| tt | mixer_core nfet_01v8 g=vbnf gndl/tail (36.5%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (7.2%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (7.2%) |
+| ss_cold | mixer_core nfet_01v8 g=vbnf gndl/tail (33.5%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (8.2%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (8.2%) |
+| ff_hot | mixer_core nfet_01v8 g=vbnf gndl/tail (43.5%) | infollow pfet_01v8_lvt g=vbp rfp/vdd (5.7%) | infollow pfet_01v8_lvt g=vbp rfn/vdd (5.7%) |
+| ss_hot_lv_rlow | mixer_core nfet_01v8 g=vbnf gndl/tail (42.2%) | mixer_core nfet_01v8_lvt g=rfp tail/xp (5.8%) | mixer_core nfet_01v8_lvt g=rfn tail/xn (5.8%) |
 <!-- end of model table -->
 
 The model's compression point sits within 0.5 dB of the p1db row's figure
