@@ -119,12 +119,13 @@ schematic_run: netlists
 	@$(STAMP) > build/signoff/$(basename $(notdir $(SCHEMATIC_CONFIG))).run
 	signoff run $(SCHEMATIC_CONFIG) --only spec
 
-# datasheet plots from a whole run (RUN, LABEL) and its model run at tt (NOISE)
+# datasheet plots from a whole run (RUN; its stamp names it unless LABEL is given)
+# and its model run at tt (NOISE)
 RUN ?= build/signoff/submon/spec
 NOISE ?= $(RUN)/model/tt/noise_estimate.csv
-LABEL ?= whole run
+LABEL ?=
 plots: layout
-	$(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)" --noise $(NOISE)
+	$(PYTHON) doc/plots.py --run $(RUN) $(if $(LABEL),--label "$(LABEL)") --noise $(NOISE)
 
 # The stamp beside each run's folder names the commit, the count of
 # uncommitted changes and the start, because signoff empties the folder and

@@ -639,3 +639,155 @@ d071f8b with both drawn cells extracted, the headroom figures from
      - One settling window, four 4 dB steps and nine 2 dB steps (2.8 us
        in place of 6.2 us).
      - the CI time of the whole run
+
+Review of the repaired monitor
+------------------------------
+
+A second review of the repaired monitor ran CI from a clean clone of
+commit 0a113b2, p1db at tt with each level held for two windows, the ripple
+bench over four mismatch samples, headroom_op with extra prints, noise_held
+and the kit's ps2dn diode alone, and read the documents against the runs.
+Its findings H1 to H14 are below with their repairs. Unless a row says
+otherwise, the figures come from the whole ``make signoff_run`` on commit
+@COMMIT@ (@VERDICT@), with both drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - Every p1db window opened on its step while the IF path (about 44 ns)
+       still settled. A window read 0.42 dB low after a 4 dB step and about
+       0.25 dB low after a 2 dB step, gain0 read 0.433 dB at tt against the
+       chain's 0.717 dB, and the change of step size made the kink of the
+       gain plot near -28 dBV.
+     - high
+     - The first level is the chain's own run (600 ns). Every later level
+       is held for 41 RF periods and read over its last IF window, 104 ns
+       after its step, with the IF fitted together with an offset and a
+       slope, because the output DC still drifts as the bias lines
+       recharge. The model's stepped run holds its levels the same way.
+       p1db's small-signal gain is within 0.014 dB of the chain's at
+       every corner, and ip1db reads -14.58, -18.38, -18.45 and -15.83 dBV at tt, ss_cold, ff_hot and
+       ss_hot_lv_rlow.
+     - p1db_small_signal at every corner; ip1db
+   * - H2
+     - p1db() had no test, and the suite passed with the figure 6 dB high,
+       the windows shifted by one or the gain halved.
+     - medium
+     - Known-answer tests on a synthetic stepped wave with a known
+       compression curve assert both figures, and a short or garbled wave
+       must fail. Each of the three changes fails them.
+     - tests/test_measure.py
+   * - H3
+     - loft_dc could not fail. The probe's DC sat across the coupling MIM at
+       the operating point, so the row equalled loft to 0.0001 dB.
+     - high
+     - The bench steps the probe by +100 mV or -100 mV at 40 ns, with the
+       LO running, and reads the feedthrough over the IF window that starts
+       1.3 us later. It prints recovery_ns, the time for the
+       IFOUT DC level to come within 1 mV of its final level, and voids a
+       run that has not settled. The worst recovery is 611 ns and
+       the worst feedthrough -86.4 dBV.
+     - loft_dc and loft_dc_stretch at every corner, both steps
+   * - H4
+     - The ripple row showed only the nominal symmetry (69.8 to 91.3 dB);
+       over mismatch at tt it read as little as 29.3 dB.
+     - medium
+     - Supply ripple reached the LO limiter's input as a difference, because
+       its reference gate sat on VCM while the LO input took 0.88 of the
+       VCM ripple. The reference gate now takes a copy of the input
+       network, and the worst of 10 samples reads 45.5 dB.
+     - ripple_differential_gain_mismatch (10 samples at tt);
+       doc/attempts/ripple_differential_gain_1.md
+   * - H5
+     - The LO-running start-up bench read its running copy without a
+       bound, so two stuck copies would have compared equal.
+     - medium
+     - The running copy's reference is held to 10 to 40 uA
+       (11.63 to 36.8 uA over the corners and ramps).
+     - bias_reference_running_lo
+   * - H6
+     - The held-state noise deck drove the quad gates through ideal 470 ohm
+       with a fixed 0.45 V drop.
+     - low
+     - The deck takes the kit poly copy of the buffer's load and the drops
+       read off the LO at the quad. The block run gives 34.44, 27.05 and
+       39.71 uV rms at tt, ss_cold and ff_hot (schematic, commit 68e8291).
+     - noise_held block deck
+   * - H7
+     - The account of the DNW junction named the wrong cause.
+     - low
+     - doc/failures.md now gives it: the combined model's rs = 900e-12 is
+       divided by an area in um2, and behind 50 ohm at 0.1 V the diode
+       settles at 85.3 mV and draws 0.29 mA; with rs = 0 it settles at
+       exactly 100.0 mV. The linear capacitor has no supply or temperature
+       term (1.61 pF at ff_hot against the diode's 1.49 pF), and the
+       top-level comment says so.
+     - operating point of the diode alone at tt (scratch deck)
+   * - H8
+     - The README and datasheet tables came from a run twelve commits back
+       and showed an OPEN run as met.
+     - medium
+     - Each whole run is stamped with its commit, its uncommitted changes
+       and its start (``make signoff_run``), and the table generators print
+       the stamp and the verdict, with pending rows as open.
+     - tests/test_results_table.py; the tables of the README and datasheet
+   * - H9
+     - The 100-sample mismatch record was claimed to apply to changed
+       netlists.
+     - medium
+     - ``make mismatch`` was rerun on the repaired design (commit dbe934c):
+       100 of 100 met, worst -59.87 dBV (seed 2), sigma 8.85 dB.
+     - doc/mismatch.md
+   * - H10
+     - The offset room took a 0.15 V IF peak at every corner and left out
+       ff_hot at 1.62 V.
+     - medium
+     - The room is rederived from each corner's IFOUT, sink Vdsat and IF
+       peak at its own P1dB. The least is 0.17 V at ff_hot and 1.62 V,
+       which holds four sigma of 40 mV, so ifout_offset_sigma keeps 40 mV
+       and mixer_offset_sigma tightens from 20 to 8 mV. ss_hot_lv_rlow
+       keeps 0.039 V and stays in signoff/pending.
+     - ifout_offset_sigma, mixer_offset_sigma; signoff/pending
+   * - H11
+     - The follower's current source at ss_hot_lv_rlow has Vsd 0.423 V
+       against its Vdsat of 0.396 V.
+     - medium
+     - Open, in signoff/pending (follower_source_room).
+     - crossings record
+   * - H12
+     - The crossing and block decks carry no wire loads of the drawn cells.
+     - low
+     - Open, in signoff/pending (crossings:wire_loads).
+     - crossings record
+   * - H13
+     - The supply current figures of the documents were stale.
+     - low
+     - The datasheet takes them from the run: 3.25, 2.44, 4.85 and 4.67 mA at tt, ss_cold,
+       ff_hot and ss_hot_lv_rlow, 0.15 mA under the project's 5 mA
+       bound at ff_hot. The bias spread that sets it waits for the bias
+       supply repair (bias_reference_running_hv in signoff/pending).
+     - supply_current_corners
+   * - H14
+     - The LO feedthrough of a part is set by mismatch, and the model did
+       not predict it.
+     - medium
+     - The datasheet leads with the mismatch figures. @H14_MODEL@
+     - lo_feedthrough_mismatch; doc/mismatch.md; @H14_COVER@
+
+Two effects met on the way are kept here because they bear on how the
+compression point is read:
+
+- The bias lines recharge through their 200 kohm filters after a large step,
+  and the gain at a held -16 dBV rises by 0.45 dB over 3.8 us (tt,
+  schematic). A level held far longer than the bench holds it therefore
+  compresses a little later than the row shows.
+- The compression of a stepped run depends on the time step. At ff_hot and
+  -18 dBV the gain fell 1.00, 1.09, 1.33 and 1.80 dB at 10, 20, 50 and
+  100 ps, so p1db and the model's stepped run both keep 20 ps.

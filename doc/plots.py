@@ -478,7 +478,7 @@ def save(figure, path, palette=False):
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Datasheet plots into doc/plots")
     parser.add_argument("--run", help="a whole run's spec folder or a signoff sim --out folder")
-    parser.add_argument("--label", help="names the run in the titles, e.g. 'whole run, commit abc1234'")
+    parser.add_argument("--label", help="names the run in the titles; a whole run's stamp gives it by default")
     parser.add_argument("--noise", help="CSV of frequency_hz, held_nv, estimate_nv")
     parser.add_argument("--mismatch", default=str(ROOT / "doc" / "mismatch.md"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots"))
@@ -487,9 +487,24 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+def stamped_label(run):
+    """Names a whole run in the titles from the stamp that make signoff_run left beside it."""
+    sys.path.insert(0, str(ROOT))
+    from doc import results_table
+
+    try:
+        stamp = results_table.read_stamp(str(Path(run).resolve().parent) + ".run")
+    except results_table.TableError as error:
+        raise PlotError(f"{error}; or name the run with --label") from error
+    changes = "" if stamp["changes"] == "0" else f" with {stamp['changes']} uncommitted changes"
+    return f"whole run, commit {stamp['commit']}{changes}, started {stamp['started']} UTC"
+
+
 def main(argv):
     options = arguments(argv)
     names = options.only or list(PLOTS)
+    if options.label is None and options.run is not None:
+        options.label = stamped_label(options.run)
     for name in names:
         missing = [f"--{needed}" for needed in PLOTS[name][1] if getattr(options, needed) is None]
         if missing:

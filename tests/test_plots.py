@@ -137,3 +137,18 @@ def test_compression_of_a_clipped_tone(tmp_path):
     assert gains[5:] == pytest.approx([-1, -2, -3], abs=0.05)
     assert ip1db == pytest.approx(20 * math.log10(0.01 * 10 ** (5 / 20) / math.sqrt(2)), abs=0.05)
     assert gain_at == pytest.approx(-1, abs=0.05)
+
+
+def test_titles_name_the_run_from_its_stamp(tmp_path):
+    run = tmp_path / "submon" / "spec"
+    run.mkdir(parents=True)
+    (tmp_path / "submon.run").write_text("commit abc1234\nchanges 2\nstarted 2026-12-23 22:50\n")
+    assert plots.stamped_label(str(run)) == \
+        "whole run, commit abc1234 with 2 uncommitted changes, started 2026-12-23 22:50 UTC"
+
+
+def test_a_run_without_a_stamp_needs_a_label(tmp_path):
+    run = tmp_path / "submon" / "spec"
+    run.mkdir(parents=True)
+    with pytest.raises(plots.PlotError):
+        plots.stamped_label(str(run))

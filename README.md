@@ -27,7 +27,7 @@ from 1.62 to 1.98 V over -40 to 105 C.
 | LOGND | ground | 0 V | Return of the LO termination only |
 | PROBE | input | 0 V DC, AC coupled | Substrate probe tap, high impedance; the follower gate is held at GNDL through 120 kohm, so the tap's DC level does not reach the mixer |
 | LO | input | 0 dBm from 50 ohm | Terminated in 50 ohm on die, AC coupled |
-| IFOUT | output | 0.66 to 0.75 V DC at tt, ss_cold and ff_hot, 0.32 V at ss_hot_lv_rlow (chain, extracted core) and 0.32 to 0.96 V over the crossings (headroom_op, schematic) | Single-ended IF into 10 pF in parallel with 100 kohm; every locked row reads it |
+| IFOUT | output | 0.66 to 0.75 V DC at tt, ss_cold and ff_hot, 0.45 V at ff_hot and 1.62 V, 0.33 V at ss_hot_lv_rlow (chain, extracted core, the run below) | Single-ended IF into 10 pF in parallel with 100 kohm; every locked row reads it |
 | IFOUTN | output | as IFOUT | Complement of IFOUT from a matched driver on OUTN, for a reading of IFOUT - IFOUTN that rejects supply ripple. Leave it open, load it like IFOUT, or tie it through 100 kohm or more |
 
 ## Results
@@ -85,20 +85,20 @@ IFOUT in every bench.
 
 Outside CI, `make mismatch` ran the LO feedthrough bench on 100 fixed-seed
 mismatch samples at tt with the extracted core (doc/mismatch.md, commit
-6a8eab6, before the repairs of the input coupling, the fixture, the core's
-routing and the LO buffer). The worst sample gave -58.8 dBV (seed 72) against
--40 dBV. It has not been rerun on the repaired design; the ten samples of
-the whole run above give -59.9 dBV at worst. The crossing runs of every
-block's shortest bench are recorded in doc/crossings.md (schematic).
+dbe934c, whose netlists are those of the run above). Every sample met the
+row, and the worst gave -59.87 dBV (seed 2) against -40 dBV. The ten samples
+of lo_feedthrough_mismatch in the whole run are the record's first ten.
+The crossing runs of every block's shortest bench are recorded in
+doc/crossings.md (schematic).
 
-Three faults are planted by signoff in a copy of the project
-(tests/faults/), each a slip that a designer could make. The bias start-up
-injector with its source on VBR must fail bias_startup. The LO buffer's
-output-stage loads drawn ten times too wide (W=28.5 for W=2.85) must fail the
-model's linear_range: the LO swing at the quad falls tenfold, and the linear
-range at ff_hot falls to 46.7 dB (model bench with the patch applied,
-extracted core, on the five-stage buffer).
-The layout slip of the mixer core is caught by LVS in its own configuration.
+Two faults of the monitor are planted by signoff in a copy of the project
+(tests/faults/), each a slip that a designer could make, and the whole run
+above caught both. The bias start-up injector with its source on VBR fails
+bias_startup (a ratio of 1.9e-6 at ss_cold on the 1 ms ramp). The LO
+buffer's output-stage loads drawn ten times too wide (W=28.5 for W=2.85)
+fail the model's linear_range, because the LO swing at the quad falls
+tenfold: the range at ff_hot falls to 40.1 dB. The layout slip of the
+mixer core is caught by LVS in its own configuration.
 
 Rows not met or not built stand in `signoff/pending`, which the test command
 prints.
@@ -142,8 +142,10 @@ Each cell is signed off alone by its own configuration of kind analog
 KLayout deck and Magic's full rules, LVS, extraction, and one row on the block
 alone at tt, ss_cold and ff_hot. A planted layout slip (one quad quarter's
 gate strapped to LOP instead of LON, tests/faults/) must be caught by LVS.
-The figures below are from `signoff run` of those configurations (extracted)
-and `signoff sim ... --schematic` (schematic).
+The figures below are from `make signoff_run` of those configurations on
+commit ac842b1 (extracted; SIGNOFF PASS for both, with DRC, LVS and the
+planted slip caught) and from `signoff sim signoff/CELL.toml BENCH
+--schematic` on commit 6e96078 (schematic).
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -154,12 +156,11 @@ and `signoff sim ... --schematic` (schematic).
 
 The core's bench drives the quad with the LO buffer's own edges (148, 141
 and 165 ps ramps at tt, ss_cold and ff_hot, from the lo_edges bench) and
-loads OUTP and OUTN each with an output driver. The schematic figures are
-from `signoff sim signoff/CELL.toml BENCH --schematic` on commit d071f8b.
-In the extraction each of RFP and RFN carries about 35 fF inside the
-follower cell and each of XP and XN about 19 fF inside the core. Every
-coupling from LOP or LON to RFP or RFN is 0.033 fF or less
-(`signoff extract signoff/mixer_core.toml mixer_core`).
+loads OUTP and OUTN each with an output driver. In the extraction each of
+RFP and RFN carries about 35 fF inside the follower cell and each of XP
+and XN about 19 fF inside the core. Every coupling from LOP or LON to RFP or
+RFN is 0.033 fF or less, and XP-OUTP and XN-OUTN are 4.64 and 4.68 fF
+(`signoff extract` of both cells on commit 6e96078).
 
 ## Running it
 
@@ -182,7 +183,7 @@ make crossing_chain CASE=ff_hot_lv  # the chain bench alone at one corner header
 ```
 make model CORNER=ff_hot  # the error and noise model bench at one corner, on the extracted core
 make schematic_run        # every row with all blocks on their schematics, for the datasheet
-make plots RUN=build/signoff/submon/spec LABEL="whole run, commit abc1234"  # datasheet plots
+make plots RUN=build/signoff/submon/spec  # datasheet plots, titled from the run's stamp
 ```
 
 After a whole run from `make signoff_run` (or `make test`), which stamps

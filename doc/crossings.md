@@ -4,7 +4,7 @@ The signoff corners pair slow devices with cold and fast devices with hot. These
 
 This file is written by doc/crossings_record.py from the run.
 
-From `make crossings` on commit d071f8b with uncommitted changes, 2026-12-23 13:23 UTC.
+From `make crossings` on commit 6e96078 with uncommitted changes, 2026-12-23 23:16 UTC.
 
 | Case | Transistors | Passives | Supply (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -51,23 +51,23 @@ A figure with a rule is judged by it. The others are recorded for comparison wit
 | infollow_ac | f3db_ghz |  | 2.269 | 2.271 | 2.143 | 1.847 |
 | lo_buffer_tran | idd_ma_140 |  | 2.187 | 2.035 | 2.235 | 1.424 |
 | lo_buffer_tran | lo_high_v_140 |  | 1.6 | 1.597 | 1.616 | 1.967 |
-| lo_buffer_tran | lo_low_v_140 |  | 1.131 | 1.168 | 1.129 | 1.552 |
-| lo_buffer_tran | swing_v_140 |  | 0.4694 | 0.4284 | 0.4868 | 0.4145 |
-| lo_buffer_tran | trise_ps_140 |  | 118.7 | 130.5 | 81.6 | 136.6 |
-| lo_buffer_tran | tfall_ps_140 |  | 138.1 | 132.6 | 98.79 | 135.6 |
-| lo_buffer_tran | edge_ps_140 |  | 138.1 | 132.6 | 98.79 | 138.6 |
-| lo_buffer_tran | duty_140 |  | 0.4996 | 0.4995 | 0.4997 | 0.4983 |
-| lo_buffer_tran | cross_frac_140 |  | 0.5487 | 0.5397 | 0.5595 | 0.5492 |
+| lo_buffer_tran | lo_low_v_140 |  | 1.131 | 1.169 | 1.13 | 1.552 |
+| lo_buffer_tran | swing_v_140 |  | 0.469 | 0.4282 | 0.4862 | 0.4141 |
+| lo_buffer_tran | trise_ps_140 |  | 114.7 | 126.9 | 79.96 | 135.8 |
+| lo_buffer_tran | tfall_ps_140 |  | 136.2 | 130.7 | 97.56 | 135.7 |
+| lo_buffer_tran | edge_ps_140 |  | 136.2 | 130.7 | 97.56 | 138.3 |
+| lo_buffer_tran | duty_140 |  | 0.5001 | 0.5001 | 0.5001 | 0.4985 |
+| lo_buffer_tran | cross_frac_140 |  | 0.5482 | 0.5404 | 0.5575 | 0.549 |
 | lo_buffer_tran | vin_pk_140 |  | 0.3055 | 0.3048 | 0.2851 | 0.3485 |
 | lo_buffer_tran | idd_ma_1005 |  | 2.2 | 2.048 | 2.25 | 1.437 |
 | lo_buffer_tran | lo_high_v_1005 |  | 1.6 | 1.597 | 1.616 | 1.967 |
 | lo_buffer_tran | lo_low_v_1005 |  | 1.125 | 1.161 | 1.121 | 1.542 |
-| lo_buffer_tran | swing_v_1005 |  | 0.4755 | 0.4358 | 0.4947 | 0.4247 |
-| lo_buffer_tran | trise_ps_1005 |  | 87.84 | 91.49 | 71.02 | 117 |
-| lo_buffer_tran | tfall_ps_1005 |  | 113.4 | 107.6 | 90.11 | 124.8 |
-| lo_buffer_tran | edge_ps_1005 |  | 113.9 | 107.7 | 90.76 | 124.8 |
-| lo_buffer_tran | duty_1005 |  | 0.5023 | 0.5017 | 0.5014 | 0.5073 |
-| lo_buffer_tran | cross_frac_1005 |  | 0.5346 | 0.5387 | 0.5466 | 0.5462 |
+| lo_buffer_tran | swing_v_1005 |  | 0.4755 | 0.4358 | 0.4948 | 0.4247 |
+| lo_buffer_tran | trise_ps_1005 |  | 87.84 | 91.52 | 70.95 | 117 |
+| lo_buffer_tran | tfall_ps_1005 |  | 113.4 | 107.6 | 90.15 | 124.9 |
+| lo_buffer_tran | edge_ps_1005 |  | 113.9 | 107.7 | 90.76 | 124.9 |
+| lo_buffer_tran | duty_1005 |  | 0.4999 | 0.4995 | 0.4984 | 0.5063 |
+| lo_buffer_tran | cross_frac_1005 |  | 0.5344 | 0.5385 | 0.5464 | 0.5463 |
 | lo_buffer_tran | vin_pk_1005 |  | 0.3053 | 0.3047 | 0.285 | 0.3485 |
 | out_driver_ac | ifout_dc_v |  | 0.2637 | 0.3908 | 0.5143 | 0.8779 |
 | out_driver_ac | idd_ma |  | 0.7114 | 0.682 | 0.4086 | 0.4288 |
@@ -118,8 +118,8 @@ A figure with a rule is judged by it. The others are recorded for comparison wit
 | headroom_op | vbp_sink_vdsat_v |  | 0.1963 | 0.189 | 0.09793 | 0.1507 |
 | headroom_op | vbr_leg_vsd_v | VBR leg PMOS mirror: at least vbr_leg_vdsat_v | 0.7995 | 0.8505 | 0.7664 | 1.258 |
 | headroom_op | vbr_leg_vdsat_v |  | 0.3509 | 0.3689 | 0.2503 | 0.3117 |
-| chain | gain_db | at least -6 dB (conv_gain) | -3.479 | -1.211 | -0.3785 | 1.119 |
+| chain | gain_db | at least -6 dB (conv_gain) | -3.465 | -1.208 | -0.3779 | 1.117 |
 | chain | idd_ma | at most 4 mA (supply_current, which binds at tt only) | 4.675 (over, not binding) | 4.428 (over, not binding) | 3.671 | 2.901 |
-| chain | probe_dbv |  | -36.9 | -37.48 | -40.98 | -41.86 |
-| chain | if_dbv |  | -40.38 | -38.69 | -41.36 | -40.74 |
-| chain | ifout_dc_v |  | 0.3148 | 0.4564 | 0.5579 | 0.9541 |
+| chain | probe_dbv |  | -40.05 | -40.02 | -40.05 | -40.02 |
+| chain | if_dbv |  | -43.51 | -41.23 | -40.43 | -38.91 |
+| chain | ifout_dc_v |  | 0.3147 | 0.4563 | 0.5579 | 0.954 |

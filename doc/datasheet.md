@@ -24,8 +24,16 @@ given in the notes.
 | LOGND | ground | 0 V | Return of the LO termination only, so that the 6.3 mA peak LO current stays off GNDL. Benches reach ground through 0.5 ohm and 0.5 nH of their own |
 | PROBE | input | any DC within +-100 mV of GNDL | Substrate tap outside the DNW, high impedance and not terminated, AC coupled to the probe follower through 2.07 pF (corner 0.64 MHz at tt). It is also the substrate side of the DNW junction. Benches drive it from 50 ohm |
 | LO | input | 0 dBm from 50 ohm | Terminated on die in 50 ohm of poly to LOGND (316 mV peak at the pin) and AC coupled by a MIM capacitor |
-| IFOUT | output | 0.749, 0.656, 0.715 and 0.322 V DC at tt, ss_cold, ff_hot and ss_hot_lv_rlow | Single-ended IF from an NMOS follower through 300 ohm of poly. Every locked row reads it. The levels are from the chain bench on the extracted core (commit d071f8b); the crossings give 0.32 to 0.96 V (headroom_op, schematic) |
+| IFOUT | output | DC level in the table below | Single-ended IF from an NMOS follower through 300 ohm of poly. Every locked row reads it |
 | IFOUTN | output | as IFOUT | Complement of IFOUT from an identical follower on OUTN. Leave it open, load it like IFOUT, or tie it through 100 kohm or more (see Differential output) |
+
+The IFOUT DC level with the LO running and the probe idle is printed by the
+chain bench on the extracted core, in the whole run that the results table
+below names. IFOUTN sits at the same level.
+
+| Corner | tt | ss_cold | ff_hot | ff_hot at 1.62 V | ss_hot_lv_rlow |
+|---|---|---|---|---|---|
+| IFOUT DC (V) | 0.752 | 0.658 | 0.718 | 0.453 | 0.330 |
 
 ## Operating conditions
 
@@ -100,8 +108,8 @@ list come from the headroom_op runs named in the next section.
   loads are 3 kohm of poly, so the load drop is only 0.42 V at tt. More bleed
   would cut the quad pairs off before the RF pair compresses.
 - The output is taken single-ended from OUTP through an NMOS follower, which
-  shifts the IF down to 0.65 to 0.75 V at the three corners, clear of the
-  driver sink's Vdsat.
+  shifts the IF down to 0.66 to 0.75 V at the three corners (table under
+  Pins), clear of the driver sink's Vdsat.
 
 ### Headroom stack at ss_cold
 
@@ -273,13 +281,14 @@ From `signoff run signoff/submon.toml` on commit 40c4df5, 2026-12-23 05:37 UTC. 
 The crossing runs in `doc/crossings.md` take each block's shortest bench and
 the chain at the four crossings of the supply and temperature ranges with
 the passives against the transistors (schematic). The gain row holds at
-every crossing, and the worst chain gain is -3.48 dB at ss_hot_lv_rlow,
+every crossing, and the worst chain gain is -3.47 dB at ss_hot_lv_rlow,
 which is why that crossing is kept in CI as a fourth corner. Two headroom
 rules fail there and stay open in signoff/pending: the RF pair keeps 0.040 V
 above its Vdsat at the LO crossing against the plan's 0.1 V, and the
 reference current reaches 40.96 uA at 1.98 V against the 40 uA band. IFOUT
-sits at 0.323 V there, 0.030 V above the sink's Vdsat plus the IF peak at
-P1dB.
+sits at 0.323 V there in the headroom deck, 0.04 V above the sink's Vdsat
+plus the IF peak at P1dB, and the follower current source keeps 0.027 V
+over its Vdsat (both also in signoff/pending).
 
 ## Differential output and supply rejection
 
@@ -287,43 +296,59 @@ The mixer loads hang from VDD, so a ripple on VDD at the IF reaches IFOUT
 nearly whole. OUTP and OUTN carry it alike, and IFOUTN, driven from OUTN by
 a copy of IFOUT's follower, lets a tester read IFOUT - IFOUTN and reject it.
 The ripple bench puts 10 mV at 5 MHz on the bench supply with the LO running
-and the probe idle (whole run on commit d071f8b, extracted core).
+and the probe idle (whole run of the results table, extracted core).
 
 | Corner | IFOUT alone (dB) | IFOUT - IFOUTN, 10 pF on both (dB) | IFOUT - IFOUTN, 10 pF against 11 pF (dB) |
 |---|---|---|---|
 | tt | -1.33 | -71.8 | -37.6 |
-| ss_cold | -1.55 | -73.5 | -36.5 |
-| ff_hot | -1.28 | -76.2 | -39.3 |
-| ss_hot_lv_rlow | -2.55 | -91.3 | -40.4 |
+| ss_cold | -1.54 | -75.6 | -36.4 |
+| ff_hot | -1.28 | -74.8 | -39.3 |
+| ss_hot_lv_rlow | -2.55 | -82.5 | -40.4 |
 
-The die itself leaves the difference 70 dB or more under IFOUT alone, so
-the rejection a tester sees is set by the match of its two loads. With a
-10% mismatch of the load capacitance the residue is 35 to 38 dB under IFOUT
-alone. The residue grows in proportion to the mismatch, so a tester that
-needs the difference 40 dB under IFOUT alone must match its two load
-capacitances to about 6%. IFOUT alone stays the specification's output,
-and every locked row reads it.
+These nominal figures show only the symmetry of the netlist. In a part the
+residue is set by mismatch, mostly by the offsets of the RF pair and the
+follower pair, which the quad turns into a difference at 5 MHz wherever the
+LO edges move with the supply. Over the 10 fixed-seed mismatch samples of
+the row ripple_differential_gain_mismatch at tt, IFOUT - IFOUTN rejects the
+ripple 45.5 to 70.6 dB better than IFOUT alone (limit 30 dB). With a 10%
+mismatch of the tester's load capacitance the nominal residue is 35 to
+38 dB under IFOUT alone, and it grows in proportion to the load mismatch,
+so a tester that needs the difference 40 dB under IFOUT alone must match
+its two load capacitances to about 6%. IFOUT alone stays the
+specification's output, and every locked row reads it.
 
 IFOUTN must be left open, loaded like IFOUT, or tied through 100 kohm or
 more. Tied to ground, its wide follower sources into the short and the IP
-draws 5.34 mA at tt (4.09 to 7.07 mA over the corners, ripple bench), over
-the 4 mA of the supply_current row.
+draws 5.34 mA at tt (4.09, 7.07 and 5.60 mA at ss_cold, ff_hot and
+ss_hot_lv_rlow, ripple bench), 2.09 mA more than with IFOUTN loaded at tt
+and over the 4 mA of the supply_current row.
 
 ## Power-up
 
 The bias starts on every supply ramp of 10 ns, 10 us and 1 ms with the LO
 idle (bias_startup), and on ramps of 10 ns and 10 us with the LO at 0 dBm
 already running (bias_startup_lo, reference current within 0.1% of a running
-copy at every corner). The LO may therefore be applied before, with or after
-the supply.
+copy at every corner). The running copies are themselves held to the 10 to
+40 uA band (bias_reference_running and bias_reference_running_lo), so two
+stuck copies cannot pass as equal. The LO may therefore be applied before,
+with or after the supply.
 
 ## Gain and compression
 
 ![Gain against probe level](plots/p1db_gain.png)
 
-The plot shows the conversion gain from PROBE to IFOUT in each 200 ns IF
-window of the p1db bench, as the probe level rises 1 dB a window, with the
-input 1 dB compression point of each corner marked. The small-signal gain
+The plot shows the conversion gain from PROBE to IFOUT at each level of the
+p1db bench, with the input 1 dB compression point of each corner marked.
+The first level is the chain bench's own run (-40 dBV for 600 ns). Every
+later level is held for 41 RF periods and read over its last IF window,
+104 ns after its step, once the IF has settled, and the IF is fitted
+together with an offset and a slope, because the output DC drifts while
+the bias lines recharge after a large step. The levels rise through
+-36, -32, -26 and -22 dBV and then in 2 dB steps to -12 dBV. The small-signal
+gain of the three lowest levels is within 0.014 dB of the chain's at every
+corner (p1db_small_signal). A level held much longer compresses a little
+later, because the recharge of the bias lines raises the gain at -16 dBV by
+0.45 dB over 3.8 us (tt, schematic). The small-signal gain
 falls by 4.1 dB from tt to ss_hot_lv_rlow, 1.5 dB of it in the follower pair
 (model figures below). Compression comes from the mixer core and the
 driver. In the model the followers' own compression at the 1 dB point is
@@ -335,35 +360,64 @@ RFN, XP and XN, as the schematic column shows.
 
 The chain bench at tt puts -40 dBV at 135 MHz on PROBE with the LO at
 140 MHz. The IF at IFOUT is a 5 MHz sine of about 15 mV peak on the
-driver's DC level of 0.65 V, with small LO and RF residues on it.
+driver's DC level of 0.75 V, with small LO and RF residues on it.
 
 ## LO feedthrough
 
-The LO at IFOUT with the probe idle is listed by corner in the table above.
-The error model's LO path run, which is the whole IP with the probe idle,
-gives the same figure. An AC run of the core at the LO crossing puts the
-quad's own imbalance 14 to 23 dB lower, and the schematic, which has no
-layout asymmetry, gives the same level within 0.5 dB. Most of the nominal
-feedthrough therefore takes another path, such as the LO buffer's supply
-and ground currents. We have not separated those paths.
+The LO at IFOUT is set by mismatch. A DC imbalance between the RF pair's
+drain currents, from the offsets of the follower pair and the RF pair, is
+commutated by the quad to the LO frequency and reaches IFOUT through the
+output pole. Over the 100 fixed-seed mismatch samples of `make mismatch`
+at tt (doc/mismatch.md, extracted core, commit dbe934c, the circuit of the
+results table) the feedthrough is -73.7 dBV on the mean of the dB figures
+with a sigma of 8.9 dB, and the worst sample is -59.87 dBV (seed 2), 19.9 dB
+under the -40 dBV limit. The 10 samples of lo_feedthrough_mismatch in the
+whole run are the first 10 of that record and give the same worst figure.
 
-With mismatch, the worst of the 10 fixed-seed samples of the
-lo_feedthrough_mismatch row is in the table, and the worst of 100 samples
-from `make mismatch` is -58.8 dBV (seed 72, commit 6a8eab6, extracted core;
-the netlists of every block are unchanged since).
+The nominal netlist, with no mismatch, gives -104.2 to -108.9 dBV over the
+corners (lo_feedthrough in the table above), 45 dB or more below a typical
+part, so it says little about a part. An AC run of the core at the LO
+crossing puts the nominal quad imbalance another 9 to 13 dB lower.
+
+@LOFT_MODEL@
 
 ![LO feedthrough over mismatch](plots/loft_mismatch.png)
+
+The LO feedthrough 1.3 us after the probe steps by +100 mV or -100 mV from
+GNDL is the loft_dc row, at most -86.4 dBV. A step of the tap's DC level
+moves the coupled follower gate and with it the IFOUT DC level, which comes
+back within 1 mV of its final level within 611 ns at every corner
+(recovery_ns, printed by the loft_dc bench). A reading after a change of
+tap or of the substrate's DC level must wait that long.
 
 ## Supply current and offset
 
 The supply current with the LO running is the supply_current row at tt and
-the project's supply_current_corners row at every corner. The output offset
-before trim is the sigma over 20 fixed-seed mismatch samples at tt of the
-IFOUT DC level (ifout_offset_sigma) and of OUTP - OUTN (mixer_offset_sigma),
-with the LO running and the probe idle. At four sigma the IFOUT offset fits
-the 0.42 V of room under IFOUT at ff_hot, the least of the locked corners.
-At ss_hot_lv_rlow the room is 0.030 V, under two sigma, which is listed in
-signoff/pending.
+the project's supply_current_corners row at every corner. It is 3.25, 2.44,
+4.85 and 4.67 mA at tt, ss_cold, ff_hot and ss_hot_lv_rlow, and the
+constant-gm current sets its spread. The project's 5 mA bound leaves
+0.15 mA at ff_hot.
+
+The output offset before trim is the sigma over 20 fixed-seed mismatch
+samples at tt of the IFOUT DC level (ifout_offset_sigma) and of
+OUTP - OUTN (mixer_offset_sigma), with the LO running and the probe idle.
+Both bounds come from the room under IFOUT at each corner: its DC level,
+less the driver sink's Vdsat (headroom_op, schematic) and the IF peak at
+that corner's own P1dB.
+
+| Corner | IFOUT (V) | Sink Vdsat (V) | IF peak at P1dB (V) | Room (V) |
+|---|---|---|---|---|
+| tt | 0.752 | 0.092 | 0.255 | 0.41 |
+| ss_cold | 0.658 | 0.061 | 0.146 | 0.45 |
+| ff_hot | 0.718 | 0.141 | 0.149 | 0.43 |
+| ff_hot at 1.62 V | 0.453 | 0.136 | 0.141 | 0.18 |
+| ss_hot_lv_rlow | 0.330 | 0.142 | 0.142 | 0.05 |
+
+The least room of the locked corners, 0.18 V at ff_hot and 1.62 V, holds
+four sigma of 40 mV of IFOUT offset, and a tenth of it holds four sigma of
+OUTP's half of an 8 mV mixer offset. The run gives 17.6 and 2.98 mV. At
+ss_hot_lv_rlow the room is under three sigma of the measured IFOUT offset,
+which is listed in signoff/pending.
 
 ## Error and noise model
 
@@ -388,16 +442,21 @@ run, a file or a fit fails.
   through each LO edge both devices of a quad pair conduct and tie OUTP to
   OUTN, so at ff_hot the average is 10% above the held state's.
 - **Driver.** A one-pole fit to IFOUT over OUTP gives the gain at 5 MHz.
-- **Compression.** The core and driver are driven at the pair gates with the
-  RF stepped up 3 dB every IF period, from 28 mV to 0.45 V peak. The gates
-  are driven from ideal sources, so the followers' output impedance is not
-  part of this run. A soft clip
-  v (1 + e v^2) / (1 + |v / V|^p)^(1/p), fitted to the gain against RF
-  amplitude out to 2 dB of compression, carries their compression, and e
-  follows a gain that first rises with level. Where the RF at the gates
-  would pass the largest step before the gain has moved 1 dB, the linear
-  range stops there, which understates it. The bench prints top_at_last_step,
-  which is 0 at every corner of the run below.
+- **Compression.** The probe is stepped up from 50 ohm through the real
+  follower pair into the core and driver, from -36 dBV to -20 dBV and then
+  by 3 dB to -11 dBV. As in the p1db bench, each level is held for 41 RF
+  periods and read over its last IF window, with the IF fitted together
+  with an offset and a slope. A soft clip
+  v (1 + e v^2) / (1 + |v / V|^p)^(1/p), fitted to the gain against the RF
+  amplitude at the pair gates out to 2 dB of compression, carries the
+  compression of the core and driver, and e follows a gain that first
+  rises with level. The run keeps the p1db bench's 20 ps time step, because
+  a coarser step compresses early (at ff_hot and -18 dBV the gain fell 1.00,
+  1.09, 1.33 and 1.80 dB at 10, 20, 50 and 100 ps). Where the RF at the
+  gates would pass the largest step before the gain has moved 1 dB, the
+  linear range stops there, which understates it. The bench prints
+  top_at_last_step, which is 0 at every corner of the run below, and the
+  run's own 1 dB point from probe to IFOUT.
 - **LO feedthrough.** The LO at IFOUT is taken from the LO path run, and the
   quad's share from an AC run at the LO crossing.
 
@@ -497,10 +556,17 @@ From `signoff run signoff/submon.toml` on commit 4159e36, started 2026-12-23 22:
 <!-- end of model table -->
 
 The model's compression point sits within 0.5 dB of the p1db row's figure
-at tt, ss_cold and ss_hot_lv_rlow, and 1.1 dB above it at ff_hot. We have
-not traced the ff_hot difference, so the linear range there would be 1.1 dB
-shorter with the transistors' compression point. The linear range runs from the probe level whose IF equals the output noise in
-1 MHz up to that point, and the model's gain stays within 1 dB across it.
+at every corner (the difference is in the table). Before, the stepped run
+drove the pair gates from ideal sources and read each level in the IF
+period that its step opened, and the model's point sat 1.1 dB above the
+p1db row at ff_hot. The run changed in three ways at once (the real
+follower pair from 50 ohm, levels held until the IF settles, and the IF
+fitted with an offset and a slope), and we have not isolated which of them
+closed the gap. The linear range runs from the probe level whose IF equals
+the output noise in 1 MHz up to the model's compression point, and the
+model's gain stays within 1 dB across it. With the p1db row's point in its
+place the range is 76.08, 73.12, 70.33 and 70.75 dB at tt, ss_cold, ff_hot
+and ss_hot_lv_rlow, so the 70 dB stretch holds at every corner either way.
 
 ## Drawn cells
 
@@ -508,9 +574,10 @@ shorter with the transistors' compression point. The linear range runs from the 
 
 The follower pair and the mixer core are drawn in Magic from the kit's
 device generators (`make layout`), each in its own deep n-well with an
-n-well ring to VDD and the p-well tapped to GNDL only. They pass DRC and LVS
-in signoff/infollow.toml and signoff/mixer_core.toml, and every chain bench
-simulates them from their extraction.
+n-well ring to VDD and the p-well tapped to GNDL only. Both passed DRC,
+LVS and extraction in `make signoff_run` of signoff/infollow.toml and
+signoff/mixer_core.toml on commit ac842b1 (SIGNOFF PASS for both), and
+every chain bench simulates them from their extraction.
 
 ## Plots and tables
 
