@@ -1,17 +1,20 @@
 """Model bench: block runs at one corner, fits, the linear range and the gain error."""
 
 import argparse
+import cmath
 import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from bench import measure
 from model import equations as eq
 from model import noise
-from model.spice import ModelError, Run, echoed, prepare, read_table
+from model.spice import (ModelError, Run, echoed, element_value, mismatch_header, prepare,
+                         read_table)
 
 F_RF = 135e6
 F_LO = 140e6
@@ -41,6 +44,12 @@ LEVELS = 5
 # and 1.80 dB at 100 ps, so the run keeps the p1db bench's 20 ps.
 STEPS_TSTEP = "20p"
 FIT_DEPTH_DB = 2.0  # the compression fit runs to the first step past this
+# The offsets run draws the kit's mismatch on seeds 1 to 20. The worst figure
+# is for a set of 100 samples, as many as the loft bench's mismatch run.
+OFFSET_SEEDS = tuple(range(1, 21))
+WORST_OF = 100
+FIXTURE = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                       "bench", "fixture.spice")
 
 
 # LO AND IDLE LEVELS
@@ -116,7 +125,7 @@ def mixer(folder, log):
             "driver_dc_gain": abs(driver_gain), "driver_pole": driver_pole,
             "driver_fit_db": driver_miss,
             "driver_gain": float(abs(eq.one_pole(F_IF, driver_gain, driver_pole))),
-            "lo_transfer": abs(transfer)}
+            "lo_transfer": abs(transfer), "lo_transfer_phase": cmath.phase(transfer)}
 
 
 def lo_admittance_levels():
@@ -218,6 +227,111 @@ def steps(folder):
             "steps_ip1db_dbv": float(own), "steps_capped": bool(capped)}
 
 
+# LO FEEDTHROUGH
+
+def phasor(time, value, frequency, start, stop):
+    """Complex peak amplitude of one frequency over whole periods, A exp(j phi) for
+    A cos(2 pi f t + phi)."""
+    cycles = (stop - start) * frequency
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise ModelError(f"{frequency:g} Hz has {cycles:g} periods in the window")
+    t, v = measure.clip(time, value, start, stop)
+    turn = np.exp(-2j * math.pi * frequency * t)
+    return complex(np.trapezoid(v * turn, t) * 2 / (stop - start))
+
+
+def lo_currents(folder):
+    """LO phasors of the IP's currents in VDD and GNDL and of the LO at the quad gates,
+    over the last whole LO periods of the run on ideal connections."""
+    table = read_table(os.path.join(folder, "supply.dat"),
+                       ["time", "lop", "lon", "supply", "ground"])
+    time = table["time"]
+    stop = math.floor(time[-1] * F_LO + 1e-6) / F_LO
+    start = stop - LOFT_PERIODS / F_LO
+    if start < time[0] + 2 / F_LO:
+        raise ModelError("the supply run is too short to settle")
+    return {name: phasor(time, wave, F_LO, start, stop)
+            for name, wave in (("supply", table["supply"]), ("ground", table["ground"]),
+                               ("gate", table["lop"] - table["lon"]))}
+
+
+def coupling(folder, path):
+    """Transfer of one path to IFOUT at the LO, the mean of its two held LO states."""
+    values = []
+    for state in ("a", "b"):
+        table = read_table(os.path.join(folder, f"coupling_{path}_{state}.dat"),
+                           ["frequency", "h_re", "h_im"], rows=1)
+        if abs(table["frequency"][0] - F_LO) > 1:
+            raise ModelError(f"coupling_{path}_{state}.dat is not at the LO")
+        values.append(complex(table["h_re"][0], table["h_im"][0]))
+    return eq.lo_state_mean(*values)
+
+
+def offset_sample(folder, seed):
+    """Follower offset, imbalance, transconductance and LO sweep of one mismatch sample."""
+    name = f"offsets.{seed:02d}"
+    path = os.path.join(folder, f"{name}.log")
+    if not os.path.isfile(path):
+        raise ModelError(f"missing log {path}")
+    with open(path) as handle:
+        text = handle.read()
+    found = {key: echoed(text, key) for key in
+             ("follower_offset", "iout_high", "iout_low", "iout_high_step", "iout_low_step")}
+    imbalance = (found["iout_high"] - found["iout_low"]) / 2
+    stepped = (found["iout_high_step"] - found["iout_low_step"]) / 2
+    sweep = read_table(os.path.join(folder, f"{name}.dat"), ["v(vlo)", "iout"], rows=5)
+    return {"follower_offset": found["follower_offset"], "imbalance": imbalance,
+            "gm": (stepped - imbalance) / RF_STEP, "vlo": sweep["v(vlo)"], "iout": sweep["iout"]}
+
+
+def feedthrough(folder, levels, parameters):
+    """Nominal LO at IFOUT from the quad and the wire bounce, and its spread over mismatch."""
+    p = parameters
+
+    # quad and wire bounce
+    currents = lo_currents(folder)
+    quad = p["lo_transfer"] * cmath.exp(1j * p["lo_transfer_phase"]) * currents["gate"]
+    ground_wire = eq.wire_impedance(F_LO, element_value(FIXTURE, "rgndl"),
+                                    element_value(FIXTURE, "lgndl"))
+    supply_wire = eq.wire_impedance(F_LO, element_value(FIXTURE, "rvdd"),
+                                    element_value(FIXTURE, "lvdd"))
+    bounce = eq.bounce_at_ifout(currents["ground"], ground_wire, coupling(folder, "ground"),
+                                currents["supply"], supply_wire, coupling(folder, "supply"))
+    nominal = quad + bounce
+
+    # offsets over mismatch
+    samples = [offset_sample(folder, seed) for seed in OFFSET_SEEDS]
+    follower = eq.rms_about_zero([s["follower_offset"] for s in samples])
+    pair_offset = eq.rms_about_zero([eq.pair_offset(s["imbalance"], s["gm"], s["follower_offset"])
+                                     for s in samples])
+    imbalance = eq.offset_current_sigma(follower, pair_offset, p["pair_gm"])
+    steering = eq.switching_function(levels["lo_wave"], p["switch_knee"], p["switch_cubic"],
+                                     p["switch_offset"])
+    transimpedance = abs(coupling(folder, "outputs"))
+    spread = eq.lo_from_imbalance(imbalance, steering, transimpedance)
+
+    # static current against dI s(t)
+    wave = levels["lo_wave"]
+    if any(wave.min() < s["vlo"].min() or wave.max() > s["vlo"].max() for s in samples):
+        raise ModelError("the LO swing runs outside the offsets run's LO sweep")
+    static = [eq.fundamental(np.interp(wave, s["vlo"], s["iout"])) for s in samples]
+    first = [eq.commutated_at_lo(s["imbalance"], steering) for s in samples]
+
+    return {
+        "loft_nominal_dbv": eq.dbv(abs(nominal)),
+        "loft_bounce_dbv": eq.dbv(abs(bounce)),
+        "loft_rms_dbv": eq.dbv(eq.rms_over_mismatch(abs(nominal), spread)),
+        "loft_worst_dbv": eq.dbv(eq.worst_over_mismatch(abs(nominal), spread, WORST_OF)),
+        "ground_current_ua": abs(currents["ground"]) * 1e6,
+        "supply_current_ua": abs(currents["supply"]) * 1e6,
+        "follower_offset_mv": follower * 1e3,
+        "pair_offset_mv": pair_offset * 1e3,
+        "offset_current_ua": imbalance * 1e6,
+        "loft_transimpedance_ohm": transimpedance,
+        "quad_offset_db": eq.db(eq.rms_about_zero(static) / eq.rms_about_zero(first)),
+    }
+
+
 # BENCH
 
 def environment():
@@ -232,17 +346,39 @@ def environment():
 
 
 def simulate(folder, env):
-    """Every block run at this corner; the chain runs beside the others."""
+    """Every block run at this corner.
+
+    The chain, stepped and supply runs take one lane, one after the other,
+    beside the runs that depend on each other, so that no more than two
+    ngspice run at once.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     prepare(folder)
     common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
               "ROOT": os.getcwd(), "F_LO": F_LO, "F_RF": F_RF}
 
-    chain_run = Run(folder, "chain", common)
-    steps_run = Run(folder, "steps", {**common, "HOLD": f"{HOLD:.6e}", "FIRST_DBV": FIRST_DBV,
-                                      "JUMP_DBV": JUMP_DBV, "STEP_DB": STEP_DB,
-                                      "TSTEP": STEPS_TSTEP,
-                                      "STOP": f"{LEVELS * HOLD + 1e-9:.6e}"})
+    beside = ThreadPoolExecutor(max_workers=1)
+    lane = [beside.submit(finished, folder, "chain", common),
+            beside.submit(finished, folder, "steps",
+                          {**common, "HOLD": f"{HOLD:.6e}", "FIRST_DBV": FIRST_DBV,
+                           "JUMP_DBV": JUMP_DBV, "STEP_DB": STEP_DB, "TSTEP": STEPS_TSTEP,
+                           "STOP": f"{LEVELS * HOLD + 1e-9:.6e}"}),
+            beside.submit(finished, folder, "supply", common)]
+    try:
+        dependent_runs(folder, env, common, vdd)
+    except BaseException:
+        beside.shutdown(wait=True, cancel_futures=True)
+        raise
+    beside.shutdown(wait=True)
+    for run in lane:
+        run.result()
+
+
+def finished(folder, name, values):
+    return Run(folder, name, values).wait()
+
+
+def dependent_runs(folder, env, common, vdd):
     Run(folder, "lo", common).wait()
     levels = lo_levels(folder)
 
@@ -250,15 +386,29 @@ def simulate(folder, env):
     Run(folder, "follower", {**common, **drops}).wait()
     drive = {"RF_CM": f"{levels['rf_cm']:.4f}", "LO_MEAN_OFFSET": f"{levels['lo_mean'] - vdd:.4f}",
              "LO_SWING": f"{levels['lo_peak']:.4f}", "RF_STEP": RF_STEP}
-    rest = echoed(Run(folder, "mixer", {**common, **drive}).wait(), "outp_rest")
+    mixer_log = Run(folder, "mixer", {**common, **drive}).wait()
+    rest = echoed(mixer_log, "outp_rest")
     Run(folder, "pair", {**common, **drive, "OUT_REST": f"{rest:.4f}",
                          "ADMITTANCE_RUNS": admittance_lines()}).wait()
+    Run(folder, "coupling", {**common, **drive}).wait()
+
+    # MISMATCH SAMPLES
+    with open(env["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    bias_held = {"OUT_REST": f"{rest:.4f}", "VBN_REST": f"{echoed(mixer_log, 'vbn_rest'):.5f}",
+                 "VBP_DROP": f"{echoed(mixer_log, 'vbp_drop'):.5f}"}
+    for seed in OFFSET_SEEDS:
+        name = f"offsets.{seed:02d}"
+        sample_header = os.path.join(folder, f"{name}.header.spice")
+        with open(sample_header, "w") as handle:
+            handle.write(mismatch_header(header, seed))
+        Run(folder, name, {**common, **drive, **bias_held, "SAMPLE_HEADER": sample_header,
+                           "SAMPLE": f"{seed:02d}"}, template="offsets").wait()
+
     held = noise.held_drops(max(vdd - levels["lo_high"], 0.0), vdd - levels["lo_low"])
     shape_frequencies = noise.sideband_frequencies(F_LO, F_IF, HARMONICS)
     Run(folder, "noise", {**common, "NOISE_RUNS": noise.control_lines(
         BAND, WIDE, shape_frequencies, held)}).wait()
-    chain_run.wait()
-    steps_run.wait()
 
 
 def evaluate(folder, netlist):
@@ -276,6 +426,7 @@ def evaluate(folder, netlist):
                            / eq.peak_of(chain["probe_dbv"]))
     ip1db, ip1db_capped = eq.compression_point(parameters, SMALL_SIGNAL_DBV)
     bottom, top, span, top_capped = eq.linear_range(parameters, estimate["noise_rms"])
+    loft = feedthrough(folder, levels, parameters)
 
     figures = {
         "linear_range_db": span,
@@ -310,6 +461,7 @@ def evaluate(folder, netlist):
         "driver_pole_mhz": parameters["driver_pole"] / 1e6,
         "loft_dbv": eq.dbv(levels["lo_at_ifout"]),
         "loft_quad_dbv": eq.lo_feedthrough(parameters["lo_transfer"], levels["lo_fundamental"]),
+        **loft,
         "lo_peak_v": levels["lo_peak"],
     }
     return parameters, figures, estimate

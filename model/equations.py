@@ -8,6 +8,7 @@ import math
 
 import numpy as np
 from scipy.optimize import curve_fit
+from scipy.stats import norm
 
 
 class FitError(RuntimeError):
@@ -306,6 +307,93 @@ def linear_range(parameters, noise_rms):
 def lo_feedthrough(transfer_at_lo, lo_fundamental_peak):
     """LO level at IFOUT in dBV from the LO-to-IFOUT transfer at the crossing."""
     return dbv(abs(transfer_at_lo) * lo_fundamental_peak)
+
+
+def wire_impedance(frequency, resistance, inductance):
+    """Impedance of one bench connection, a resistor in series with an inductor."""
+    return resistance + 2j * math.pi * frequency * inductance
+
+
+def lo_state_mean(transfer_high, transfer_low):
+    """Transfer at the LO of a path that runs through the switching quad.
+
+    The part of the path that flips sign with the LO is commutated to DC and
+    twice the LO, so only the mean of the two LO states reaches IFOUT at the
+    LO itself.
+    """
+    return (complex(transfer_high) + complex(transfer_low)) / 2
+
+
+def bounce_at_ifout(ground_current, ground_wire, ground_transfer,
+                    supply_current, supply_wire, supply_transfer):
+    """LO phasor at IFOUT from the chip's LO currents through its ground and supply wires.
+
+    The current that leaves by GNDL lifts GNDL by its wire's impedance times
+    that current, and the current drawn through VDD pulls VDD down by the
+    same rule. Each bounce reaches IFOUT through its own transfer at the LO.
+    """
+    return (ground_transfer * ground_wire * ground_current
+            - supply_transfer * supply_wire * supply_current)
+
+
+def offset_current_sigma(follower_sigma, pair_sigma, gm):
+    """Sigma of the DC imbalance dI of the RF pair that the quad commutates, OUTP = I + dI s(t).
+
+    The follower pair's differential offset and the RF pair's own
+    input-referred offset come from different devices, so they add in power
+    at the pair gates.
+    """
+    return abs(gm) * math.hypot(follower_sigma, pair_sigma)
+
+
+def pair_offset(imbalance, gm, follower_offset):
+    """Input-referred offset of the RF pair alone, from the imbalance with the followers on."""
+    if gm == 0:
+        raise FitError("no transconductance to refer the imbalance to")
+    return imbalance / gm - follower_offset
+
+
+def commutated_at_lo(imbalance, steering):
+    """Peak of the LO current at OUTP: dI times the fundamental of the steering over a period."""
+    return abs(imbalance) * fundamental(steering)
+
+
+def lo_from_imbalance(imbalance, steering, transimpedance):
+    """LO peak at IFOUT from an imbalance dI through the output transimpedance at the LO."""
+    return abs(transimpedance) * commutated_at_lo(imbalance, steering)
+
+
+def rms_about_zero(values):
+    """RMS about zero over the samples, the sigma of an offset whose mean over mismatch is zero."""
+    values = np.asarray(values, float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise FitError(f"{len(values)} usable samples, too few for a sigma")
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+def rms_over_mismatch(nominal_peak, mismatch_peak_sigma):
+    """RMS over the samples of the LO peak at IFOUT.
+
+    The mismatch term is zero in the mean, so it adds to the nominal in power
+    whatever the phase between them.
+    """
+    return math.hypot(abs(nominal_peak), mismatch_peak_sigma)
+
+
+def worst_factor(count):
+    """Median of the largest |z| among count draws of a standard normal z.
+
+    It solves (2 Phi(k) - 1)^count = 1/2, so half of all sets of count
+    samples have a worse one.
+    """
+    if count < 1:
+        raise FitError(f"no worst of {count} samples")
+    return float(norm.ppf((1 + 0.5 ** (1 / count)) / 2))
+
+
+def worst_over_mismatch(nominal_peak, mismatch_peak_sigma, count):
+    """LO peak at IFOUT of the worst of count samples, nominal added in power."""
+    return math.hypot(abs(nominal_peak), worst_factor(count) * mismatch_peak_sigma)
 
 
 # NOISE

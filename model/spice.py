@@ -49,13 +49,13 @@ def prepare(folder):
 class Run:
     """One ngspice batch run of a model deck, started in the background."""
 
-    def __init__(self, folder, name, values):
+    def __init__(self, folder, name, values, template=None):
         self.folder = folder
         self.name = name
         self.deck = os.path.join(folder, f"{name}.sp")
         self.log = os.path.join(folder, f"{name}.log")
         with open(self.deck, "w") as handle:
-            handle.write(deck_text(name, values))
+            handle.write(deck_text(template or name, values))
         self.output = open(self.log, "w")
         self.process = subprocess.Popen(["ngspice", "-b", self.deck], cwd=folder,
                                         stdout=self.output, stderr=subprocess.STDOUT)
@@ -76,6 +76,44 @@ class Run:
 
 def run(folder, name, values):
     return Run(folder, name, values).wait()
+
+
+def mismatch_header(header, seed):
+    """The corner header with the kit's mismatch switched on and the given seed.
+
+    signoff writes the header of a mismatch sample the same way, so a header
+    that lacks either line cannot give a sample and fails.
+    """
+    switched, count = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1",
+                              header, flags=re.MULTILINE)
+    if count != 1:
+        raise ModelError(f"the corner header has {count} lines '.param MC_MM_SWITCH=0'")
+    seeded, count = re.subn(r"^\.option\s+seed\s*=\s*\S+\s*$", f".option seed={seed}", switched,
+                            flags=re.MULTILINE)
+    if count != 1:
+        raise ModelError(f"the corner header has {count} lines '.option seed='")
+    return seeded
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, such as 0.5n or 10k."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*",
+                         text.strip().lower())
+    if not match:
+        raise ModelError(f"'{text}' is not a SPICE value")
+    scale = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, "g": 1e9}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def element_value(path, name):
+    """Value of a two-terminal element, given by its name, in a SPICE file."""
+    with open(path) as handle:
+        found = re.findall(rf"^{re.escape(name)}\s+\S+\s+\S+\s+(\S+)\s*$", handle.read(),
+                           re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise ModelError(f"{path} has {len(found)} elements {name} with a plain value")
+    return spice_number(found[0])
 
 
 def echoed(text, name):

@@ -11,6 +11,7 @@ sys.path.insert(0, ROOT)
 
 from model import bench  # noqa: E402
 from model import noise  # noqa: E402
+from test_model_feedthrough import write_feedthrough  # noqa: E402
 
 NETLIST = os.path.join(ROOT, "tests", "cases", "segmented_netlist.spice")
 HARMONICS = (1, 3, 5, 7)
@@ -178,6 +179,7 @@ def write_run(folder, swapped=False):
         "idd": np.full_like(time, 2.5e-3)})
 
     write_noise_runs(folder, swapped)
+    write_feedthrough(folder)
 
 
 @pytest.fixture
@@ -270,6 +272,18 @@ def test_linear_range_known_answer(run_folder):
     assert figures["lo_peak_v"] == pytest.approx(0.5)
 
 
+def test_feedthrough_of_the_whole_run(run_folder):
+    """The feedthrough files of the synthetic run, as in the feedthrough tests, beside a quad
+    transfer of 1e-5 at zero phase on 0.5 V of LO: 5 uV adds to the bounce of
+    7.618584 - j0.393452 uV, so the nominal is 12.624716 uV peak (-100.986 dBV).
+    The spread of 509.26 uV is unchanged, so the rms is -68.869 dBV."""
+    _, figures, _ = bench.evaluate(run_folder, NETLIST)
+    assert figures["loft_nominal_dbv"] == pytest.approx(-100.986, abs=0.01)
+    assert figures["loft_bounce_dbv"] == pytest.approx(-105.361, abs=0.01)
+    assert figures["loft_rms_dbv"] == pytest.approx(-68.869, abs=0.02)
+    assert figures["offset_current_ua"] == pytest.approx(5.0, rel=1e-6)
+
+
 # NOISE
 
 @pytest.mark.parametrize("swapped", [False, True], ids=["a_then_b", "b_then_a"])
@@ -323,14 +337,16 @@ def test_bench_runs_the_noise_over_one_megahertz_at_the_if(tmp_path, monkeypatch
     runs = {}
 
     class RecordedRun:
-        def __init__(self, folder, name, values):
-            runs[name] = values
+        def __init__(self, folder, name, values, template=None):
+            runs[name] = {**values, "template": template or name}
 
         def wait(self):
-            return "outp_rest = 1.2000\n"
+            return "outp_rest = 1.2000\nvbn_rest = 0.6576\nvbp_drop = 0.7582\n"
 
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 \n.temp 27\n")
     monkeypatch.setattr(bench, "Run", RecordedRun)
-    bench.simulate(str(tmp_path), {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": NETLIST,
+    bench.simulate(str(tmp_path), {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": NETLIST,
                                    "SIGNOFF_VDD": "1.8"})
     lines = runs["noise"]["NOISE_RUNS"]
 
@@ -349,6 +365,18 @@ def test_bench_runs_the_noise_over_one_megahertz_at_the_if(tmp_path, monkeypatch
     assert runs["pair"]["LO_SWING"] == "0.5000"
     assert runs["pair"]["OUT_REST"] == "1.2000"
     assert runs["steps"]["HOLD"] == f"{bench.HOLD:.6e}"
+
+    # one offsets run a seed, each on its own mismatch header
+    samples = [name for name in runs if name.startswith("offsets.")]
+    assert samples == [f"offsets.{seed:02d}" for seed in range(1, 21)]
+    sample = runs["offsets.07"]
+    assert sample["template"] == "offsets"
+    assert (sample["VBN_REST"], sample["VBP_DROP"], sample["OUT_REST"]) == \
+        ("0.65760", "0.75820", "1.2000")
+    with open(sample["SAMPLE_HEADER"]) as handle:
+        text = handle.read()
+    assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=7\n" in text
+    assert "supply" in runs and "coupling" in runs
 
 
 # FILTER SEGMENTS

@@ -50,7 +50,11 @@ set wr_vecnames
 alter vlo dc = @LO_SWING@
 op
 let outp_rest = v(outp)
+let vbn_rest = v(vbn) - v(gndl)
+let vbp_drop = v(vdd) - v(vbp)
 echo "outp_rest = $&outp_rest"
+echo "vbn_rest = $&vbn_rest"
+echo "vbp_drop = $&vbp_drop"
 
 * RF TO OUTPUT, LOP HIGH
 alter vlo dc = @LO_SWING@

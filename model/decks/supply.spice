@@ -1,0 +1,34 @@
+* model run: LO currents in VDD and GNDL, whole IP on ideal connections, probe idle
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/submon.spice
+
+* IDEAL CONNECTIONS
+* The bench's wires are left out, so each source reads the current that the
+* IP draws at the LO before any bounce.
+vdd vdd 0 {vdd}
+vgndl gndl 0 0
+vlognd lognd 0 0
+vlo lo_emf 0 sin(0 0.632 @F_LO@)
+rlo lo_emf lo 50
+rprobe probe 0 50
+cload ifout 0 10p
+rload ifout 0 100k
+cloadn ifoutn 0 10p
+rloadn ifoutn 0 100k
+
+xdut vdd gndl lognd probe lo ifout ifoutn submon
+
+.save v(xdut.lop) v(xdut.lon) i(vdd) i(vgndl)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 80n 0 10p
+let lop = v(xdut.lop)
+let lon = v(xdut.lon)
+let supply = -i(vdd)
+let ground = i(vgndl)
+wrdata supply.dat lop lon supply ground
+.endc
+.end
