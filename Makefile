@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= python3
-CELLS := bias infollow mixer_core lo_buffer out_driver
+CELLS := bias infollow mixer_core lo_buffer out_driver probe_mux
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot_lv_rlow ff_hot_lv ss_cold_rlow ff_hot_rhigh
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
@@ -88,14 +88,21 @@ DECK ?= bias_op
 CORNER ?= tt
 NGVARS ?=
 RUN_DIR = build/blocks/$(DECK)/$(CORNER)
+# The kit's standard cells are linked in as std_cells.spice for decks that
+# drive gate lines through logic buffers (probe_mux_ac).
+STD_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # scripts run after a deck, in its folder, and the figures that it must print
 BLOCK_POST_noise_held = $(PYTHON) $(CURDIR)/bench/noise.py noise_a noise_b
 BLOCK_FIGURES_noise_held = onoise_uv_a onoise_uv_b onoise_uv density_nv mixer_load_uv poly_uv
+BLOCK_FIGURES_probe_mux_ac = idvdd_ua idd_ma r_series_ohm c_psel_ff loss_135m_db loss_1g_db pole_ghz pole_50_ghz \
+  isolation_1g_db isolation_135m_db isolation_psel_1g_db isolation_psel_135m_db switch_noise_nv psel_noise_nv \
+  tap_leak_na match_1g_db match_1g_deg
 
 block: build/corners/$(CORNER).spice
 	@mkdir -p $(RUN_DIR)
 	@ln -sf $(CURDIR)/build/corners/$(CORNER).spice $(RUN_DIR)/corner.spice
+	@ln -sf $(STD_CELLS) $(RUN_DIR)/std_cells.spice
 	@printf 'set num_threads=1\nset ngbehavior=hsa\n$(foreach v,$(NGVARS),set $(v)\n)' > $(RUN_DIR)/.spiceinit
 	cd $(RUN_DIR) && ngspice -b $(CURDIR)/bench/blocks/$(DECK).spice > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	$(if $(BLOCK_POST_$(DECK)),cd $(RUN_DIR) && $(BLOCK_POST_$(DECK)) >> run.log 2>&1 || { tail -5 run.log; exit 1; })
