@@ -778,8 +778,17 @@ otherwise, the figures come from the whole ``make signoff_run`` on commit
      - The LO feedthrough of a part is set by mismatch, and the model did
        not predict it.
      - medium
-     - The datasheet leads with the mismatch figures. @H14_MODEL@
-     - lo_feedthrough_mismatch; doc/mismatch.md; @H14_COVER@
+     - The datasheet leads with the mismatch figures, and the model now
+       predicts both parts. The nominal level is the bounce of the LO
+       buffer's currents in the GNDL and VDD connections plus the quad at
+       the crossing, within 0.8 dB of the loft row at tt, ss_cold and
+       ff_hot and 2.1 dB above it at ss_hot_lv_rlow. The spread, from the
+       follower and RF pair offsets of 20 mismatch samples, gives an rms of
+       -67.0 dBV and a worst of 100 of -58.4 dBV at tt, against -68.4 and
+       -59.87 dBV in the 100-sample record.
+     - lo_feedthrough_mismatch; doc/mismatch.md; the model bench
+       (loft_nominal_dbv, loft_rms_dbv, loft_worst_dbv);
+       tests/test_model_feedthrough.py
 
 Two effects met on the way are kept here because they bear on how the
 compression point is read:

@@ -16,6 +16,8 @@ END = "<!-- end of model table -->"
 MEASURED = (
     ("ip1db_dbv", "ip1db", "Transistor input 1 dB compression, p1db row (dBV)",
      "Model less transistor compression (dB)"),
+    ("loft_nominal_dbv", "lo_feedthrough", "Transistor LO at IFOUT, loft row (dBV)",
+     "Model less transistor feedthrough (dB)"),
 )
 
 # figure of model.json, label, format
@@ -42,8 +44,16 @@ FIGURES = (
     ("range_bottom_dbv", "Linear range, bottom (dBV)", ".2f"),
     ("range_top_dbv", "Linear range, top (dBV)", ".2f"),
     ("linear_range_db", "Linear range (dB), limit 60, stretch 70", ".2f"),
-    ("loft_dbv", "LO at IFOUT, LO path run (dBV)", ".1f"),
-    ("loft_quad_dbv", "LO at IFOUT, quad imbalance alone (dBV)", ".1f"),
+    ("loft_dbv", "LO at IFOUT, whole-IP LO path run (dBV)", ".1f"),
+    ("loft_quad_dbv", "LO at IFOUT, quad at the crossing, AC run (dBV)", ".1f"),
+    ("loft_bounce_dbv", "LO at IFOUT, LO currents in the GNDL and VDD wires (dBV)", ".1f"),
+    ("loft_nominal_dbv", "Model nominal LO at IFOUT, both paths (dBV)", ".1f"),
+    ("follower_offset_mv", "Follower pair offset, sigma of 20 samples (mV)", ".2f"),
+    ("pair_offset_mv", "RF pair offset, sigma of 20 samples (mV)", ".2f"),
+    ("offset_current_ua", "RF pair current imbalance, sigma (uA)", ".2f"),
+    ("loft_transimpedance_ohm", "Output transimpedance at the LO (ohm)", ".1f"),
+    ("loft_rms_dbv", "Model LO at IFOUT, rms over mismatch (dBV)", ".1f"),
+    ("loft_worst_dbv", "Model LO at IFOUT, worst of 100 samples (dBV)", ".1f"),
 )
 
 

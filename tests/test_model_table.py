@@ -37,7 +37,8 @@ def test_transistor_compression_stands_beside_the_model():
     found = found_for(("tt", "ff_hot"))
     for corner, value in (("tt", -14.79), ("ff_hot", -18.28)):
         found[corner]["figures"] = {**found[corner]["figures"], "ip1db_dbv": value}
-    values = {"ip1db": {"tt": [-14.58], "ff_hot": [-18.45], "_unit": "dBV"}}
+    values = {"ip1db": {"tt": [-14.58], "ff_hot": [-18.45], "_unit": "dBV"},
+              "lo_feedthrough": {"tt": [-107.06], "ff_hot": [-104.24], "_unit": "dBV"}}
     lines = model_table.tables(found, ("tt", "ff_hot"), values)
     at = lines.index("| Model input 1 dB compression (dBV) | -14.79 | -18.28 |")
     assert lines[at + 1] == "| Transistor input 1 dB compression, p1db row (dBV) | -14.58 | -18.45 |"

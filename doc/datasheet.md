@@ -379,7 +379,23 @@ corners (lo_feedthrough in the table above), 45 dB or more below a typical
 part, so it says little about a part. An AC run of the core at the LO
 crossing puts the nominal quad imbalance another 9 to 13 dB lower.
 
-@LOFT_MODEL@
+The error model predicts both parts from block runs (model table below,
+model bench of the same whole run). The nominal level comes mostly from the
+LO buffer's input stage, whose 36 uA peak at 140 MHz in GNDL bounces the
+local ground through the connection estimate, with the quad's own imbalance
+added in phase. The spread comes from the offsets of the follower pair and
+the RF pair in 20 fixed-seed mismatch samples of a DC deck, through the
+pair's transconductance, the fundamental of the quad's steering and the
+output transimpedance at the LO (78 ohm at tt, set by the IFOUT load). The
+quad's own offsets act only at second order (0.001 dB in the same run).
+The model's nominal level is within 0.8 dB of the loft row at tt, ss_cold
+and ff_hot and 2.1 dB above it at ss_hot_lv_rlow, where the quad term,
+which may be high, adds most. At tt its rms over mismatch is -67.0 dBV
+against -68.4 dBV for the 100 samples of the record (380 uV rms), and its
+worst of 100 is -58.4 dBV against the record's -59.87 dBV, so it lies
+within 1.5 dB of the transistors. Twenty samples fix the sigma only to
+about 16%, or 1.4 dB. There is no mismatch record at the other corners, so
+the model's spread there is not checked against the transistors.
 
 ![LO feedthrough over mismatch](plots/loft_mismatch.png)
 
@@ -457,8 +473,17 @@ run, a file or a fit fails.
   linear range stops there, which understates it. The bench prints
   top_at_last_step, which is 0 at every corner of the run below, and the
   run's own 1 dB point from probe to IFOUT.
-- **LO feedthrough.** The LO at IFOUT is taken from the LO path run, and the
-  quad's share from an AC run at the LO crossing.
+- **LO feedthrough.** The nominal level adds, with their phases, the quad's
+  imbalance from an AC run at the LO crossing and the bounce of GNDL and
+  VDD, each the LO current of a whole-IP run on ideal connections times
+  the bench's connection estimate (0.5 ohm and 0.5 nH) and times its AC
+  transfer to IFOUT, averaged over the two LO states. The spread takes the
+  RF pair's current imbalance dI from the follower and RF pair offsets of 20
+  fixed-seed mismatch samples of a DC deck, and dI times the fundamental of
+  the steering s(t) and the output transimpedance at 140 MHz gives its
+  sigma at IFOUT. The rms over mismatch adds nominal and sigma in power,
+  and the worst of 100 takes 2.70 sigma, the median largest of 100 normal
+  draws. The whole-IP LO path run gives the reference figure loft_dbv.
 
 The small-signal conversion gain is then
 
