@@ -5,6 +5,8 @@ CELLS := bias infollow mixer_core lo_buffer out_driver probe_mux
 CORNERS := tt ss_cold ff_hot
 CROSSINGS := ss_hot_lv_rlow ff_hot_lv ss_cold_rlow ff_hot_rhigh
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
+# kit standard cells, whose buffers drive the probe mux lines in the benches
+STD_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists corners block sim model schematic_run plots signoff_run test mismatch crossings crossing_chain layout clean
@@ -12,7 +14,12 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 all: netlists corners
 
 # NETLISTS
-netlists: $(CELLS:%=build/xschem/%.spice)
+netlists: $(CELLS:%=build/xschem/%.spice) build/std_cells.spice
+
+build/std_cells.spice:
+	@mkdir -p build
+	@test -s $(STD_CELLS) || { echo "no kit standard cells at $(STD_CELLS)"; exit 1; }
+	ln -sf $(STD_CELLS) $@
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -88,9 +95,6 @@ DECK ?= bias_op
 CORNER ?= tt
 NGVARS ?=
 RUN_DIR = build/blocks/$(DECK)/$(CORNER)
-# The kit's standard cells are linked in as std_cells.spice for decks that
-# drive gate lines through logic buffers (probe_mux_ac).
-STD_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 # scripts run after a deck, in its folder, and the figures that it must print
 BLOCK_POST_noise_held = $(PYTHON) $(CURDIR)/bench/noise.py noise_a noise_b

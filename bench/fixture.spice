@@ -22,8 +22,32 @@ llognd lognd_wire 0 0.5n
 vlo lo_emf 0 sin(0 {lo_emf} {flo})
 rlo lo_emf lo 50
 
-* PROBE FROM 50 OHM
+.include switch_lines.spice
+
+* PROBE0 FROM 50 OHM, THE OTHER TAPS AND SUB
 rprobe probe_emf probe 50
+rtap1 net_tap1 0 50
+rtap2 net_tap2 0 50
+rtap3 net_tap3 0 50
+rsub sub 0 1
+
+* TONE ON ONE OTHER TAP
+* A source in series with each tap adds tap_pk at tap_f on the tap named by
+* tap_on, for the isolation bench; it is 0 V in every other bench.
+.param tap_pk=0 tap_f=1e9 tap_on=0
+vtap1 tap1 net_tap1 sin(0 {tap_pk*(tap_on==1)} {tap_f})
+vtap2 tap2 net_tap2 sin(0 {tap_pk*(tap_on==2)} {tap_f})
+vtap3 tap3 net_tap3 sin(0 {tap_pk*(tap_on==3)} {tap_f})
+
+* PROBE MUX LINES
+* tap selects the probe tap; every bench reads PROBE0.
+.param tap=0
+vdvdd dvdd_supply 0 {vdd}
+rdvdd dvdd_supply dvdd_wire 0.5
+ldvdd dvdd_wire dvdd 0.5n
+rdgnd dgnd dgnd_wire 0.5
+ldgnd dgnd_wire 0 0.5n
+xlines dvdd dgnd ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref switch_lines tap={tap} level={vdd}
 
 * IFOUT AND IFOUTN LOADS
 * IFOUTN is loaded like IFOUT; cload_n moves it for the load-match case.
@@ -33,4 +57,5 @@ rload ifout 0 100k
 cloadn ifoutn 0 {cload_n}
 rloadn ifoutn 0 100k
 
-xdut vdd gndl lognd probe lo ifout ifoutn submon
+xdut vdd gndl lognd probe tap1 tap2 tap3 sub lo ifout ifoutn
++ ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref submon

@@ -200,6 +200,29 @@ def flat(folder, settle, count=1):
             "gain_135m_db": gains["low"], "gain_1g_db": gains["high"]}
 
 
+def isolation(folder, settle, count=1, f_rf=1.000e9, f_lo=1.005e9):
+    """IF at IFOUT per volt at the selected tap over the same from each deselected tap.
+
+    Each later run drives one deselected tap, which must be the only one that
+    carries the RF tone. The figure is the least isolation of the three.
+    """
+    start, stop = settle, settle + count * IF_WINDOW
+    selected = read_wrdata(os.path.join(folder, "isolation_on.dat"))
+    probe, output = conversion(selected, f_rf, f_lo - f_rf, start, stop)
+    figures = {"selected_gain_db": db(output / probe)}
+    for index in (1, 2, 3):
+        other = read_wrdata(os.path.join(folder, f"isolation_off{index}.dat"))
+        time = other["time"]
+        taps = [tone(time, other[f"v(tap{k})"], f_rf, start, stop) for k in (1, 2, 3)]
+        driven = taps[index - 1]
+        if max(taps[k - 1] for k in (1, 2, 3) if k != index) > driven / 10:
+            raise MeasureError(f"the run of tap {index} carries the tone on another tap")
+        leaked = tone(time, other["v(ifout)"], f_lo - f_rf, start, stop)
+        figures[f"isolation_tap{index}_db"] = db((output / probe) / (leaked / driven))
+    figures["isolation_db"] = min(figures[f"isolation_tap{k}_db"] for k in (1, 2, 3))
+    return figures
+
+
 def loft(folder, settle, count=1, f_lo=140e6, name="loft"):
     wave = read_wrdata(os.path.join(folder, f"{name}.dat"))
     level = tone(wave["time"], wave["v(ifout)"], f_lo, settle, settle + count * IF_WINDOW)
@@ -331,7 +354,8 @@ def mixer_gain(folder, settle, count=1, f_rf=135e6, f_lo=140e6):
     return {"gain_db": db(output / rf), "rf_mv": rf * 1e3, "if_mv": output * 1e3}
 
 
-BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "loft": loft, "loft_dc": loft_dc,
+BENCHES = {"chain": chain, "p1db": p1db, "flat": flat, "isolation": isolation, "loft": loft,
+           "loft_dc": loft_dc,
            "offset": offset, "ripple": ripple, "mixer_gain": mixer_gain}
 
 

@@ -1,7 +1,10 @@
 * One copy of the IP for the start-up benches: its own supply node, ground
-* connections, LO and probe generators returned to the bench ground, and the
-* IFOUT and IFOUTN loads. lo_pk is the LO generator's peak EMF (0 holds it
+* connections, LO and probe generators returned to the bench ground, the
+* probe mux lines from kit buffers on the same supply, and the IFOUT and
+* IFOUTN loads. lo_pk is the LO generator's peak EMF (0 holds it
 * idle behind its 50 ohm).
+
+.include switch_lines.spice
 
 .subckt startup_copy supply lo_pk=0 flo=140e6
 rvdd supply vdd_wire 0.5
@@ -13,9 +16,19 @@ llognd lognd_wire 0 0.5n
 vlo lo_emf 0 sin(0 {lo_pk} {flo})
 rlo lo_emf lo 50
 rprobe probe 0 50
+rtap1 tap1 0 50
+rtap2 tap2 0 50
+rtap3 tap3 0 50
+rsub sub 0 1
+rdvdd supply dvdd_wire 0.5
+ldvdd dvdd_wire dvdd 0.5n
+rdgnd dgnd dgnd_wire 0.5
+ldgnd dgnd_wire 0 0.5n
+xlines dvdd dgnd ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref switch_lines tap=0 level={vdd}
 cload ifout 0 10p
 rload ifout 0 100k
 cloadn ifoutn 0 10p
 rloadn ifoutn 0 100k
-xdut vdd gndl lognd probe lo ifout ifoutn submon
+xdut vdd gndl lognd probe tap1 tap2 tap3 sub lo ifout ifoutn
++ ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref submon
 .ends startup_copy

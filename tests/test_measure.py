@@ -286,3 +286,39 @@ def test_loft_dc_needs_the_probe(tmp_path):
     write_wave(tmp_path / "loft_dc.dat", time, {"v(ifout)": 0.6 + 0 * time})
     with pytest.raises(measure.MeasureError):
         measure.loft_dc(str(tmp_path), 400e-9, 1)
+
+
+# ISOLATION
+
+def isolation_waves(folder, off_gains, stray=0.0, swap=None):
+    time = np.linspace(0, 400e-9, 40001)
+    rf = 2 * math.pi * 1.000e9 * time
+    intermediate = 2 * math.pi * 5e6 * time
+    write_wave(os.path.join(folder, "isolation_on.dat"), time,
+               {"v(probe)": 0.014 * np.sin(rf), "v(ifout)": 0.7 + 0.014 * np.sin(intermediate)})
+    for index, gain in zip((1, 2, 3), off_gains):
+        driven = swap.get(index, index) if swap else index
+        taps = {f"v(tap{k})": stray * np.sin(rf) for k in (1, 2, 3)}
+        taps[f"v(tap{driven})"] = 0.14 * np.sin(rf)
+        write_wave(os.path.join(folder, f"isolation_off{index}.dat"), time,
+                   {**taps, "v(ifout)": 0.7 + 0.14 * gain * np.sin(intermediate)})
+
+
+def test_isolation_known_answer(tmp_path):
+    isolation_waves(str(tmp_path), [10 ** (-70 / 20), 10 ** (-64 / 20), 10 ** (-80 / 20)])
+    figures = measure.isolation(str(tmp_path), 200e-9)
+    assert figures["isolation_tap1_db"] == pytest.approx(70.0, abs=0.01)
+    assert figures["isolation_tap3_db"] == pytest.approx(80.0, abs=0.01)
+    assert figures["isolation_db"] == pytest.approx(64.0, abs=0.01)
+    assert figures["selected_gain_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_isolation_needs_the_named_tap_driven(tmp_path):
+    isolation_waves(str(tmp_path), [1e-3] * 3, swap={2: 3})
+    with pytest.raises(measure.MeasureError):
+        measure.isolation(str(tmp_path), 200e-9)
+
+
+def test_isolation_missing_run_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.isolation(str(tmp_path), 200e-9)

@@ -1,6 +1,7 @@
 * model run: whole chain, probe -40 dBV at 135 MHz, LO 0 dBm at 140 MHz
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/build/std_cells.spice
 .include @ROOT@/spice/submon.spice
 .include @ROOT@/bench/fixture.spice
 

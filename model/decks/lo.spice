@@ -1,6 +1,7 @@
 * model run: LO at the quad gates and the idle levels, whole IP, probe idle
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/build/std_cells.spice
 .include @ROOT@/spice/submon.spice
 .include @ROOT@/bench/fixture.spice
 

@@ -1,16 +1,21 @@
 * model run: output noise with the LO quad held in each state
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/build/std_cells.spice
+.include @ROOT@/bench/switch_lines.spice
 
 * BLOCKS, JUNCTIONS AND WIRE LOADS
 * The LO buffer is left out, because held levels behind its output resistance
 * stand in for its outputs.
 xbias vdd gndl vbn vbp vbr bias
-xin vdd gndl probe gndl vbp rfp rfn infollow
+xmux probe tap1 tap2 tap3 psel pref gndl ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref
++ probe_mux
+xin vdd gndl psel pref vbp rfp rfn infollow
 xmix vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
 xout vdd gndl outp outn vbn ifout ifoutn out_driver
 xdpw gndl vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
-cdps probe vdd {sw_dnw_sub_cj*2.573e-8}
+cw_psel psel gndl 10f
+cw_pref pref gndl 10f
 cw_rfp rfp gndl 30f
 cw_rfn rfn gndl 30f
 cw_lop lop gndl 25f
@@ -46,6 +51,15 @@ vlop vdd lop_held 0
 xrlop lop_held lop gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
 vlon vdd lon_held 0
 xrlon lon_held lon gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
+
+
+* PROBE MUX LINES
+* PROBE0 is selected, the other taps sit on 50 ohm, and kit buffers on the
+* supply drive the gate lines.
+xlines vdd 0 ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref switch_lines tap=0 level={vdd}
+rtap1 tap1 0 50
+rtap2 tap2 0 50
+rtap3 tap3 0 50
 
 .control
 set wr_singlescale

@@ -1,6 +1,8 @@
 * model run: follower pair and RF pair offsets, one mismatch sample
 .include @SAMPLE_HEADER@
 .include @NETLIST@
+.include @ROOT@/build/std_cells.spice
+.include @ROOT@/bench/switch_lines.spice
 
 * BLOCKS AND JUNCTIONS
 * The bias is held at its nominal levels. Its mismatch moves both sides of
@@ -8,11 +10,14 @@
 * point of a sweep, which made a sample take 10 s instead of 0.7 s.
 vbn vbn gndl @VBN_REST@
 vbp vdd vbp @VBP_DROP@
-xin vdd gndl probe gndl vbp follower_p follower_n infollow
+xmux probe tap1 tap2 tap3 psel pref gndl ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref
++ probe_mux
+xin vdd gndl psel pref vbp follower_p follower_n infollow
 xmix vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
 xout vdd gndl outp outn vbn ifout ifoutn out_driver
 xdpw gndl vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
-cdps probe vdd {sw_dnw_sub_cj*2.573e-8}
+cw_psel psel gndl 10f
+cw_pref pref gndl 10f
 
 * FIXTURE
 vdd vdd 0 {vdd}
@@ -43,6 +48,15 @@ elop lop_held locm vlo 0 0.5
 elon lon_held locm vlo 0 -0.5
 xrlop lop_held lop gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
 xrlon lon_held lon gndl sky130_fd_pr__res_high_po W=2.85 L=2.87
+
+
+* PROBE MUX LINES
+* PROBE0 is selected, the other taps sit on 50 ohm, and kit buffers on the
+* supply drive the gate lines.
+xlines vdd 0 ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref switch_lines tap=0 level={vdd}
+rtap1 tap1 0 50
+rtap2 tap2 0 50
+rtap3 tap3 0 50
 
 .control
 set wr_singlescale

@@ -1,15 +1,20 @@
 * model run: follower pair, mixer core and driver with the probe stepped up from 50 ohm
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/build/std_cells.spice
+.include @ROOT@/bench/switch_lines.spice
 
 * BLOCKS, JUNCTIONS AND WIRE LOADS
 xbias vdd gndl vbn vbp vbr bias
-xin vdd gndl probe gndl vbp rfp rfn infollow
+xmux probe tap1 tap2 tap3 psel pref gndl ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref
++ probe_mux
+xin vdd gndl psel pref vbp rfp rfn infollow
 xmix vdd gndl rfp rfn lop lon vbn vbp outp outn mixer_core
 xlo vdd gndl lognd lo vbr lop lon lo_buffer
 xout vdd gndl outp outn vbn ifout ifoutn out_driver
 xdpw gndl vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20000 perim=600
-cdps probe vdd {sw_dnw_sub_cj*2.573e-8}
+cw_psel psel gndl 10f
+cw_pref pref gndl 10f
 cw_rfp rfp gndl 30f
 cw_rfn rfn gndl 30f
 cw_lop lop gndl 25f
@@ -45,6 +50,15 @@ rloadn ifoutn 0 100k
 .func level_dbv(t) {t < hold ? first_dbv : jump_dbv + step_db * (floor(t / hold) - 1)}
 bprobe probe_emf 0 v={sqrt(2) * 10**(level_dbv(time) / 20) * sin(2 * pi * @F_RF@ * time)}
 rprobe probe_emf probe 50
+
+
+* PROBE MUX LINES
+* PROBE0 is selected, the other taps sit on 50 ohm, and kit buffers on the
+* supply drive the gate lines.
+xlines vdd 0 ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref switch_lines tap=0 level={vdd}
+rtap1 tap1 0 50
+rtap2 tap2 0 50
+rtap3 tap3 0 50
 
 .save v(probe) v(rfp) v(rfn) v(ifout)
 
