@@ -98,6 +98,16 @@ BLOCK_FIGURES_noise_held = onoise_uv_a onoise_uv_b onoise_uv density_nv mixer_lo
 BLOCK_FIGURES_probe_mux_ac = idvdd_ua idd_ma r_series_ohm c_psel_ff loss_135m_db loss_1g_db pole_ghz pole_50_ghz \
   isolation_1g_db isolation_135m_db isolation_psel_1g_db isolation_psel_135m_db switch_noise_nv psel_noise_nv \
   tap_leak_na match_1g_db match_1g_deg
+BLOCK_FIGURES_substrate_ac = z_inj0_tap0_135m_ohm z_inj0_tap1_135m_ohm z_inj0_tap2_135m_ohm z_inj0_tap3_135m_ohm \
+  z_inj0_sub_135m_ohm z_inj0_tap0_1g_ohm z_inj0_tap1_1g_ohm z_inj0_tap2_1g_ohm z_inj0_tap3_1g_ohm z_inj0_sub_1g_ohm \
+  z_inj1_tap0_135m_ohm z_inj1_tap1_135m_ohm z_inj1_tap2_135m_ohm z_inj1_tap3_135m_ohm z_inj1_sub_135m_ohm \
+  z_inj1_tap0_1g_ohm z_inj1_tap1_1g_ohm z_inj1_tap2_1g_ohm z_inj1_tap3_1g_ohm z_inj1_sub_1g_ohm \
+  zin_inj0_135m_ohm zin_inj0_1g_ohm zin_inj1_135m_ohm zin_inj1_1g_ohm \
+  ratio_tap1_tap2_inj0_135m_db ratio_tap1_tap2_inj0_1g_db ratio_tap1_tap2_inj0_change_db \
+  ratio_tap2_tap3_inj0_135m_db ratio_tap2_tap3_inj0_1g_db ratio_tap2_tap3_inj0_change_db \
+  ratio_tap1_tap2_inj1_135m_db ratio_tap1_tap2_inj1_1g_db ratio_tap1_tap2_inj1_change_db \
+  ratio_tap2_tap3_inj1_135m_db ratio_tap2_tap3_inj1_1g_db ratio_tap2_tap3_inj1_change_db \
+  depth_tap0_db depth_tap1_db depth_tap2_db depth_tap3_db depth_sub_db
 
 block: build/corners/$(CORNER).spice
 	@mkdir -p $(RUN_DIR)
