@@ -1,5 +1,6 @@
 * Bench fixture around the top level: supply, ground connections, LO, probe
-* resistor and the IFOUT and IFOUTN loads. The including deck sets flo and
+* resistor, the substrate network on the other taps and SUB, the probe mux
+* lines and the IFOUT and IFOUTN loads. The including deck sets flo and
 * lo_emf and drives node probe_emf. Every generator returns to the bench
 * ground (node 0), so the supply, GNDL and LOGND connections carry their own
 * currents.
@@ -23,13 +24,13 @@ vlo lo_emf 0 sin(0 {lo_emf} {flo})
 rlo lo_emf lo 50
 
 .include switch_lines.spice
+.include substrate.spice
 
 * PROBE0 FROM 50 OHM, THE OTHER TAPS AND SUB
 rprobe probe_emf probe 50
-rtap1 net_tap1 0 50
-rtap2 net_tap2 0 50
-rtap3 net_tap3 0 50
-rsub sub 0 1
+* PROBE1 to PROBE3 and SUB sit on the substrate fixture. Its injection taps
+* are idle and its TAP0 is left open, because PROBE0 has its own source.
+xsubstrate inj0 inj1 net_tap0 net_tap1 net_tap2 net_tap3 sub 0 substrate
 
 * TONE ON ONE OTHER TAP
 * A source in series with each tap adds tap_pk at tap_f on the tap named by

@@ -5,6 +5,7 @@
 * idle behind its 50 ohm).
 
 .include switch_lines.spice
+.include substrate.spice
 
 .subckt startup_copy supply lo_pk=0 flo=140e6
 rvdd supply vdd_wire 0.5
@@ -16,10 +17,7 @@ llognd lognd_wire 0 0.5n
 vlo lo_emf 0 sin(0 {lo_pk} {flo})
 rlo lo_emf lo 50
 rprobe probe 0 50
-rtap1 tap1 0 50
-rtap2 tap2 0 50
-rtap3 tap3 0 50
-rsub sub 0 1
+xsubstrate inj0 inj1 tap0 tap1 tap2 tap3 sub 0 substrate
 rdvdd supply dvdd_wire 0.5
 ldvdd dvdd_wire dvdd 0.5n
 rdgnd dgnd dgnd_wire 0.5
