@@ -389,16 +389,17 @@ def plot_block_diagram(options):
     from matplotlib.patches import FancyBboxPatch
 
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.set_xlim(0, 100)
+    axes.set_xlim(-11, 101)
     axes.set_ylim(0, 60)
     axes.axis("off")
 
     def block(x, y, width, height, title, text=""):
         axes.add_patch(FancyBboxPatch((x, y), width, height, boxstyle="round,pad=0.4",
                                       facecolor="#e8eef7", edgecolor="#2b4a7a"))
-        axes.text(x + width / 2, y + height - 2, title, ha="center", va="top", weight="bold")
+        axes.text(x + width / 2, y + height - 2, title, ha="center", va="top", weight="bold",
+                  fontsize=8.5)
         if text:
-            axes.text(x + width / 2, y + height / 2 - 2, text, ha="center", va="center", fontsize=7)
+            axes.text(x + width / 2, y + height / 2 - 2, text, ha="center", va="center", fontsize=6.5)
 
     def arrow(start, end, label="", offset=(0, 1.2), **style):
         axes.annotate("", end, start, arrowprops=dict(arrowstyle="->", color="black", lw=1, **style))
@@ -409,33 +410,36 @@ def plot_block_diagram(options):
     def pin(x, y, name, align="right"):
         axes.text(x, y, name, ha=align, va="center", weight="bold", fontsize=8.5)
 
-    block(9, 38, 21, 16, "infollow", "PMOS followers,\ngates AC coupled\nto PROBE and GNDL")
-    block(40, 33, 18, 21, "mixer_core", "RF pair, tail, bleeds\nLO quad, loads\nIF capacitors")
+    block(1, 38, 13, 16, "probe_mux", "T-switches,\nreference\nswitch on")
+    block(23, 38, 11, 16, "infollow", "PMOS\nfollowers,\nAC coupled")
+    block(40, 33, 18, 21, "mixer_core", "RF pair, tail,\nbleeds, LO quad,\nloads, IF caps")
     block(40, 13, 12, 10, "lo_buffer", "five-stage\nlimiting CML")
-    block(71, 38, 18, 16, "out_driver", "two NMOS\nfollowers, 300 ohm\nto each pin")
-    block(9, 2, 80, 5, "bias: beta multiplier, start-up, V/R leg")
+    block(71, 38, 18, 16, "out_driver", "two NMOS\nfollowers,\n300 ohm each")
+    block(1, 2, 88, 5, "bias: beta multiplier, start-up, V/R leg")
 
-    pin(6, 49, "PROBE")
-    pin(6, 43, "GNDL")
-    arrow((6.5, 49), (8.6, 49))
-    arrow((6.5, 43), (8.6, 43))
-    arrow((30.4, 49), (39.6, 49), "RFP")
-    arrow((30.4, 43), (39.6, 43), "RFN")
+    pin(-2.5, 49, "PROBE0..3")
+    pin(-2.5, 43, "GNDL")
+    arrow((-2, 49), (0.6, 49))
+    arrow((-2, 43), (0.6, 43))
+    arrow((14.4, 49), (22.6, 49), "PSEL")
+    arrow((14.4, 43), (22.6, 43), "PREF")
+    arrow((34.4, 49), (39.6, 49), "RFP")
+    arrow((34.4, 43), (39.6, 43), "RFN")
 
-    pin(6, 18, "LO")
-    arrow((6.5, 18), (39.6, 18), "50 ohm to LOGND, MIM")
+    pin(-2.5, 18, "LO")
+    arrow((-2, 18), (39.6, 18), "50 ohm to LOGND, MIM")
     arrow((43.5, 23.4), (43.5, 32.6), "LOP", offset=(-2.5, -1))
     arrow((48.5, 23.4), (48.5, 32.6), "LON", offset=(2.5, -1))
 
     arrow((58.4, 48), (70.6, 48), "OUTP")
     arrow((58.4, 40), (70.6, 40), "OUTN")
-    arrow((89.4, 48), (99, 48))
-    pin(99, 50.5, "IFOUT")
-    arrow((89.4, 42), (99, 42))
-    pin(99, 44.5, "IFOUTN")
+    arrow((89.4, 48), (101, 48))
+    pin(101, 50.5, "IFOUT")
+    arrow((89.4, 42), (101, 42))
+    pin(101, 44.5, "IFOUTN")
 
     # bias lines rise from the bias bar to the blocks that mirror them
-    for x, top, name in ((19.5, 37.6, "VBP"), (46, 12.6, "VBR"), (55, 32.6, "VBN, VBP"),
+    for x, top, name in ((28.5, 37.6, "VBP"), (46, 12.6, "VBR"), (55, 32.6, "VBN, VBP"),
                          (84, 37.6, "VBN")):
         axes.annotate("", (x, top), (x, 7.4), arrowprops=dict(arrowstyle="->", color="#7a2b2b",
                                                                 lw=0.9, linestyle="--"))

@@ -1,9 +1,10 @@
 # Substrate coupling monitor
 
 The monitor is hard IP in SKY130 for our optical-link transceiver chips. It
-senses the substrate at a probe point against its own local ground and
-down-converts it to a 5 MHz IF that a tester reads. A PMOS follower pair,
-whose gates are AC coupled to the probe and to the local ground, lifts the
+senses the substrate at one of four probe taps against its own local ground
+and down-converts it to a 5 MHz IF that a tester reads. A T-switch mux
+selects the tap, and a PMOS follower pair, whose gates are AC coupled to the
+selected tap and to the local ground, lifts the
 substrate signal into a restacked Gilbert cell, whose LO quad is switched down
 from VDD by a five-stage limiting CML buffer. Two matched NMOS followers drive
 the IF and its complement off the die, and a beta-multiplier bias with a V/R
@@ -11,9 +12,9 @@ leg feeds every block. The whole detector sits in one deep n-well and runs
 from 1.62 to 1.98 V over -40 to 105 C.
 
 ```
- PROBE --> MIM, R to GNDL --> [infollow: probe pSF] --RFP--+
-                                                           +--> [mixer_core] --OUTP--> [out_driver] --300 ohm--> IFOUT
- GNDL  --> MIM, R to GNDL --> [infollow: ref pSF]   --RFN--+         ^     \--OUTN--> [out_driver] --300 ohm--> IFOUTN
+ PROBE0..3 --> [probe_mux: T-switches] --PSEL--> MIM, R to GNDL --> [infollow: probe pSF] --RFP--+
+                                                                                                 +--> [mixer_core] --OUTP--> [out_driver] --300 ohm--> IFOUT
+ GNDL      --> [probe_mux: T-switch on] --PREF--> MIM, R to GNDL --> [infollow: ref pSF]   --RFN--+         ^     \--OUTN--> [out_driver] --300 ohm--> IFOUTN
                                                   |
  LO --> 50 ohm to LOGND --> MIM --> [lo_buffer] --LOP/LON
 
@@ -25,7 +26,10 @@ from 1.62 to 1.98 V over -40 to 105 C.
 | VDD | supply | 1.62 to 1.98 V | Also ties the DNW and the PMOS n-wells |
 | GNDL | ground | 0 V | Local ground; the reference follower's gate is AC coupled to it |
 | LOGND | ground | 0 V | Return of the LO termination only |
-| PROBE | input | 0 V DC, AC coupled | Substrate probe tap, high impedance; the follower gate is held at GNDL through 120 kohm, so the tap's DC level does not reach the mixer |
+| PROBE0 to PROBE3 | input | 0 V DC, AC coupled | Substrate taps outside the DNW. The selected tap reaches the probe follower through a T-switch; the follower gate is held at GNDL through 120 kohm, so the tap's DC level does not reach the mixer |
+| SUB | substrate | 0 V DC | The substrate under the DNW junction; a node of the substrate fixture in every bench |
+| SER0 to SER3, SH0 to SH3 | input | 0 V or VDD | Series gates (high selects the tap) and shunt gates (high grounds the T-switch's middle node) of each tap. One tap's SER and SH must never be high together |
+| SERREF, SHREF | input | VDD and 0 V | Gates of the reference T-switch, held on so that PREF matches PSEL |
 | LO | input | 0 dBm from 50 ohm | Terminated in 50 ohm on die, AC coupled |
 | IFOUT | output | 0.66 to 0.75 V DC at tt, ss_cold and ff_hot, 0.45 V at ff_hot and 1.62 V, 0.33 V at ss_hot_lv_rlow (chain, extracted core, the run below) | Single-ended IF into 10 pF in parallel with 100 kohm; every locked row reads it |
 | IFOUTN | output | as IFOUT | Complement of IFOUT from a matched driver on OUTN, for a reading of IFOUT - IFOUTN that rejects supply ripple. Leave it open, load it like IFOUT, or tie it through 100 kohm or more |
@@ -110,7 +114,7 @@ The follower pair and the mixer core are drawn as Magic Tcl scripts
 with Magic's own generators and wire them with boxes and vias. `make layout`
 builds their GDS into build/layout. Each cell sits in its own deep n-well
 with an n-well ring to VDD, its p-well is tapped to GNDL only, and nothing in
-either cell taps the substrate outside, which is PROBE.
+either cell taps the substrate outside, which is the probe taps and SUB.
 
 - **infollow** (75.8 um by 63.0 um). The current sources are two rows of four
   6-finger pieces, A B B A above B A A B, with a dummy finger at each row end.
@@ -149,7 +153,7 @@ planted slip caught) and from `signoff sim signoff/CELL.toml BENCH
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| follower_gain, PROBE to RFP - RFN at 135 MHz (dB) | ≥ -2 | schematic | -1.57 | -1.71 | -1.54 |
+| follower_gain, PSEL to RFP - RFN at 135 MHz (dB) | ≥ -2 | schematic | -1.57 | -1.71 | -1.54 |
 | follower_gain | ≥ -2 | extracted | -1.62 | -1.77 | -1.59 |
 | core_gain, RFP - RFN at 135 MHz to OUTP at 5 MHz (dB) | ≥ 1.5 | schematic | 3.17 | 3.14 | 2.33 |
 | core_gain | ≥ 1.5 | extracted | 3.29 | 3.16 | 2.49 |

@@ -1,7 +1,8 @@
 # Substrate coupling monitor
 
-The monitor is hard IP in SKY130 that senses the substrate at one probe
-point of the die. It takes the substrate potential at PROBE against its own
+The monitor is hard IP in SKY130 that senses the substrate at one of four
+probe taps of the die. It takes the substrate potential at the selected tap
+(PROBE0 to PROBE3) against its own
 local ground (GNDL), mixes it with a 0 dBm LO that the tester applies 5 MHz
 above the RF tone, and drives the 5 MHz IF off the die on IFOUT, where its
 level is a linear measure of the substrate signal. A PMOS follower pair lifts the 0 V substrate node and the local
@@ -22,7 +23,11 @@ given in the notes.
 | VDD | supply | 1.62 to 1.98 V | Also ties the DNW and the PMOS n-wells. Benches reach the supply through 0.5 ohm and 0.5 nH |
 | GNDL | ground | 0 V | Local ground and the p-well inside the DNW. The reference follower's gate is AC coupled to it. Benches reach ground through 0.5 ohm and 0.5 nH |
 | LOGND | ground | 0 V | Return of the LO termination only, so that the 6.3 mA peak LO current stays off GNDL. Benches reach ground through 0.5 ohm and 0.5 nH of their own |
-| PROBE | input | any DC within +-100 mV of GNDL | Substrate tap outside the DNW, high impedance and not terminated, AC coupled to the probe follower through 2.07 pF (corner 0.64 MHz at tt). It is also the substrate side of the DNW junction. Benches drive it from 50 ohm |
+| PROBE0 to PROBE3 | input | any DC within +-100 mV of GNDL | Substrate taps outside the DNW, high impedance and not terminated. The selected tap reaches the probe follower through its T-switch (about 120 ohm) and is AC coupled through 2.07 pF (corner 0.64 MHz at tt). Benches drive PROBE0 from 50 ohm and hold the others on the substrate fixture |
+| SUB | substrate | 0 V | The substrate under the DNW, the outer side of its junction (about 2 pF to VDD). A node of the substrate fixture in benches |
+| SER0 to SER3 | input | 0 V or VDD | Series gates of each tap's T-switch, high when the tap is selected |
+| SH0 to SH3 | input | 0 V or VDD | Shunt gates of each tap's T-switch, high when the tap is deselected. SERn and SHn must never be high together |
+| SERREF, SHREF | input | VDD, 0 V | Gates of the reference T-switch from GNDL to PREF, held on |
 | LO | input | 0 dBm from 50 ohm | Terminated on die in 50 ohm of poly to LOGND (316 mV peak at the pin) and AC coupled by a MIM capacitor |
 | IFOUT | output | DC level in the table below | Single-ended IF from an NMOS follower through 300 ohm of poly. Every locked row reads it |
 | IFOUTN | output | as IFOUT | Complement of IFOUT from an identical follower on OUTN. Leave it open, load it like IFOUT, or tie it through 100 kohm or more (see Differential output) |
@@ -43,7 +48,7 @@ below names. IFOUTN sits at the same level.
 | Temperature | -40 to 105 C, 27 C typical | |
 | LO level | 0 dBm from 50 ohm | 316 mV peak at the LO pin |
 | LO frequency | RF plus 5 MHz | 140 MHz and 1.005 GHz for the two test tones |
-| RF band at PROBE | 135 MHz to 1 GHz | Test tones at 135 MHz and 1.000 GHz |
+| RF band at the selected tap | 135 MHz to 1 GHz | Test tones at 135 MHz and 1.000 GHz |
 | IF | 5 MHz | |
 | IFOUT load | 10 pF in parallel with 100 kohm | |
 
@@ -63,11 +68,19 @@ CI because the constant-gm current is highest there against the least room.
 
 The diagram is drawn by `python3 doc/plots.py --only block_diagram`.
 
+- **probe_mux** holds five identical T-switches inside the detector's DNW,
+  with their p-well at GNDL. Four run from PROBE0 to PROBE3 onto PSEL, each
+  two series nfet_01v8 (W=24 on the tap side, W=11 on the PSEL side, about
+  120 ohm in all) with a W=2 shunt from their middle node to GNDL that is on
+  while the tap is deselected. The fifth, held on, runs from GNDL onto PREF,
+  so that both follower inputs see the same series resistance. The mux draws
+  no current.
 - **infollow** holds two identical PMOS source followers. The probe
-  follower's gate is coupled to PROBE and the reference follower's to GNDL,
+  follower's gate is coupled to PSEL and the reference follower's to PREF,
   each through 2.07 pF of MIM, and both gates sit at GNDL through 120 kohm
   of poly, so the tap's DC level never reaches the mixer. Their outputs RFP
-  and RFN carry the AC part of v(PROBE) - v(GNDL) as the mixer's
+  and RFN carry the AC part of the selected tap's potential against GNDL as
+  the mixer's
   differential input, and their common shift cancels.
 - **mixer_core** is the restacked Gilbert cell: an lvt NMOS RF pair on a wide
   tail, PMOS bleed sources into the RF drains, the lvt LO quad, poly loads and
