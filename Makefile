@@ -201,11 +201,22 @@ crossings: netlists corners
 	$(PYTHON) doc/crossings_record.py --command "make crossings" --out $(CROSSINGS_DOC) $(CROSSINGS) || status=1; \
 	echo "wrote $(CROSSINGS_DOC)"; exit $$status
 
-crossing_chain: netlists build/corners/$(CASE).spice
+# The chain at a crossing takes the drawn cells from their extraction
+# (capacitance only), as the signoff runs do.
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml
+	@mkdir -p build/extracted
+	signoff extract signoff/$*.toml $* --to build/extracted > build/extracted/$*.log 2>&1 || { tail -20 build/extracted/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+crossing_chain: netlists layout $(EXTRACTED) build/corners/$(CASE).spice
 	@mkdir -p build/crossings/$(CASE)
 	@{ echo "* chain at $(CASE)"; \
 	  echo ".include $(CURDIR)/build/corners/$(CASE).spice"; \
-	  for cell in $(CELLS); do echo ".include $(CURDIR)/build/xschem/$$cell.spice"; done; \
+	  echo ".include $(CURDIR)/build/std_cells.spice"; \
+	  for cell in $(filter-out $(DRAWN),$(CELLS)); do echo ".include $(CURDIR)/build/xschem/$$cell.spice"; done; \
+	  for cell in $(DRAWN); do echo ".include $(CURDIR)/build/extracted/$$cell.spice"; done; \
 	  sed -e 1d -e 's#^\.include #.include $(CURDIR)/#' bench/chain.spice; } > build/crossings/$(CASE)/chain.spice
 	@printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/crossings/$(CASE)/.spiceinit
 	cd build/crossings/$(CASE) && ngspice -b chain.spice > run.log 2>&1 || { tail -20 run.log; exit 1; }

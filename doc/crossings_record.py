@@ -222,7 +222,11 @@ def record(cases, corner_conditions, rows, command, revision, date):
         "ranges allow, with the passives against the transistors. They run outside CI. "
         "The block decks run through the block runner and the chain bench through a "
         "wrapper in build/crossings that includes the corner header and the netlists. "
-        "Every figure comes from the schematic netlists netlisted from xschem.",
+        "The chain takes the follower pair and the mixer core from their extraction "
+        "(capacitance only), as the signoff runs do, and the other blocks from xschem. "
+        "The block decks read device parameters by schematic name, so they take every "
+        "block from xschem. The follower deck adds the extracted wiring on RFP and RFN "
+        "(35 fF each), and the operating-point decks need no wire loads.",
         "",
         "This file is written by doc/crossings_record.py from the run.",
         "",

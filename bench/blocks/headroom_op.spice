@@ -5,6 +5,9 @@
 .include ../../build/xschem/mixer_core.spice
 .include ../../build/xschem/lo_buffer.spice
 .include ../../build/xschem/out_driver.spice
+.include ../../build/xschem/probe_mux.spice
+.include std_cells.spice
+.include ../../bench/switch_lines.spice
 .include ../../spice/submon.spice
 
 * FIXTURE
@@ -15,11 +18,16 @@ rgndl gndl 0 0.5
 rlognd lognd 0 0.5
 rlo lo lognd 50
 rprobe probe 0 50
+rtap1 tap1 0 50
+rtap2 tap2 0 50
+rtap3 tap3 0 50
+xlines vdd 0 ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref switch_lines tap=0 level={vdd}
 cload ifout 0 10p
 rload ifout 0 100k
 cloadn ifoutn 0 10p
 rloadn ifoutn 0 100k
-xdut vdd gndl lognd probe lo ifout ifoutn submon
+xdut vdd gndl lognd probe tap1 tap2 tap3 0 lo ifout ifoutn
++ ser0 ser1 ser2 ser3 sh0 sh1 sh2 sh3 serref shref submon
 
 * SOURCE RESISTOR VALUE
 vrcopy 0 rcopy -0.2

@@ -27,6 +27,9 @@ xloadp rf_drain rfp tailp gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=8 nf=2 ad=1.
 xloadn rf_drain rfn tailn gndl sky130_fd_pr__nfet_01v8_lvt L=0.25 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625
 cwirep rfp gndl 30f
 cwiren rfn gndl 30f
+* wiring inside the drawn cell, from its extraction
+cdrawnp rfp gndl 35f
+cdrawnn rfn gndl 35f
 
 .control
 op

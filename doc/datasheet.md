@@ -62,6 +62,45 @@ CI because the constant-gm current is highest there against the least room.
 | ff_hot | ff | low | 1.98 V | 105 C |
 | ss_hot_lv_rlow | ss | low | 1.62 V | 105 C |
 
+## Probe taps
+
+The host reads one tap at a time. It selects tap n by driving SERn high and
+SHn low while every other tap has SER low and SH high, and it holds SERREF
+high and SHREF low. A change of tap must open the old series switches
+before it closes the new one (break before make), because a tap whose SER
+and SH are high together is shorted to GNDL through its own switch. After a
+change the coupled follower gate and the IF settle as after a probe step
+(recovery_ns of the loft_dc row, at most 611 ns). Until the control logic
+is part of the IP the gate lines are pins, and every bench drives them from
+the kit's sky130_fd_sc_hd__buf_2 cells on a supply of their own (DVDD and
+DGND, each through 0.5 ohm and 0.5 nH), from fixed levels.
+
+The taps are small p+ substrate contacts outside the DNW that the host
+places where the substrate is to be read, for example beside an
+aggressor, between two guard rings, inside a victim's ring and one beside
+the monitor as a reference. They must not be tied to any supply or ground.
+A deselected tap's IF at IFOUT, per volt at the tap, stays under the
+selected tap's by the isolation row in the results table (a 1 GHz tone on
+each deselected tap in turn, PROBE0 selected). In the mux's block deck
+(bench/blocks/probe_mux_ac.spice, schematic, tt, ss_cold and ff_hot) the
+selected path has 118 to 137 ohm, loses under 0.01 dB at 1 GHz, adds 1.1 to
+1.6 nV/rtHz at PSEL, and with a 50 ohm source its pole sits at 9.4 to
+9.8 GHz, a little under the 10 GHz that the plan set. In that deck a
+deselected tap lies 75.5 to 78.2 dB under the selected one at RFP - RFN
+and 82.8 dB at PSEL at 1 GHz. The difference comes from the tap's current
+in the p-well, which lifts GNDL through its bench connection and reaches
+PREF but not PSEL.
+
+The benches drive PROBE0 from 50 ohm and hold PROBE1 to PROBE3 and SUB on
+a substrate fixture (bench/substrate.spice), a segment model after
+*A Substrate Modeling Methodology* (section 4) of a 10 ohm-cm substrate
+with two injection taps, two guard rings and their bond-wire returns. Its
+block deck (bench/blocks/substrate_ac.spice, tt) puts 137 and 146 ohm
+into the injection taps, and its tap-to-tap ratios move by 14 to 30 dB
+between 135 MHz and 1 GHz, because the rings return through 1 nH. The
+model has no path under the rings, so its couplings behind them are lower
+bounds.
+
 ## Block diagram
 
 ![Block diagram](plots/block_diagram.png)
@@ -595,12 +634,12 @@ From `signoff run signoff/submon.toml` on commit 4159e36, started 2026-12-23 22:
 
 The model's compression point sits within 0.5 dB of the p1db row's figure
 at every corner (the difference is in the table). Before, the stepped run
-drove the pair gates from ideal sources and read each level in the IF
-period that its step opened, and the model's point sat 1.1 dB above the
-p1db row at ff_hot. The run changed in three ways at once (the real
-follower pair from 50 ohm, levels held until the IF settles, and the IF
-fitted with an offset and a slope), and we have not isolated which of them
-closed the gap. The linear range runs from the probe level whose IF equals
+drove the pair gates from ideal sources, and the model's point sat 1.1 dB
+above the p1db row at ff_hot. The cause was the stiff RFN. In the chain the
+reference follower holds RFN, and with RFP swinging alone the mixer's
+filtered tail gate charges up and pulls OUTP down, so the core compresses
+about 0.5 dB earlier at ff_hot (doc/failures.md). The stepped run now
+drives the probe through the real follower pair. The linear range runs from the probe level whose IF equals
 the output noise in 1 MHz up to the model's compression point, and the
 model's gain stays within 1 dB across it. With the p1db row's point in its
 place the range is 76.08, 73.12, 70.33 and 70.75 dB at tt, ss_cold, ff_hot

@@ -345,3 +345,18 @@ each in a run at the corner named, on the extracted core.
   than IFOUT alone in the worst of 10 mismatch samples. Fix: the reference
   gate takes its own copy of the input network (RBN, CCN to LOGND), and the
   worst sample reads 45.5 dB (doc/attempts/ripple_differential_gain_1.md).
+- **Model compression late at ff_hot.** The model's stepped run drove the
+  pair gates from ideal sources, so RFN was stiff, and its compression
+  point sat about 1 dB above the p1db row at ff_hot. In the chain RFN is
+  held only by the reference follower. With RFP swinging alone the mixer's
+  filtered tail gate charges up by about 6 mV and pulls OUTP down 66 mV by
+  -11 dBV, so the core compresses earlier. At ff_hot, with each level held
+  41 RF periods, the run gives -17.85 dBV with RFN ideal and RFP from the
+  probe follower, -18.31 dBV with RFP ideal and RFN on the reference
+  follower, and -18.30 dBV with RFN behind 1 kohm. The single-ended drive
+  alone moves the point by 0.12 dB at most, and the longer holds add
+  0.26 dB only once RFN is soft. Fix: the stepped run drives the probe
+  from 50 ohm through the real follower pair and holds each level for 41
+  RF periods (-18.28 against the p1db row's -18.45 dBV). The runs were
+  variants of the model's stepped deck at ff_hot on commit 731c917, read by
+  the model's own fit.
