@@ -20,13 +20,21 @@ tran 10p 400n 0 10p
 wrdata isolation_on.dat v(probe) v(ifout)
 alterparam probe_pk=0
 alterparam tap_pk=0.1414
-foreach tap 1 2 3
-  destroy all
-  alterparam tap_on=$tap
-  reset
-  tran 10p 400n 0 10p
-  wrdata isolation_off$tap.dat v(tap1) v(tap2) v(tap3) v(ifout)
-end
+destroy all
+alterparam tap_on=1
+reset
+tran 10p 400n 0 10p
+wrdata isolation_off1.dat v(tap1) v(tap2) v(tap3) v(ifout)
+destroy all
+alterparam tap_on=2
+reset
+tran 10p 400n 0 10p
+wrdata isolation_off2.dat v(tap1) v(tap2) v(tap3) v(ifout)
+destroy all
+alterparam tap_on=3
+reset
+tran 10p 400n 0 10p
+wrdata isolation_off3.dat v(tap1) v(tap2) v(tap3) v(ifout)
 .endc
 
 .end
