@@ -95,14 +95,15 @@ of lo_feedthrough_mismatch in the whole run are the record's first ten.
 The crossing runs of every block's shortest bench are recorded in
 doc/crossings.md (schematic).
 
-Two faults of the monitor are planted by signoff in a copy of the project
+Three faults of the monitor are planted by signoff in a copy of the project
 (tests/faults/), each a slip that a designer could make, and the whole run
-above caught both. The bias start-up injector with its source on VBR fails
-bias_startup (a ratio of 1.9e-6 at ss_cold on the 1 ms ramp). The LO
-buffer's output-stage loads drawn ten times too wide (W=28.5 for W=2.85)
-fail the model's linear_range, because the LO swing at the quad falls
-tenfold: the range at ff_hot falls to 40.1 dB. The layout slip of the
-mixer core is caught by LVS in its own configuration.
+above caught all three. The bias start-up injector with its source on VBR
+fails bias_startup (@FAULT_BIAS@). The LO buffer's output-stage loads drawn
+ten times too wide (W=28.5 for W=2.85) fail the model's linear_range,
+because the LO swing at the quad falls tenfold (@FAULT_LO@). The PSEL-side
+series switch of PROBE0 gated by its shunt line fails conv_gain, because the
+selected path is open (@FAULT_MUX@). The layout slip of the mixer core is
+caught by LVS in its own configuration.
 
 Rows not met or not built stand in `signoff/pending`, which the test command
 prints.

@@ -1,10 +1,10 @@
 # Crossing runs
 
-The signoff corners pair slow devices with cold and fast devices with hot. These runs take each block's shortest bench, and the chain bench for the whole function, once at the crossings that the specification's supply and temperature ranges allow, with the passives against the transistors. They run outside CI. The block decks run through the block runner and the chain bench through a wrapper in build/crossings that includes the corner header and the netlists. Every figure comes from the schematic netlists netlisted from xschem.
+The signoff corners pair slow devices with cold and fast devices with hot. These runs take each block's shortest bench, and the chain bench for the whole function, once at the crossings that the specification's supply and temperature ranges allow, with the passives against the transistors. They run outside CI. The block decks run through the block runner and the chain bench through a wrapper in build/crossings that includes the corner header and the netlists. The chain takes the follower pair and the mixer core from their extraction (capacitance only), as the signoff runs do, and the other blocks from xschem. The block decks read device parameters by schematic name, so they take every block from xschem. The follower deck adds the extracted wiring on RFP and RFN (35 fF each), and the operating-point decks need no wire loads.
 
 This file is written by doc/crossings_record.py from the run.
 
-From `make crossings` on commit 6e96078 with uncommitted changes, 2026-12-23 23:16 UTC.
+From `make crossings` on commit c33eecc, 2026-12-24 00:12 UTC.
 
 | Case | Transistors | Passives | Supply (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -45,10 +45,10 @@ A figure with a rule is judged by it. The others are recorded for comparison wit
 | infollow_ac | vsd_src_v | follower current source: at least vdsat_src_v | 0.4241 | 0.5684 | 0.4874 | 1.026 |
 | infollow_ac | vdsat_src_v |  | 0.3963 | 0.4186 | 0.2143 | 0.3384 |
 | infollow_ac | gain_ref |  | -3.2 | -2.112 | -1.84 | -1.513 |
-| infollow_ac | gain_db |  | -3.187 | -2.102 | -1.824 | -1.528 |
-| infollow_ac | gain_1g_db |  | -3.996 | -2.905 | -2.709 | -2.669 |
-| infollow_ac | f3db_hz |  | 2.269e+09 | 2.271e+09 | 2.143e+09 | 1.847e+09 |
-| infollow_ac | f3db_ghz |  | 2.269 | 2.271 | 2.143 | 1.847 |
+| infollow_ac | gain_db |  | -3.2 | -2.116 | -1.839 | -1.551 |
+| infollow_ac | gain_1g_db |  | -4.541 | -3.494 | -3.339 | -3.519 |
+| infollow_ac | f3db_hz |  | 1.674e+09 | 1.643e+09 | 1.561e+09 | 1.311e+09 |
+| infollow_ac | f3db_ghz |  | 1.674 | 1.643 | 1.561 | 1.311 |
 | lo_buffer_tran | idd_ma_140 |  | 2.187 | 2.035 | 2.235 | 1.424 |
 | lo_buffer_tran | lo_high_v_140 |  | 1.6 | 1.597 | 1.616 | 1.967 |
 | lo_buffer_tran | lo_low_v_140 |  | 1.131 | 1.169 | 1.13 | 1.552 |
@@ -87,7 +87,7 @@ A figure with a rule is judged by it. The others are recorded for comparison wit
 | headroom_op | src_vdsat_v |  | 0.3961 | 0.4185 | 0.2143 | 0.3384 |
 | headroom_op | tail_vds_v | mixer tail: at least tail_vdsat_v + 0.05 V | 0.2345 | 0.2038 | 0.2625 | 0.2053 |
 | headroom_op | tail_vdsat_v |  | 0.1416 | 0.1357 | 0.07413 | 0.1109 |
-| headroom_op | rf_vds_v | RF pair at the LO crossing: at least rf_vdsat_v + 0.1 V | 0.3218 **FAILS** | 0.4818 | 0.2954 | 0.8891 |
+| headroom_op | rf_vds_v | RF pair at the LO crossing: at least rf_vdsat_v + 0.1 V | 0.3218 **FAILS** | 0.4817 | 0.2954 | 0.8891 |
 | headroom_op | rf_vdsat_v |  | 0.2815 | 0.2452 | 0.1358 | 0.1946 |
 | headroom_op | quad_vds_v |  | 0.3732 | 0.2917 | 0.7096 | 0.3902 |
 | headroom_op | quad_vdsat_v |  | 0.1685 | 0.1617 | 0.08107 | 0.1386 |
@@ -118,8 +118,8 @@ A figure with a rule is judged by it. The others are recorded for comparison wit
 | headroom_op | vbp_sink_vdsat_v |  | 0.1963 | 0.189 | 0.09793 | 0.1507 |
 | headroom_op | vbr_leg_vsd_v | VBR leg PMOS mirror: at least vbr_leg_vdsat_v | 0.7995 | 0.8505 | 0.7664 | 1.258 |
 | headroom_op | vbr_leg_vdsat_v |  | 0.3509 | 0.3689 | 0.2503 | 0.3117 |
-| chain | gain_db | at least -6 dB (conv_gain) | -3.465 | -1.208 | -0.3779 | 1.117 |
-| chain | idd_ma | at most 4 mA (supply_current, which binds at tt only) | 4.675 (over, not binding) | 4.428 (over, not binding) | 3.671 | 2.901 |
-| chain | probe_dbv |  | -40.05 | -40.02 | -40.05 | -40.02 |
-| chain | if_dbv |  | -43.51 | -41.23 | -40.43 | -38.91 |
-| chain | ifout_dc_v |  | 0.3147 | 0.4563 | 0.5579 | 0.954 |
+| chain | gain_db | at least -6 dB (conv_gain) | -3.123 | -1.152 | -0.3487 | 1.177 |
+| chain | idd_ma | at most 4 mA (supply_current, which binds at tt only) | 4.671 (over, not binding) | 4.446 (over, not binding) | 3.662 | 2.913 |
+| chain | probe_dbv |  | -40.01 | -40.01 | -40.01 | -40 |
+| chain | if_dbv |  | -43.13 | -41.16 | -40.35 | -38.83 |
+| chain | ifout_dc_v |  | 0.3227 | 0.4484 | 0.5642 | 0.9467 |

@@ -495,7 +495,7 @@ extracted where drawn. The bench `python3 -m model.bench` runs them through
 signoff (`make model CORNER=tt` runs one corner). It exits non-zero when a
 run, a file or a fit fails.
 
-- **Follower.** A one-pole fit from 1 to 500 MHz to the AC gain from PROBE to
+- **Follower.** A one-pole fit from 10 to 500 MHz to the AC gain from PROBE0, through the probe mux, to
   RFP - RFN with the mixer core as load gives the gain at 135 MHz. A cubic fit to the DC
   transfer gives its own compression.
 - **RF pair.** The transconductance is the slope at zero of the commutated
