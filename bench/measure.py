@@ -204,11 +204,15 @@ def isolation(folder, settle, count=1, f_rf=1.000e9, f_lo=1.005e9):
     """IF at IFOUT per volt at the selected tap over the same from each deselected tap.
 
     Each later run drives one deselected tap, which must be the only one that
-    carries the RF tone. The figure is the least isolation of the three.
+    carries the RF tone. The figure is the least isolation of the three. The
+    IF is fitted together with an offset and a slope, because the IFOUT DC
+    level still drifts in the window, and a plain DFT of that drift alone read
+    about -81 dBV at 5 MHz at ss_hot_lv_rlow.
     """
     start, stop = settle, settle + count * IF_WINDOW
     selected = read_wrdata(os.path.join(folder, "isolation_on.dat"))
-    probe, output = conversion(selected, f_rf, f_lo - f_rf, start, stop)
+    probe = tone(selected["time"], selected["v(probe)"], f_rf, start, stop)
+    output = tone_detrended(selected["time"], selected["v(ifout)"], f_lo - f_rf, start, stop)
     figures = {"selected_gain_db": db(output / probe)}
     for index in (1, 2, 3):
         other = read_wrdata(os.path.join(folder, f"isolation_off{index}.dat"))
@@ -217,7 +221,7 @@ def isolation(folder, settle, count=1, f_rf=1.000e9, f_lo=1.005e9):
         driven = taps[index - 1]
         if max(taps[k - 1] for k in (1, 2, 3) if k != index) > driven / 10:
             raise MeasureError(f"the run of tap {index} carries the tone on another tap")
-        leaked = tone(time, other["v(ifout)"], f_lo - f_rf, start, stop)
+        leaked = tone_detrended(time, other["v(ifout)"], f_lo - f_rf, start, stop)
         figures[f"isolation_tap{index}_db"] = db((output / probe) / (leaked / driven))
     figures["isolation_db"] = min(figures[f"isolation_tap{k}_db"] for k in (1, 2, 3))
     return figures

@@ -300,8 +300,9 @@ def isolation_waves(folder, off_gains, stray=0.0, swap=None):
         driven = swap.get(index, index) if swap else index
         taps = {f"v(tap{k})": stray * np.sin(rf) for k in (1, 2, 3)}
         taps[f"v(tap{driven})"] = 0.14 * np.sin(rf)
+        drift = 0.7 - 2e4 * time
         write_wave(os.path.join(folder, f"isolation_off{index}.dat"), time,
-                   {**taps, "v(ifout)": 0.7 + 0.14 * gain * np.sin(intermediate)})
+                   {**taps, "v(ifout)": drift + 0.14 * gain * np.sin(intermediate)})
 
 
 def test_isolation_known_answer(tmp_path):

@@ -360,3 +360,15 @@ each in a run at the corner named, on the extracted core.
   RF periods (-18.28 against the p1db row's -18.45 dBV). The runs were
   variants of the model's stepped deck at ff_hot on commit 731c917, read by
   the model's own fit.
+
+## Probe taps
+
+- **Isolation read the output drift.** The isolation bench first read the
+  IF at IFOUT with a plain single-bin DFT. With no tone on the selected tap
+  the IFOUT DC level still drifts in the window, and that drift alone read
+  about -81 dBV at 5 MHz at ss_hot_lv_rlow, so the isolation came out at
+  55.5 dB with a -20 dBV tone on the deselected tap, 46.0 dB at -30 dBV and
+  36.2 dB at -40 dBV. Fix: the IF is fitted together with an offset and a
+  slope, as in p1db, which leaves a floor near -103 dBV and 71.5 dB of
+  isolation there (isolation bench at ss_hot_lv_rlow, scratch runs with one
+  tap, extracted core).
