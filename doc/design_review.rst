@@ -242,7 +242,8 @@ it showed are below. None makes a binding row fail on the schematic.
      - Closed. The core mirror is four times wider (pfet_01v8_lvt W=32
        L=2), so it keeps 0.41 V against a Vdsat of 0.30 V at the worst
        crossing. Iref moves 6% from 1.62 to 1.98 V at tt, 7% at ss_cold and
-       8% at ff_hot.
+       8% at ff_hot. The core was later rebuilt for the top of the supply
+       (Reference current against supply).
      - bias_op (iref_ua_1v62, iref_ua_1v80, iref_ua_1v98) at every corner
        and in the crossing runs
    * - F4
@@ -367,7 +368,10 @@ the four crossings.
 Reference current against supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the bias_op block deck on the schematic, in uA.
+From the bias_op block deck on the schematic, in uA. The last four rows are
+the crossings, and the first of them is also the fourth signoff corner.
+ff_hot_lv differs from ff_hot only in its supply, which the deck sweeps, so
+the two rows agree.
 
 .. list-table::
    :header-rows: 1
@@ -378,25 +382,51 @@ From the bias_op block deck on the schematic, in uA.
      - 1.98 V
      - Change
    * - tt
-     - 19.20
-     - 19.82
-     - 20.39
-     - 6.0%
+     - 19.37
+     - 19.64
+     - 19.90
+     - 2.7%
    * - ss_cold
-     - 11.63
-     - 12.07
-     - 12.49
-     - 7.1%
+     - 12.55
+     - 12.77
+     - 12.99
+     - 3.5%
    * - ff_hot
-     - 33.94
-     - 35.71
-     - 36.83
-     - 8.1%
+     - 32.35
+     - 32.85
+     - 33.25
+     - 2.7%
    * - ss_hot_lv_rlow
-     - 36.62
-     - 39.38
-     - 40.96
-     - 11.0%
+     - 35.41
+     - 36.05
+     - 36.53
+     - 3.1%
+   * - ff_hot_lv
+     - 32.35
+     - 32.85
+     - 33.25
+     - 2.7%
+   * - ss_cold_rlow
+     - 20.95
+     - 21.31
+     - 21.65
+     - 3.3%
+   * - ff_hot_rhigh
+     - 17.99
+     - 18.21
+     - 18.45
+     - 2.6%
+
+The first core (ratio 4, M1 W=2 L=2, mirror W=32 L=2, lvt injector) moved
+6.0% at tt and 11.0% at ss_hot_lv_rlow, where it reached 40.96 uA at 1.98 V
+against the 40 uA band of bias_reference_running_hv. Its figure at 1.62 V
+there was held down by a mirror only 0.11 V above its Vdsat, so a flatter
+core at 19.8 uA at tt would have settled near 40 uA at every supply. The
+core now has a ratio of 8 with M1 W=3.2 L=2, which narrows the spread over
+corners (Iref at ss_cold and ff_hot is 0.64 and 1.69 times that at tt,
+against 0.59 and 1.86), the mirror and every leg on PG are L=4 at twice the
+width, and the injector is a standard-Vt device that no longer leaks at
+1.98 V (Reference current at 1.98 V, attempt 1).
 
 Review of the corners work
 --------------------------

@@ -199,28 +199,28 @@ C {devices/iopin.sym} -560 540 0 1 {name=p2 lab=GNDL}
 C {devices/opin.sym} 5100 450 0 0 {name=p3 lab=VBN}
 C {devices/opin.sym} 5100 410 0 0 {name=p4 lab=VBP}
 C {devices/opin.sym} 5100 0 0 0 {name=p5 lab=VBR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -560 0 0 {name=M3 L=2 W=32 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -560 0 0 {name=M3 L=4 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -560 0 0 {name=M4 L=2 W=32 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -560 0 0 {name=M4 L=4 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=2 W=3.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=2 W=8 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=2 W=25.6 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 420 200 0 0 {name=R1 W=1.41 L=38 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -200 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -300 -200 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -560 0 0 {name=M6 L=2 W=16 nf=4 mult=1
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -560 0 0 {name=M6 L=4 W=32 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -236,7 +236,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -560 0 0 {name=M9 L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -560 0 0 {name=M10 L=2 W=8 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -560 0 0 {name=M10 L=4 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -286,7 +286,7 @@ C {devices/capa.sym} 3640 110 0 0 {name=Cw5 value=5f m=1}
 C {devices/capa.sym} 3420 -370 0 0 {name=Cw6 value=10f m=1}
 C {devices/capa.sym} 3640 -370 0 0 {name=Cw7 value=5f m=1}
 C {devices/capa.sym} 4220 -20 0 0 {name=Cw8 value=10f m=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -560 0 0 {name=M20 L=2 W=32 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -560 0 0 {name=M20 L=4 W=64 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -349,10 +349,10 @@ T {start-up, cut off} -110 -212 0 0 0.2 0.2 {}
 T {once VBPD falls} -110 -190 0 0 0.2 0.2 {}
 T {wire estimate} -85 -87 0 0 0.2 0.2 {}
 T {CONSTANT-GM CORE} -300 -780 0 0 0.3 0.3 {}
-T {wide lvt mirror, Vdsat near 0.2 V,} 180 -572 0 0 0.2 0.2 {}
-T {stays saturated hot at 1.62 V} 180 -550 0 0 0.2 0.2 {}
-T {core diode} 180 288 0 0 0.2 0.2 {}
-T {four units, ratio 4 against M1} 580 -12 0 0 0.2 0.2 {}
+T {lvt mirror, Vdsat near 0.2 V, L=4} 180 -572 0 0 0.2 0.2 {}
+T {for low gds as the supply moves} 180 -550 0 0 0.2 0.2 {}
+T {core diode, width sets Iref at tt} 180 288 0 0 0.2 0.2 {}
+T {eight units, ratio 8 against M1,} 580 -12 0 0 0.2 0.2 {}
 T {wire estimate} 535 -347 0 0 0.2 0.2 {}
 T {Iref about 19 uA at tt} 530 188 0 0 0.2 0.2 {}
 T {wire estimate} 315 153 0 0 0.2 0.2 {}
@@ -393,3 +393,7 @@ T {wire estimate} 4235 3 0 0 0.2 0.2 {}
 T {twice M17 into the VBR unit} 4680 -572 0 0 0.2 0.2 {}
 T {VBR unit diode, W/L 8 keeps the} 4680 288 0 0 0.2 0.2 {}
 T {LO tails saturated hot at 1.62 V} 4680 310 0 0 0.2 0.2 {}
+T {with R1 and the ratio of 8} 180 310 0 0 0.2 0.2 {}
+T {M2 near moderate inversion, so Iref} 580 10 0 0 0.2 0.2 {}
+T {spreads less over corners} 580 32 0 0 0.2 0.2 {}
+T {standard Vt, off at 1.98 V ff hot} -110 -168 0 0 0.2 0.2 {}

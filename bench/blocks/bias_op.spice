@@ -50,13 +50,13 @@ print v(vdd) v(vbn) v(vbp) v(vbr) v(xbias.pg) v(xbias.vs) v(xbias.gw) v(xbias.vr
 print -i(vdd)
 
 * idle figures from the end of a transient that starts with a 1 us supply ramp
-save vdd vbn vbp vbr vtail vddl xbias.vs vrcopy#branch vdd#branch @m.xbias.xm5.msky130_fd_pr__nfet_01v8_lvt[id]
+save vdd vbn vbp vbr vtail vddl xbias.vs vrcopy#branch vdd#branch @m.xbias.xm5.msky130_fd_pr__nfet_01v8[id]
 tran 20n 40u 0 50n
 let last = length(time) - 1
 let iref_ua = v(xbias.vs)[last] * i(vrcopy)[last] / 0.2 * 1e6
 let idd_ua = -i(vdd)[last] * 1e6
 let ir_vbr_v = v(vddl)[last] - v(vtail)[last]
-let istart_ua = @m.xbias.xm5.msky130_fd_pr__nfet_01v8_lvt[id][last] * 1e6
+let istart_ua = @m.xbias.xm5.msky130_fd_pr__nfet_01v8[id][last] * 1e6
 let vbn = v(vbn)[last]
 let vbp = v(vbp)[last]
 let vbr = v(vbr)[last]

@@ -139,3 +139,11 @@ our own.
   mismatch samples at tt the differential reading then rejects a 5 MHz
   supply ripple 45.5 dB or more better than IFOUT alone, against 29.3 dB
   before.
+- The beta multiplier has a ratio of 8 (M1 nfet_01v8 W=3.2 L=2, M2 eight
+  such fingers), and its mirror and every leg on PG are L=4 at twice the
+  width (M3, M4 and the VBN leg W=64). The start-up injector is a
+  standard-Vt device of the same size. Iref is 19.6 uA at tt and moves 2.6
+  to 3.5% from 1.62 to 1.98 V at every corner and crossing, and at ss_cold
+  and ff_hot it is 0.64 and 1.69 times its value at tt (bias_op). The first
+  core reached 40.96 uA at 1.98 V at ss, low-R passives, 105 C, over the
+  40 uA band of the reference rows, and now reads 36.5 uA there.

@@ -97,6 +97,23 @@ found on the schematic in ngspice.
   Vgs left IFOUT at 0.17 V, 0.03 V over the sink's Vdsat. With the follower
   sources also near their edge, the chain gain there was -4.9 dB. Fix: a sink
   of 10 units, which lifts IFOUT to 0.23 V and the gain to -4.0 dB.
+- **Reference current over the band at 1.98 V hot.** At ss, low-R passives,
+  105 C the core gave 36.6 uA at 1.62 V and 40.96 uA at 1.98 V. The figure at
+  1.62 V was held down by the mirror, whose output device had only 0.11 V
+  over its Vdsat there, while at 1.98 V the mirror was balanced and the
+  drain of M2 sat 0.9 V above VS. With the mirror replaced by an ideal copy
+  the core gave 40.2 uA at 1.62 V, so less supply sensitivity alone could
+  not keep it under 40 uA with 19.8 uA at tt (a scratch core of ratio 4 with
+  every core device at L=4 gave 41.2 uA at 1.98 V). Fix: a ratio of 8 with
+  M1 W=3.2 L=2, which puts M2 near moderate inversion and narrows the spread
+  over corners, and the mirror and every leg on PG at L=4 with twice the
+  width. Iref is 36.5 uA there at 1.98 V and moves 2.6 to 3.5% over the
+  supply at every corner and crossing (bias_op).
+- **Start-up leak at the top of the supply.** With NCORE lower in the ratio-8
+  core, the lvt injector kept 0.25 uA flowing into it at ff, high-R
+  passives, 105 C, 1.98 V and lifted Iref 3% between 1.80 and 1.98 V. Fix: a
+  standard-Vt injector of the same size, which leaks 0.02 uA there and
+  still starts the core on every ramp at every corner.
 
 ## Benches of the corners work
 
@@ -120,6 +137,10 @@ found on the schematic in ngspice.
   .noise prints came out as nan, from the ps2dn junction under the IP. Fix:
   the held-state noise deck integrates the output spectrum itself
   (bench/noise.py) and checks that the contributions add up to it.
+- **Start-up current read by the device's model.** bias_op read the
+  injector's current through the lvt device's vector, so once the injector
+  became a standard-Vt device istart_ua was no longer printed. Fix: the deck
+  reads the nfet_01v8 vector.
 - **Parallel signoff runs refused.** Two `signoff sim` runs of one bench at
   different corners share an output folder, and the second stops. Fix: give
   each run its own `--out`.
