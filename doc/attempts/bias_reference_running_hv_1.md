@@ -126,6 +126,13 @@ The chain at ff_hot and 1.62 V (conv_gain_ff_hot_lv) went from -1.148 to
 -0.880 dB. The p1db small-signal check (gain0_error_db) read -0.006 to
 -0.013 dB over the four corners.
 
+On the changed tree alone, flat, loft and lo_edges at the same four corners
+met their rows: gain_1ghz -2.91 dB at worst (ss_cold), lo_feedthrough
+-104.9 dBV at worst and -64.8 dBV in the worst of the 40 mismatch samples
+(ff_hot), and LO edges of 146 ps at 140 MHz and 123 ps at 1.005 GHz at worst
+(ss_hot_lv_rlow). The ripple, offset, loft_dc and model benches were not
+run.
+
 The planted start-up fault still applies to the changed schematic. On a copy
 with it applied, `signoff sim signoff/submon.toml startup --corner ss_cold`
 gave iref_ratio 1.4e-6 to 1.5e-6 on all three ramps, so bias_startup misses
