@@ -187,13 +187,12 @@ def mismatch_netlist(path):
     if not match:
         raise PlotError(f"{path}: signoff's summary names no schematic cells, so the netlist is unknown")
     schematic = {name.strip() for name in match.group(1).split(",")}
-    with open(CONFIG, "rb") as handle:
-        cells = set(tomllib.load(handle)["library"]["cells"])
-    if schematic >= cells:
+    extracted = set(DRAWN) - schematic
+    if not extracted:
         return "schematic"
-    if cells - schematic == set(DRAWN):
+    if extracted == set(DRAWN):
         return "extracted core"
-    return "extracted " + " and ".join(sorted(cells - schematic))
+    return "extracted " + " and ".join(sorted(extracted))
 
 
 # NOISE ESTIMATE

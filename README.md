@@ -210,7 +210,7 @@ VBN and VBP bypassed.
 | xschem/ | Leaf schematics and symbols, one block a file, and the xschemrc |
 | layout/ | Magic scripts of the drawn cells and the PNG script |
 | spice/ | The top level `submon.spice` |
-| bench/ | One ngspice deck per signoff bench, the bench fixture, the tone and loop-gain measurements, and block decks |
+| bench/ | One ngspice deck per signoff bench, the bench fixture with its substrate network and mux line drivers, the tone and loop-gain measurements, and block decks |
 | model/ | The error and noise model: its equations, the noise estimate, the model bench and its block decks |
 | signoff/ | The locked limits, the configuration and `pending` |
 | tests/ | Own tests, with tests/faults/ for planted faults |
