@@ -332,7 +332,7 @@ The headroom_op block deck holds the LO at its crossing, where the RF drain
 has least room, and prints the stacked devices' drain voltages against their
 Vdsat. Values in volts, from the schematic, as that review's runs gave them
 before the driver sink was halved. The datasheet's stack tables give the
-current figures (headroom_op, schematic, commit e266024).
+current figures (headroom_op, schematic, commit 853f057).
 
 .. list-table::
    :header-rows: 1
@@ -679,7 +679,7 @@ bench over four mismatch samples, headroom_op with extra prints, noise_held
 and the kit's ps2dn diode alone, and read the documents against the runs.
 Its findings H1 to H14 are below with their repairs. Unless a row says
 otherwise, the figures come from the whole ``make signoff_run`` on commit
-@COMMIT@ (@VERDICT@), with both drawn cells extracted.
+853f057 (SIGNOFF PASS), with both drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -703,8 +703,8 @@ otherwise, the figures come from the whole ``make signoff_run`` on commit
        slope, because the output DC still drifts as the bias lines
        recharge. The model's stepped run holds its levels the same way.
        p1db's small-signal gain is within 0.014 dB of the chain's at
-       every corner, and ip1db reads -14.58, -18.38, -18.45 and -15.83 dBV at tt, ss_cold, ff_hot and
-       ss_hot_lv_rlow.
+       every corner, and ip1db reads -15.28, -18.07, -15.86 and -13.95 dBV
+       at tt, ss_cold, ff_hot and ss_hot_lv_rlow.
      - p1db_small_signal at every corner; ip1db
    * - H2
      - p1db() had no test, and the suite passed with the figure 6 dB high,
@@ -722,8 +722,8 @@ otherwise, the figures come from the whole ``make signoff_run`` on commit
        LO running, and reads the feedthrough over the IF window that starts
        1.3 us later. It prints recovery_ns, the time for the
        IFOUT DC level to come within 1 mV of its final level, and voids a
-       run that has not settled. The worst recovery is 611 ns and
-       the worst feedthrough -86.4 dBV.
+       run that has not settled. The worst recovery is 624 ns and
+       the worst feedthrough -85.9 dBV.
      - loft_dc and loft_dc_stretch at every corner, both steps
    * - H4
      - The ripple row showed only the nominal symmetry (69.8 to 91.3 dB);
@@ -732,7 +732,8 @@ otherwise, the figures come from the whole ``make signoff_run`` on commit
      - Supply ripple reached the LO limiter's input as a difference, because
        its reference gate sat on VCM while the LO input took 0.88 of the
        VCM ripple. The reference gate now takes a copy of the input
-       network, and the worst of 10 samples reads 45.5 dB.
+       network, and the worst of 10 samples reads 45.5 dB on commit
+       b0b99d3 and 47.6 dB in the whole run.
      - ripple_differential_gain_mismatch (10 samples at tt);
        doc/attempts/ripple_differential_gain_1.md
    * - H5
@@ -740,7 +741,7 @@ otherwise, the figures come from the whole ``make signoff_run`` on commit
        bound, so two stuck copies would have compared equal.
      - medium
      - The running copy's reference is held to 10 to 40 uA
-       (11.63 to 36.8 uA over the corners and ramps).
+       (12.54 to 35.39 uA over the corners and ramps).
      - bias_reference_running_lo
    * - H6
      - The held-state noise deck drove the quad gates through ideal 470 ohm
@@ -783,26 +784,33 @@ otherwise, the figures come from the whole ``make signoff_run`` on commit
        peak at its own P1dB. The least is 0.17 V at ff_hot and 1.62 V,
        which holds four sigma of 40 mV, so ifout_offset_sigma keeps 40 mV
        and mixer_offset_sigma tightens from 20 to 8 mV. ss_hot_lv_rlow
-       keeps 0.039 V and stays in signoff/pending.
+       keeps 0.02 V and stays in signoff/pending.
      - ifout_offset_sigma, mixer_offset_sigma; signoff/pending
    * - H11
      - The follower's current source at ss_hot_lv_rlow has Vsd 0.423 V
        against its Vdsat of 0.396 V.
      - medium
-     - Open, in signoff/pending (follower_source_room).
+     - Open, in signoff/pending (follower_source_room). With the bias
+       repair it has 0.432 V against 0.390 V, and the mended source needs
+       the drawn follower cell redrawn.
      - crossings record
    * - H12
      - The crossing and block decks carry no wire loads of the drawn cells.
      - low
-     - Open, in signoff/pending (crossings:wire_loads).
+     - The crossing chain takes the drawn cells from their extraction, the
+       follower deck adds the extracted 35 fF on RFP and RFN, and the
+       operating-point decks need no wire loads. The worst crossing chain
+       gain moved from -3.47 to -2.83 dB with the bias repair and the
+       extraction together.
      - crossings record
    * - H13
      - The supply current figures of the documents were stale.
      - low
-     - The datasheet takes them from the run: 3.25, 2.44, 4.85 and 4.67 mA at tt, ss_cold,
-       ff_hot and ss_hot_lv_rlow, 0.15 mA under the project's 5 mA
-       bound at ff_hot. The bias spread that sets it waits for the bias
-       supply repair (bias_reference_running_hv in signoff/pending).
+     - The datasheet takes them from the run: 3.22, 2.51, 4.52 and 4.58 mA
+       at tt, ss_cold, ff_hot and ss_hot_lv_rlow, 0.42 mA under the
+       project's 5 mA bound at worst. The bias core at ratio 8 narrowed the
+       reference's spread to 12.5 to 35.4 uA, and it meets
+       bias_reference_running_hv (36.52 uA).
      - supply_current_corners
    * - H14
      - The LO feedthrough of a part is set by mismatch, and the model did
@@ -811,11 +819,10 @@ otherwise, the figures come from the whole ``make signoff_run`` on commit
      - The datasheet leads with the mismatch figures, and the model now
        predicts both parts. The nominal level is the bounce of the LO
        buffer's currents in the GNDL and VDD connections plus the quad at
-       the crossing, within 0.8 dB of the loft row at tt, ss_cold and
-       ff_hot and 2.1 dB above it at ss_hot_lv_rlow. The spread, from the
+       the crossing, within 1.2 dB of the loft row at tt, ss_cold and
+       ff_hot and 3.5 dB above it at ss_hot_lv_rlow. The spread, from the
        follower and RF pair offsets of 20 mismatch samples, gives an rms of
-       -67.0 dBV and a worst of 100 of -58.4 dBV at tt, against -68.4 and
-       -59.87 dBV in the 100-sample record.
+       -67.5 dBV and a worst of 100 of -58.8 dBV at tt. @H14_RECORD@
      - lo_feedthrough_mismatch; doc/mismatch.md; the model bench
        (loft_nominal_dbv, loft_rms_dbv, loft_worst_dbv);
        tests/test_model_feedthrough.py
@@ -830,3 +837,198 @@ compression point is read:
 - The compression of a stepped run depends on the time step. At ff_hot and
   -18 dBV the gain fell 1.00, 1.09, 1.33 and 1.80 dB at 10, 20, 50 and
   100 ps, so p1db and the model's stepped run both keep 20 ps.
+
+Review of the model
+-------------------
+
+The same review of the built monitor read the error model against the
+transistor rows and ran five one-line changes of the model code against its
+tests. Its findings M1 to M5 are below with their repairs. The figures come
+from the model bench of the whole run named in the previous section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - The model's compression point, the top of the linear range, sat
+       1.1 dB above the p1db row at ff_hot (-17.27 against -18.39 dBV), so
+       the 70 dB stretch was not shown there.
+     - high
+     - The stepped run drove the pair gates from ideal sources, so RFN was
+       stiff. In the chain the reference follower holds RFN, and with RFP
+       swinging alone the mixer's filtered tail gate charges up and pulls
+       OUTP down, so the core compresses earlier (variants of the stepped
+       deck at ff_hot: -17.85 dBV with RFN ideal, -18.31 dBV with RFN on the
+       reference follower). The stepped run now drives the probe from 50 ohm
+       through the real follower pair and holds each level 41 RF periods.
+       The model's point is now within 0.5 dB of the p1db row at
+       every corner (+0.07, -0.11, -0.31 and -0.32 dB at tt, ss_cold,
+       ff_hot and ss_hot_lv_rlow), and the datasheet sets both side by
+       side. With the p1db row's point the range is still 72.9 dB or more.
+     - model bench (ip1db_dbv, steps_ip1db_dbv); the model table
+   * - M2
+     - The model carried no feedthrough of its own. Its only term, the
+       quad at the crossing, lay 14 to 23 dB under the loft row.
+     - medium
+     - See H14. The nominal and the spread over mismatch are fitted from
+       block runs and printed as model figures.
+     - model bench; tests/test_model_feedthrough.py
+   * - M2a
+     - The nominal feedthrough took a path that no run had separated.
+     - low
+     - Whole-IP runs with one bench connection left in at a time put it on
+       GNDL. The LO buffer's input stage sends about 36 uA peak at 140 MHz
+       through GNDL, and its 0.5 ohm and 0.5 nH give about 24 uV of bounce,
+       which reaches IFOUT at about 0.21. With only the GNDL connection left
+       in, IFOUT carries -107.03 dBV against the row's -107.06 dBV at tt,
+       and with all three ideal -121 to -127 dBV (scratch runs).
+     - loft_bounce_dbv in the model bench
+   * - M3
+     - The model tests did not pin the range path. Dropping after_switch,
+       forcing the held state, widening the band to 2 MHz, doubling
+       pair_gm or feeding the range half the held noise left every test
+       passing.
+     - medium
+     - A synthetic run folder with known transconductance, switching,
+       impedances, driver gain and noise checks linear_range_db and the
+       noise to about 0.1 dB, with a noise case whose states differ in both
+       orders and a shaped source after the switch. Each of the five
+       changes now fails them (run on commit 5c7dc00, the model code of
+       the whole run).
+     - tests/test_model_range.py
+   * - M4
+     - Model figures were labelled as extracted-core figures, and the
+       filter-noise figure counted 6 of the 18 filter resistors, because
+       the extraction splits each filter into eight segments.
+     - low
+     - The tables name model rows "model, on the extracted core", and the
+       filter noise classifies segments through their series chain.
+     - tests/test_results_table.py; tests/cases/segmented_netlist.spice
+   * - M5
+     - Figures named no run, several were stale, the plot titles and the
+       schematic column carried no provenance of their own, the noise plot
+       named no corner and the layout pictures had no scale.
+     - low
+     - Every table and plot title takes its commit and start from the run's
+       stamp, stale figures name the run they come from, the noise plot
+       names its corner and both layout pictures carry a 10 um bar.
+     - tests/test_plots.py; tests/test_results_table.py
+
+Probe taps
+----------
+
+The probe mux is built as the plan of revision 2 gives it, and the top level
+takes PROBE0 to PROBE3, SUB and the mux's gate lines as pins. The plan's own
+review (D1 to D8) is recorded below as far as its parts have landed, with the
+findings of the first mux runs (P1 to P4). Unless a row says otherwise, the
+figures come from the whole run named in the review of the repaired monitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The injector's steered drain had no DC feed.
+     - high
+     - Waits for the injector, which is open in signoff/pending.
+     - inject (open)
+   * - D2
+     - The injected current returned through the detector's VDD.
+     - high
+     - Waits for the injector. Every bench already reaches VDD, GNDL,
+       LOGND, DVDD and DGND through connection estimates.
+     - coupling (open); bench/fixture.spice
+   * - D3
+     - The injected tone spread 10 dB over corners.
+     - medium
+     - Waits for the injector and the bias's IINJ leg.
+     - inject (open)
+   * - D4
+     - INJ_HI into 1 kohm drove the taps past compression.
+     - medium
+     - Waits for the injector.
+     - inject (open)
+   * - D5
+     - One coupling run with the logic at transistor level would break the
+       CI time.
+     - medium
+     - The static benches drive the mux lines through kit buffer cells from
+       fixed levels, and the isolation bench runs four 400 ns transients at
+       10 ps a corner. The spec checks of the whole run in CI took 44 minutes on 8 shared
+       cores, with the model bench, mismatch samples and all four corners.
+     - the CI time of the whole run
+   * - D6
+     - A running host clock lands on the IF.
+     - medium
+     - Waits for the control logic and its datasheet notes.
+     - submon_ctrl (open)
+   * - D7
+     - The injector on a shared VDD broke the current rows.
+     - medium
+     - Waits for the injector. The mux draws no current (supply_current
+       3.22 mA at tt with the bias of this run).
+     - supply_current
+   * - D8
+     - The logic's taps would tie its ground to the substrate beside the
+       detector.
+     - medium
+     - The benches drive the mux lines from buffers on DVDD and DGND of
+       their own. The pins of the logic come with it.
+     - every bench (bench/switch_lines.spice)
+   * - P1
+     - The mux moves the input compression point. Before the bias repair,
+       p1db at tt read -15.18 dBV with the mux against -14.66 dBV with PSEL
+       tied to PROBE0 and PREF to GNDL. With the three deselected
+       T-switches left out it read -15.06 dBV, and with PREF tied to GNDL
+       or every shunt held off -15.18 dBV, so about 0.4 dB comes from the
+       selected T-switch itself (scratch p1db runs at tt, extracted core).
+       It moved 0.15 dB lower at ss_cold as well (-18.53 against -18.38
+       dBV), and the other way at ff_hot and ss_hot_lv_rlow (-17.57 and
+       -14.13 against -18.45 and -15.83 dBV), much as the stiffness of RFN
+       moves it in doc/failures.md.
+     - medium
+     - None yet. The whole run gives -15.28, -18.07, -15.86 and -13.95 dBV,
+       3.9 dB or more inside the limit, and the model, which runs through
+       the mux, carries the same compression into the linear range
+       (72.5 dB or more). A wider series pair would lower the selected
+       switch's part at the cost of PSEL capacitance and the pole of P2.
+     - ip1db; p1db
+   * - P2
+     - The selected path's pole with a 50 ohm source is 9.4 to 9.8 GHz
+       against the plan's 10 GHz (block deck of the mux, tt, ss_cold,
+       ff_hot), because the plan's estimate left out the middle node and the
+       rise of the follower's input capacitance with frequency.
+     - low
+     - None. The path loses under 0.01 dB at 1 GHz, and gain_1ghz reads
+       -2.44, -2.77, -2.40 and -2.16 dB at the four corners.
+     - gain_1ghz; bench/blocks/probe_mux_ac.spice
+   * - P3
+     - PREF carries one T-switch while PSEL carries four, so the reference
+       input misses three off switches and the two inputs differ by about
+       1 degree at 1 GHz.
+     - low
+     - None yet. Three copies of the off T-switch on PREF would cut it to
+       0.05 degrees in a scratch block run. The LO feedthrough, which the
+       match protects, reads -107.8 dBV nominal and -64.8 dBV at worst
+       over 10 samples at tt.
+     - lo_feedthrough, lo_feedthrough_mismatch
+   * - P4
+     - A deselected tap's current into the p-well lifts GNDL through its
+       connection, which reaches PREF but not PSEL, so the isolation at
+       RFP - RFN (75.5 to 78.2 dB in the block deck) is lower than at PSEL
+       (82.8 dB).
+     - low
+     - None needed. The isolation row reads 71.7 dB at worst over the
+       corners and taps against 60 dB.
+     - isolation

@@ -31,7 +31,7 @@ from 1.62 to 1.98 V over -40 to 105 C.
 | SER0 to SER3, SH0 to SH3 | input | 0 V or VDD | Series gates (high selects the tap) and shunt gates (high grounds the T-switch's middle node) of each tap. One tap's SER and SH must never be high together |
 | SERREF, SHREF | input | VDD and 0 V | Gates of the reference T-switch, held on so that PREF matches PSEL |
 | LO | input | 0 dBm from 50 ohm | Terminated in 50 ohm on die, AC coupled |
-| IFOUT | output | 0.66 to 0.75 V DC at tt, ss_cold and ff_hot, 0.45 V at ff_hot and 1.62 V, 0.33 V at ss_hot_lv_rlow (chain, extracted core, the run below) | Single-ended IF into 10 pF in parallel with 100 kohm; every locked row reads it |
+| IFOUT | output | 0.64 to 0.79 V DC at tt, ss_cold and ff_hot, 0.48 V at ff_hot and 1.62 V, 0.35 V at ss_hot_lv_rlow (chain, extracted core, the run below) | Single-ended IF into 10 pF in parallel with 100 kohm; every locked row reads it |
 | IFOUTN | output | as IFOUT | Complement of IFOUT from a matched driver on OUTN, for a reading of IFOUT - IFOUTN that rejects supply ripple. Leave it open, load it like IFOUT, or tie it through 100 kohm or more |
 
 ## Results
@@ -48,38 +48,39 @@ core. doc/datasheet.md sets the extracted and schematic figures side by side
 and gives the model's figures and the noise estimate at each corner.
 
 <!-- results table: written by doc/results_table.py -->
-From `signoff run signoff/submon.toml` on commit 4159e36, started 2026-12-23 22:50 UTC, verdict SIGNOFF OPEN. Worst value at each corner over its runs (ramps, mismatch samples).
+From `signoff run signoff/submon.toml` on commit 853f057, started 2026-12-24 01:08 UTC, verdict SIGNOFF PASS. Worst value at each corner over its runs (ramps, mismatch samples).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot_lv_rlow | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≥ -6 | dB | 0.7175 |  |  |  | extracted core | met |
-| conv_gain | ≥ -6 | dB | 0.7175 | -0.3553 | -0.091 | -3.123 | extracted core | met |
-| ip1db | ≥ -22 | dBV | -14.58 | -18.38 | -18.45 | -15.83 | extracted core | met |
-| gain_1ghz | ≥ -4 and ≤ 4 | dB | -2.527 | -3.029 | -2.692 | -2.284 | extracted core | met |
-| lo_feedthrough | ≤ -40 | dBV | -107.1 | -108.9 | -104.2 | -105.9 | extracted core | met |
-| lo_feedthrough_mismatch | ≤ -40 | dBV | -59.87 |  |  |  | extracted core | met |
-| lo_feedthrough_stretch | ≤ -50 | dBV | -107.1 | -108.9 | -104.2 | -105.9 | extracted core | met (stretch) |
-| linear_range | ≥ 60 | dB | 75.88 | 73.04 | 70.5 | 71.24 | model, on the extracted core | met |
-| linear_range_stretch | ≥ 70 | dB | 75.88 | 73.04 | 70.5 | 71.24 | model, on the extracted core | met (stretch) |
-| model_agreement | ≤ 1 | dB | 0.0003 | 0.0108 | 0.0764 | 0.0479 | model, on the extracted core | met |
-| supply_current | ≤ 4 | mA | 3.25 |  |  |  | extracted core | met |
+| function_tt | ≥ -6 | dB | 0.6355 |  |  |  | extracted core | met |
+| conv_gain | ≥ -6 | dB | 0.6355 | -0.0387 | 0.2571 | -2.831 | extracted core | met |
+| ip1db | ≥ -22 | dBV | -15.28 | -18.07 | -15.86 | -13.95 | extracted core | met |
+| gain_1ghz | ≥ -4 and ≤ 4 | dB | -2.438 | -2.772 | -2.396 | -2.157 | extracted core | met |
+| lo_feedthrough | ≤ -40 | dBV | -107.8 | -109 | -105.7 | -107.5 | extracted core | met |
+| lo_feedthrough_mismatch | ≤ -40 | dBV | -64.76 |  |  |  | extracted core | met |
+| lo_feedthrough_stretch | ≤ -50 | dBV | -107.8 | -109 | -105.7 | -107.5 | extracted core | met (stretch) |
+| linear_range | ≥ 60 | dB | 75.4 | 73.36 | 73 | 72.54 | model, on the extracted core | met |
+| linear_range_stretch | ≥ 70 | dB | 75.4 | 73.36 | 73 | 72.54 | model, on the extracted core | met (stretch) |
+| model_agreement | ≤ 1 | dB | 0.0036 | 0.0047 | 0.0406 | 0.0408 | model, on the extracted core | met |
+| supply_current | ≤ 4 | mA | 3.217 |  |  |  | extracted core | met |
 | bias_startup | ≥ 0.95 and ≤ 1.05 |  | 1 | 1 | 1 | 1 | extracted core | met |
-| p1db_small_signal | ≥ -0.2 and ≤ 0.2 | dB | -0.0059 | -0.0137 | -0.0133 | -0.0095 | extracted core | met |
-| loft_dc | ≤ -40 | dBV | -88.88 | -86.37 | -93.2 | -97.27 | extracted core | met |
-| loft_dc_stretch | ≤ -50 | dBV | -88.88 | -86.37 | -93.2 | -97.27 | extracted core | met (stretch) |
-| lo_edge_140 | ≤ 200 | ps | 117.3 | 111.6 | 129.1 | 145.4 | extracted core | met |
-| lo_edge_1ghz | ≤ 200 | ps | 111.2 | 109.3 | 110.2 | 122.6 | extracted core | met |
-| bias_reference_running | ≥ 10 and ≤ 40 | uA | 19.81 | 11.63 | 36.8 | 36.53 | extracted core | met |
-| bias_reference_running_hv | ≥ 10 and ≤ 40 | uA |  |  |  | 40.92 | extracted core | open (pending) |
-| vbr_loop_stability | ≥ 45 | deg | 67.04 | 75.21 | 56.24 | 59.42 | schematic | met |
-| ifout_offset_sigma | ≤ 40 | mV | 17.62 |  |  |  | extracted core | met |
-| mixer_offset_sigma | ≤ 8 | mV | 2.98 |  |  |  | extracted core | met |
-| supply_current_corners | ≤ 5 | mA | 3.25 | 2.44 | 4.848 | 4.672 | extracted core | met |
-| conv_gain_ff_hot_lv | ≥ -6 | dB |  |  | -1.147 |  | extracted core | met |
-| ripple_differential_gain | ≥ 30 | dB | 70.5 | 74.05 | 73.47 | 79.93 | extracted core | met |
-| ripple_differential_gain_mismatch | ≥ 30 | dB | 45.5 |  |  |  | extracted core | met |
-| bias_startup_lo | ≥ 0.95 and ≤ 1.05 |  | 1 | 1 | 1 | 1.001 | extracted core | met |
-| bias_reference_running_lo | ≥ 10 and ≤ 40 | uA | 19.81 | 11.63 | 36.8 | 36.53 | extracted core | met |
+| p1db_small_signal | ≥ -0.2 and ≤ 0.2 | dB | -0.0064 | -0.0131 | -0.0079 | -0.0081 | extracted core | met |
+| isolation | ≥ 60 | dB | 73.79 | 71.72 | 77.28 | 71.91 | extracted core | met |
+| loft_dc | ≤ -40 | dBV | -89 | -85.85 | -93.67 | -97.26 | extracted core | met |
+| loft_dc_stretch | ≤ -50 | dBV | -89 | -85.85 | -93.67 | -97.26 | extracted core | met (stretch) |
+| lo_edge_140 | ≤ 200 | ps | 117.2 | 111.5 | 131.4 | 145.8 | extracted core | met |
+| lo_edge_1ghz | ≤ 200 | ps | 111.1 | 109.3 | 111.3 | 122.8 | extracted core | met |
+| bias_reference_running | ≥ 10 and ≤ 40 | uA | 19.63 | 12.54 | 33.24 | 35.39 | extracted core | met |
+| bias_reference_running_hv | ≥ 10 and ≤ 40 | uA |  |  |  | 36.52 | extracted core | met |
+| vbr_loop_stability | ≥ 45 | deg | 67.41 | 74.35 | 58.75 | 60.15 | schematic | met |
+| ifout_offset_sigma | ≤ 40 | mV | 11.35 |  |  |  | extracted core | met |
+| mixer_offset_sigma | ≤ 8 | mV | 4.099 |  |  |  | extracted core | met |
+| supply_current_corners | ≤ 5 | mA | 3.217 | 2.508 | 4.518 | 4.583 | extracted core | met |
+| conv_gain_ff_hot_lv | ≥ -6 | dB |  |  | -0.8854 |  | extracted core | met |
+| ripple_differential_gain | ≥ 30 | dB | 70.42 | 73.2 | 72.34 | 78.51 | extracted core | met |
+| ripple_differential_gain_mismatch | ≥ 30 | dB | 47.65 |  |  |  | extracted core | met |
+| bias_startup_lo | ≥ 0.95 and ≤ 1.05 |  | 1 | 1 | 1 | 1 | extracted core | met |
+| bias_reference_running_lo | ≥ 10 and ≤ 40 | uA | 19.63 | 12.54 | 33.24 | 35.39 | extracted core | met |
 <!-- end of results table -->
 
 The benches reach VDD, GNDL and LOGND each through 0.5 ohm and 0.5 nH, and
@@ -88,21 +89,18 @@ currents flow where they would on a board. IFOUTN carries the same load as
 IFOUT in every bench.
 
 Outside CI, `make mismatch` ran the LO feedthrough bench on 100 fixed-seed
-mismatch samples at tt with the extracted core (doc/mismatch.md, commit
-dbe934c, whose netlists are those of the run above). Every sample met the
-row, and the worst gave -59.87 dBV (seed 2) against -40 dBV. The ten samples
-of lo_feedthrough_mismatch in the whole run are the record's first ten.
-The crossing runs of every block's shortest bench are recorded in
-doc/crossings.md (schematic).
+mismatch samples at tt with the extracted core on the commit of the run
+above (doc/mismatch.md). @MISMATCH_SUMMARY@ The crossing runs of every
+block's shortest bench are recorded in doc/crossings.md.
 
 Three faults of the monitor are planted by signoff in a copy of the project
 (tests/faults/), each a slip that a designer could make, and the whole run
 above caught all three. The bias start-up injector with its source on VBR
-fails bias_startup (@FAULT_BIAS@). The LO buffer's output-stage loads drawn
+fails bias_startup a ratio of 1.4e-6 at ss_cold on the 10 ns ramp. The LO buffer's output-stage loads drawn
 ten times too wide (W=28.5 for W=2.85) fail the model's linear_range,
-because the LO swing at the quad falls tenfold (@FAULT_LO@). The PSEL-side
+because the LO swing at the quad falls tenfold 51.9 dB at ff_hot against 60 dB. The PSEL-side
 series switch of PROBE0 gated by its shunt line fails conv_gain, because the
-selected path is open (@FAULT_MUX@). The layout slip of the mixer core is
+selected path is open -59.0 dB at ss_cold against -6 dB. The layout slip of the mixer core is
 caught by LVS in its own configuration.
 
 Rows not met or not built stand in `signoff/pending`, which the test command
@@ -148,9 +146,9 @@ KLayout deck and Magic's full rules, LVS, extraction, and one row on the block
 alone at tt, ss_cold and ff_hot. A planted layout slip (one quad quarter's
 gate strapped to LOP instead of LON, tests/faults/) must be caught by LVS.
 The figures below are from `make signoff_run` of those configurations on
-commit ac842b1 (extracted; SIGNOFF PASS for both, with DRC, LVS and the
+commit 853f057 (extracted; SIGNOFF PASS for both, with DRC, LVS and the
 planted slip caught) and from `signoff sim signoff/CELL.toml BENCH
---schematic` on commit 6e96078 (schematic).
+--schematic` on the same commit (schematic).
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|

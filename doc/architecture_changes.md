@@ -147,3 +147,12 @@ our own.
   and ff_hot it is 0.64 and 1.69 times its value at tt (bias_op). The first
   core reached 40.96 uA at 1.98 V at ss, low-R passives, 105 C, over the
   40 uA band of the reference rows, and now reads 36.5 uA there.
+- Until the control logic is part of the IP, the probe mux's series and
+  shunt gate lines are pins of the top level, and every bench drives them
+  from the kit's sky130_fd_sc_hd__buf_2 cells on a DVDD and DGND of their
+  own. SUB, the substrate side of the DNW junction, is a pin that the
+  benches tie to the substrate fixture.
+- The mux's series pair is split W=24 on the tap side and W=11 on the PSEL
+  side (about 118 ohm at ss_cold), because an equal pair loaded PSEL more.
+  With a 50 ohm source the selected path's pole is 9.4 to 9.8 GHz, a little
+  under the plan's 10 GHz, and it loses under 0.01 dB at 1 GHz.
