@@ -774,7 +774,9 @@ otherwise, the figures come from the whole ``make signoff_run`` on commit
        netlists.
      - medium
      - ``make mismatch`` was rerun on the repaired design (commit dbe934c):
-       100 of 100 met, worst -59.87 dBV (seed 2), sigma 8.85 dB.
+       100 of 100 met, worst -59.87 dBV (seed 2), sigma 8.85 dB. It was run
+       again on commit 853f057, with the mux and the bias repair: 100 of
+       100 met, worst -57.95 dBV (seed 19), sigma 8.82 dB.
      - doc/mismatch.md
    * - H10
      - The offset room took a 0.15 V IF peak at every corner and left out
@@ -822,7 +824,8 @@ otherwise, the figures come from the whole ``make signoff_run`` on commit
        the crossing, within 1.2 dB of the loft row at tt, ss_cold and
        ff_hot and 3.5 dB above it at ss_hot_lv_rlow. The spread, from the
        follower and RF pair offsets of 20 mismatch samples, gives an rms of
-       -67.5 dBV and a worst of 100 of -58.8 dBV at tt. @H14_RECORD@
+       -67.5 dBV and a worst of 100 of -58.8 dBV at tt. The 100-sample
+       record of the same commit gives -67.6 and -57.95 dBV.
      - lo_feedthrough_mismatch; doc/mismatch.md; the model bench
        (loft_nominal_dbv, loft_rms_dbv, loft_worst_dbv);
        tests/test_model_feedthrough.py

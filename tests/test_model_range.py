@@ -11,7 +11,7 @@ sys.path.insert(0, ROOT)
 
 from model import bench  # noqa: E402
 from model import noise  # noqa: E402
-from test_model_feedthrough import write_feedthrough  # noqa: E402
+from test_model_feedthrough import write_feedthrough, write_table  # noqa: E402
 
 NETLIST = os.path.join(ROOT, "tests", "cases", "segmented_netlist.spice")
 HARMONICS = (1, 3, 5, 7)
@@ -53,15 +53,6 @@ LOAD_SHAPE = 0.3
 
 
 # RUN FOLDER
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([np.asarray(columns[name], float) for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{x:.12e}" for x in row) + "\n")
-
 
 def one_pole(frequency, gain, pole):
     return gain / (1 + 1j * frequency / pole)

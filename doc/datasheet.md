@@ -461,7 +461,12 @@ The LO at IFOUT is set by mismatch. A DC imbalance between the RF pair's
 drain currents, from the offsets of the follower pair and the RF pair, is
 commutated by the quad to the LO frequency and reaches IFOUT through the
 output pole. The 10 fixed-seed samples of lo_feedthrough_mismatch in the
-whole run give -64.8 dBV at worst and -69.4 dBV rms at tt. @MM_RECORD@
+whole run give -64.8 dBV at worst and -69.4 dBV rms at tt. Over the 100
+fixed-seed samples of `make mismatch` at tt on the same commit
+(doc/mismatch.md, extracted core) the feedthrough is -72.4 dBV on the mean
+of the dB figures with a sigma of 8.8 dB and -67.6 dBV rms (416 uV), and
+the worst sample is -57.95 dBV (seed 19), 18.0 dB under the -40 dBV
+limit. The row's 10 samples are the record's first 10.
 
 The nominal netlist, with no mismatch, gives -105.7 to -109.0 dBV over the
 corners (lo_feedthrough in the table above), 40 dB or more below a typical
@@ -476,11 +481,14 @@ added in phase. The spread comes from the offsets of the follower pair and
 the RF pair in 20 fixed-seed mismatch samples of a DC deck, through the
 pair's transconductance, the fundamental of the quad's steering and the
 output transimpedance at the LO (78 ohm at tt, set by the IFOUT load). The
-quad's own offsets act only at second order (0.001 dB in the same run).
+quad's own offsets act only at second order (under 0.01 dB at every corner
+in the same run).
 The model's nominal level is within 1.2 dB of the loft row at tt, ss_cold
 and ff_hot and 3.5 dB above it at ss_hot_lv_rlow, where the quad term,
 which may be high, adds most. At tt its rms over mismatch is -67.5 dBV and
-its worst of 100 is -58.8 dBV. @MM_MODEL@ Twenty samples fix the sigma only
+its worst of 100 is -58.8 dBV. The record gives
+-67.6 and -57.95 dBV, so the model lies within 0.9 dB of the transistors
+there. Twenty samples fix the sigma only
 to about 16%, or 1.4 dB. There is no mismatch record at the other corners,
 so the model's spread there is not checked against the transistors.
 
