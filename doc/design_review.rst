@@ -679,7 +679,8 @@ bench over four mismatch samples, headroom_op with extra prints, noise_held
 and the kit's ps2dn diode alone, and read the documents against the runs.
 Its findings H1 to H14 are below with their repairs. Unless a row says
 otherwise, the figures come from the whole ``make signoff_run`` on commit
-853f057 (SIGNOFF PASS), with both drawn cells extracted.
+29fda05 (SIGNOFF PASS), with both drawn cells extracted. The run of
+853f057 gave the same figures, and its circuits are those of 29fda05.
 
 .. list-table::
    :header-rows: 1

@@ -48,7 +48,7 @@ core. doc/datasheet.md sets the extracted and schematic figures side by side
 and gives the model's figures and the noise estimate at each corner.
 
 <!-- results table: written by doc/results_table.py -->
-From `signoff run signoff/submon.toml` on commit 853f057, started 2026-12-24 01:08 UTC, verdict SIGNOFF PASS. Worst value at each corner over its runs (ramps, mismatch samples).
+From `signoff run signoff/submon.toml` on commit 29fda05, started 2026-12-24 02:37 UTC, verdict SIGNOFF PASS. Worst value at each corner over its runs (ramps, mismatch samples).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ss_hot_lv_rlow | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -89,8 +89,8 @@ currents flow where they would on a board. IFOUTN carries the same load as
 IFOUT in every bench.
 
 Outside CI, `make mismatch` ran the LO feedthrough bench on 100 fixed-seed
-mismatch samples at tt with the extracted core on the commit of the run
-above (doc/mismatch.md). Every sample met the row. The worst gave -57.95 dBV
+mismatch samples at tt with the extracted core on commit 853f057, whose
+circuits and benches are those of the run above (doc/mismatch.md). Every sample met the row. The worst gave -57.95 dBV
 (seed 19) against -40 dBV, the rms over the samples is -67.6 dBV, and the
 ten samples of lo_feedthrough_mismatch in the whole run are the record's
 first ten. The crossing runs of every
@@ -148,10 +148,11 @@ Each cell is signed off alone by its own configuration of kind analog
 KLayout deck and Magic's full rules, LVS, extraction, and one row on the block
 alone at tt, ss_cold and ff_hot. A planted layout slip (one quad quarter's
 gate strapped to LOP instead of LON, tests/faults/) must be caught by LVS.
-The figures below are from `make signoff_run` of those configurations on
-commit 853f057 (extracted; SIGNOFF PASS for both, with DRC, LVS and the
+The figures below are from `signoff run` of those configurations in CI on
+commit 29fda05 (extracted; SIGNOFF PASS for both, with DRC, LVS and the
 planted slip caught) and from `signoff sim signoff/CELL.toml BENCH
---schematic` on the same commit (schematic).
+--schematic` on commit 853f057, whose cells and benches are those of
+29fda05 (schematic).
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -264,14 +264,15 @@ at each corner where they run. The extracted column comes from one whole
 whole top level with the follower pair and the mixer core simulated from
 their extracted layouts (capacitance only) and the bias, the LO buffer and
 the output driver from their schematics. The schematic column comes from
-`make schematic_run` on the same commit, which runs every row with all five
+`make schematic_run` on commit 853f057, whose circuits are those of the
+whole run, which runs every row with all five
 blocks on their schematics and the estimated wire loads. The margin is the
 extracted figure's distance inside its limit. The V/R loop bench simulates
 the bias alone, so both of its columns are schematic. A row with samples
 shows its statistic or its worst sample, as the row asks.
 
 <!-- corner table: written by doc/results_table.py -->
-From `signoff run signoff/submon.toml` on commit 853f057, started 2026-12-24 01:08 UTC, verdict SIGNOFF PASS. Worst value at each corner over its runs (ramps, mismatch samples). Schematic column from `signoff run build/submon_schematic.toml --only spec` on commit 853f057, started 2026-12-24 01:11 UTC.
+From `signoff run signoff/submon.toml` on commit 29fda05, started 2026-12-24 02:37 UTC, verdict SIGNOFF PASS. Worst value at each corner over its runs (ramps, mismatch samples). Schematic column from `signoff run build/submon_schematic.toml --only spec` on commit 853f057, started 2026-12-24 01:11 UTC.
 
 | Row | Limit | Corner | Extracted core | Schematic | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -462,7 +463,8 @@ drain currents, from the offsets of the follower pair and the RF pair, is
 commutated by the quad to the LO frequency and reaches IFOUT through the
 output pole. The 10 fixed-seed samples of lo_feedthrough_mismatch in the
 whole run give -64.8 dBV at worst and -69.4 dBV rms at tt. Over the 100
-fixed-seed samples of `make mismatch` at tt on the same commit
+fixed-seed samples of `make mismatch` at tt on commit 853f057, whose
+circuits are those of the whole run,
 (doc/mismatch.md, extracted core) the feedthrough is -72.4 dBV on the mean
 of the dB figures with a sigma of 8.8 dB and -67.6 dBV rms (416 uV), and
 the worst sample is -57.95 dBV (seed 19), 18.0 dB under the -40 dBV
@@ -638,7 +640,7 @@ extracted core's devices keep their nets but not their schematic names
 (mixer_core nfet_01v8 g=vbnf gndl/tail is the mixer's tail).
 
 <!-- model table: written by doc/model_table.py -->
-From `signoff run signoff/submon.toml` on commit 853f057, started 2026-12-24 01:08 UTC; model bench, built on the extracted core.
+From `signoff run signoff/submon.toml` on commit 29fda05, started 2026-12-24 02:37 UTC; model bench, built on the extracted core.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot_lv_rlow |
 |---|---|---|---|---|
@@ -708,7 +710,7 @@ The follower pair and the mixer core are drawn in Magic from the kit's
 device generators (`make layout`), each in its own deep n-well with an
 n-well ring to VDD and the p-well tapped to GNDL only. Both passed DRC,
 LVS and extraction in `make signoff_run` of signoff/infollow.toml and
-signoff/mixer_core.toml on commit 853f057 in CI (SIGNOFF PASS for both), and
+signoff/mixer_core.toml on commit 29fda05 in CI (SIGNOFF PASS for both), and
 every chain bench simulates them from their extraction.
 
 ## Plots and tables

@@ -393,3 +393,16 @@ each in a run at the corner named, on the extracted core.
   slope, as in p1db, which leaves a floor near -103 dBV and 71.5 dB of
   isolation there (isolation bench at ss_hot_lv_rlow, scratch runs with one
   tap, extracted core).
+- **Model bench without the mux.** After the mux went into the top level,
+  the model's LO run stopped with an unknown subcircuit probe_mux, because
+  the model bench's cell list, which sets the netlist it is given, still
+  named the five old cells. Fix: probe_mux is in that list, and every model
+  deck that builds the front end from blocks places the mux and its lines.
+- **Isolation files named by a loop variable.** The isolation deck first
+  wrote each tap's run as isolation_off$tap.dat inside a foreach, and
+  ngspice read the variable's name as tap.dat, so the run stopped with no
+  such variable. Fix: the three runs are written out one by one.
+- **Block decks on the old top level.** headroom_op instantiated submon
+  with the old pins and no mux or buffer cells, so it would not parse once
+  the top level changed. Fix: it includes the mux, the kit cells and the
+  line drivers and ties the other taps through 50 ohm.
